@@ -1,0 +1,28 @@
+* gosmet bias rails against unit loads
+vdd vdd 0 {vdd}
+ibias vdd nb 1u
+rbias vdd nb 100meg
+xb vdd 0 nb nc pb pc gosmet_bias
+
+* UNIT LOADS
+xn1 dn nb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vn vdd dn 0
+xn2 dc nc sn 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn3 sn nb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vnc vdd dc 0
+xp1 dp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vp dp 0 0
+
+.control
+op
+echo "nb_v = $&v(nb)"
+echo "nc_v = $&v(nc)"
+echo "pb_v = $&v(pb)"
+echo "pc_v = $&v(pc)"
+echo "ncas_source_v = $&v(sn)"
+let in = i(vn)*1e6
+let ip = i(vp)*1e6
+echo "nmos_unit_ua = $&in"
+echo "pmos_unit_ua = $&ip"
+.endc
+.end

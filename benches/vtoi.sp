@@ -1,0 +1,94 @@
+* Gosmet V-to-I sweep with mirror and core output loads
+
+.include $ROOT/circuits/vtoi.spice
+
+vdd vdd 0 {vdd}
+ibias vdd nb 1u
+rbias vdd nb 100meg
+vin source 0 0.05
+rin source in 10k
+xbias vdd 0 nb nc pb pc gosmet_bias
+xvtoi vdd 0 in top top drain nb nc pb gosmet_vtoi
+viin mirror drain 0
+xmirror vdd 0 mirror ngate gosmet_mirror
+
+* CHARGING OUTPUT COPY
+xp_ch1 ch1 mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp_cc1 chout mirror ch1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xp_ch2 ch2 mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp_cc2 chout mirror ch2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+vcharge chout 0 0.65
+
+* SINK OUTPUT COPY
+xn_sc1 sink ngate sm1 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn_s1 sm1 ngate 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn_sc2 sink ngate sm2 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn_s2 sm2 ngate 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn_sc3 sink ngate sm3 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn_s3 sm3 ngate 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn_sc4 sink ngate sm4 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn_s4 sm4 ngate 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vsink sinkout sink 0
+vsinkbias sinkout 0 0.65
+
+.control
+save in top drain mirror ngate xvtoi.gate i(viin) i(vcharge) i(vsink) i(vdd)
+foreach level 0.05 0.1 0.2 0.3 0.45 0.6
+  alter vin dc = $level
+  op
+  let iin = i(viin)
+  let charge_ratio = i(vcharge)/iin
+  let sink_ratio = i(vsink)/iin
+  let mismatch_pct = 100*(i(vsink) - 2*i(vcharge))/i(vcharge)
+  let millivolts = 1000*$level
+  echo "charge_ratio_$&millivolts = $&charge_ratio"
+  echo "sink_ratio_$&millivolts = $&sink_ratio"
+  echo "mismatch_pct_$&millivolts = $&mismatch_pct"
+
+  * ENDS OF THE RANGE
+  if $level = 0.05 or $level = 0.6
+    let offset_mv = 1000*(v(top) - v(in))
+    let resistor_kohm = v(top)/iin/1e3
+    let supply_ua = 1e6*(-i(vdd) - i(vcharge))
+    let follower_vds = v(drain) - v(top)
+    echo "follower_gate_v_$&millivolts = $&v(xvtoi.gate)"
+    echo "follower_vds_v_$&millivolts = $&follower_vds"
+    echo "offset_mv_$&millivolts = $&offset_mv"
+    echo "resistor_kohm_$&millivolts = $&resistor_kohm"
+    echo "supply_ua_$&millivolts = $&supply_ua"
+
+    * OTA SUPPLY
+    let ota_ua = 0
+    foreach device xp_tail xp_loada xp_loadb xp_pcas
+      set path = m.xvtoi.xota.{$device}.msky130_fd_pr__pfet_01v8_lvt
+      let ota_ua = ota_ua + 1e6*abs(@{$path}[id])
+    end
+    echo "ota_supply_ua_$&millivolts = $&ota_ua"
+
+    * OTA SATURATION MARGINS
+    let worst = 1e4
+    set worst_device = none
+    foreach device xp_tail xp_inp xp_inn xp_loada xp_loadb xp_pcasa xp_pcasb
+      set path = m.xvtoi.xota.{$device}.msky130_fd_pr__pfet_01v8_lvt
+      let margin = 1000*(abs(@{$path}[vds]) - abs(@{$path}[vdsat]))
+      echo "margin_mv_{$device}_$&millivolts = $&margin"
+      if margin < worst
+        let worst = margin
+        set worst_device = $device
+      end
+    end
+    foreach device xn_sinka xn_sinkb xn_casa xn_casb xn_pcas
+      set path = m.xvtoi.xota.{$device}.msky130_fd_pr__nfet_01v8
+      let margin = 1000*(@{$path}[vds] - @{$path}[vdsat])
+      echo "margin_mv_{$device}_$&millivolts = $&margin"
+      if margin < worst
+        let worst = margin
+        set worst_device = $device
+      end
+    end
+    echo "ota_margin_min_mv_$&millivolts = $&worst"
+    echo "smallest OTA margin at $level V in: $worst_device"
+  end
+end
+.endc
+.end

@@ -1,0 +1,44 @@
+* Gosmet oscillating core: timing capacitor, charge and discharge, window comparator
+
+.subckt gosmet_core VDD VSS VH VL VINIT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 OUT
++ PGATE NGATE NB NC PB PC
+
+* CHARGING OUTPUT
+* two copies of the mirror's input stack give 2 Iin, always on
+xp_chg0  chg0 PGATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58          ; mirror device
+xp_chgc0 VCAP PGATE chg0 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58      ; self-cascode top
+xp_chg1  chg1 PGATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58          ; mirror device
+xp_chgc1 VCAP PGATE chg1 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58      ; self-cascode top
+
+* DISCHARGING SINK
+* four copies of the sink reference give 4 Iin into SINK
+xn_sinkc0 SINK NGATE sink0 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58         ; self-cascode top
+xn_sink0  sink0 NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58            ; sink device
+xn_sinkc1 SINK NGATE sink1 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn_sink1  sink1 NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn_sinkc2 SINK NGATE sink2 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn_sink2  sink2 NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn_sinkc3 SINK NGATE sink3 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn_sink3  sink3 NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* STEERING
+* The sink never stops: while charging it is steered to VDD, so its cascode node does not
+* collapse and the discharge starts at full current.
+xn_dis  SINK CHGB VCAP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58            ; 4 uA at full scale drops under 10 mV
+xn_park SINK CHG VDD VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58             ; same as xn_dis, so SINK sees one load
+
+* RESET CLAMP
+* holds VCAP at VL while VINIT is high
+xn_clamp VCAP VINIT VL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58           ; 2 Iin through it moves VCAP under 1 mV
+
+* TIMING CAPACITOR
+xcap VDD VSS VCAP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 gosmet_trimcap
+
+* WINDOW COMPARATOR
+xcomp VDD VSS VCAP VH VL VINIT NB NC PB PC CHG CHGB OUT gosmet_comparator
+
+* WIRE LOADS
+* estimates for the drawn core, VCAP across the array and the sink nets
+cw_vcap VCAP VSS 40f
+cw_sink SINK VSS 10f
+.ends gosmet_core

@@ -1,0 +1,1 @@
+"""Measurement, trim and bench scripts for the Gosmet voltage-to-frequency converter."""

@@ -1,0 +1,120 @@
+"""Figures from the raw files that the bench decks write into SIGNOFF_DIR."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .measure import MeasurementError, first_period_ratio, linearity_pct, measure_wave, shift_pct
+from .rawfile import RawFileError, read_plot
+
+RELEASE = 200e-9            # VINIT release in every transistor bench
+FULL_SCALE_HZ = 500e3       # nominal frequency at 0.6 V
+FULL_SCALE_VIN = 0.6
+LINEARITY_INPUTS = np.linspace(0.05, 0.6, 10)
+
+
+def nominal_period(vin):
+    return FULL_SCALE_VIN / (vin * FULL_SCALE_HZ)
+
+
+def folder():
+    path = os.environ.get("SIGNOFF_DIR")
+    if not path:
+        raise SystemExit("SIGNOFF_DIR is not set")
+    return Path(path)
+
+
+def settled(vector):
+    """The DC level of a source node saved beside OUT."""
+    return float(np.median(vector[-10:]))
+
+
+def wave(name, periods=None):
+    """Mean over whole periods after the first one that follows release.
+
+    VIN and VDD are read back from the source nodes saved in the same file.
+    """
+    plot = read_plot(folder() / name)
+    vin = settled(plot["v(vin_source)"])
+    vdd = settled(plot["v(vdd)"])
+    start = RELEASE + 0.5 * nominal_period(vin)
+    return plot, vin, vdd, measure_wave(plot["time"], plot["v(out)"], vdd, start=start, periods=periods)
+
+
+def emit(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+# BENCHES
+
+def function():
+    _, _, _, full = wave("full_scale.raw")
+    _, _, _, low = wave("low_end.raw")
+    emit("f_fs_khz", full.frequency / 1e3)
+    emit("f_low_khz", low.frequency / 1e3)
+    emit("span_ratio", full.frequency / low.frequency)
+    emit("duty_pct", full.duty_pct)
+    emit("duty_low_pct", low.duty_pct)
+
+
+def linearity():
+    inputs, frequencies = [], []
+    for index in range(len(LINEARITY_INPUTS)):
+        _, vin, _, result = wave(f"vin{index}.raw")
+        inputs.append(vin)
+        frequencies.append(result.frequency)
+        emit(f"f_{vin * 1000:.0f}mv_khz", result.frequency / 1e3)
+    emit("inl_pct", linearity_pct(inputs, frequencies))
+
+
+def supply_shift():
+    frequencies = {}
+    for level in ("1.62", "1.8", "1.98"):
+        _, _, vdd, result = wave(f"supply{level}.raw")
+        if abs(vdd - float(level)) > 1e-3:
+            raise MeasurementError(f"supply{level}.raw ran at {vdd} V")
+        frequencies[level] = result.frequency
+        emit(f"f_{vdd * 100:.0f}_khz", result.frequency / 1e3)
+    emit("shift_pct", shift_pct(frequencies["1.62"], frequencies["1.98"], frequencies["1.8"]))
+
+
+def power():
+    plot, _, vdd, result = wave("power.raw")
+    time = plot["time"]
+    # whole periods only, from the first measured rising edge to the last
+    begin = result.start
+    end = result.start + result.periods.sum()
+    inside = (time >= begin) & (time <= end)
+    current = -np.trapezoid(plot["i(vdd)"][inside], time[inside]) / (end - begin)
+    emit("supply_ua", current * 1e6)
+    emit("power_uw", vdd * current * 1e6)
+
+
+def startup():
+    plot = read_plot(folder() / "startup.raw")
+    vin = settled(plot["v(vin_source)"])
+    vdd = settled(plot["v(vdd)"])
+    ratio = first_period_ratio(plot["time"], plot["v(out)"], vdd, RELEASE, nominal_period(vin))
+    emit("first_period_ratio", ratio)
+
+
+BENCHES = {"function": function, "linearity": linearity, "supply": supply_shift, "power": power,
+           "startup": startup}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        raise SystemExit(f"usage: python3 -m gosmet.post {{{'|'.join(BENCHES)}}}")
+    try:
+        BENCHES[argv[0]]()
+    except (MeasurementError, RawFileError, KeyError, OSError) as error:
+        print(f"measurement failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
