@@ -7,7 +7,6 @@
 
 .control
 save v(out) v(vin_source) v(vdd)
-let index = 0
 foreach input 0.05 0.1111 0.1722 0.2333 0.2944 0.3556 0.4167 0.4778 0.5389 0.6
   alterparam vin = $input
   reset
@@ -15,9 +14,8 @@ foreach input 0.05 0.1111 0.1722 0.2333 0.2944 0.3556 0.4167 0.4778 0.5389 0.6
   let stop = 0.2u + 6.2 * 1.2u / $input
   let step = stop / 11000
   tran $&step $&stop
-  write vin$&index.raw v(out) v(vin_source) v(vdd)
+  write vin{$input}.raw v(out) v(vin_source) v(vdd)
   destroy all
-  let index = index + 1
 end
 .endc
 .end

@@ -10,8 +10,10 @@ save v(out) v(vin_source) v(vdd)
 op
 let stop = 0.2u + 3.5 * 1.2u / v(vin_source)
 let step = stop / 8000
+set tstop = $&stop
+set tstep = $&step
 destroy all
-tran $&step $&stop
+tran $tstep $tstop
 write startup.raw v(out) v(vin_source) v(vdd)
 .endc
 .end

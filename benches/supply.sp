@@ -12,7 +12,7 @@ foreach level 1.62 1.8 1.98
   alterparam vdd = $level
   reset
   tran 2n 25u
-  write supply$level.raw v(out) v(vin_source) v(vdd)
+  write supply{$level}.raw v(out) v(vin_source) v(vdd)
   destroy all
 end
 .endc

@@ -42,11 +42,10 @@ x1 TOP GATE VSS gosmet_trimcap_x32
 .subckt gosmet_trimcap VDD VSS VCAP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7
 
 * BASE
-* 84 units with their switches held on. The count sets code 64 to 500 kHz at tt once the
+* 80 units with their switches held on. The count sets code 64 to 500 kHz at tt once the
 * comparator delay and the rest of the VCAP capacitance are counted.
 xbase64 VCAP VDD VSS gosmet_trimcap_x64
 xbase16 VCAP VDD VSS gosmet_trimcap_x16
-xbase4  VCAP VDD VSS gosmet_trimcap_x4
 
 * FINE BITS
 xbit0 VCAP TRIM0 VSS gosmet_trimcap_cell

@@ -61,11 +61,16 @@ def function():
 
 def linearity():
     inputs, frequencies = [], []
-    for index in range(len(LINEARITY_INPUTS)):
-        _, vin, _, result = wave(f"vin{index}.raw")
+    names = sorted(path.name for path in folder().glob("vin*.raw"))
+    if len(names) != len(LINEARITY_INPUTS):
+        raise MeasurementError(f"{len(names)} raw files of the {len(LINEARITY_INPUTS)} inputs")
+    for name in names:
+        _, vin, _, result = wave(name)
         inputs.append(vin)
         frequencies.append(result.frequency)
         emit(f"f_{vin * 1000:.0f}mv_khz", result.frequency / 1e3)
+    if not np.allclose(sorted(inputs), LINEARITY_INPUTS, atol=2e-4):
+        raise MeasurementError(f"inputs {inputs} are not the ten of the linearity row")
     emit("inl_pct", linearity_pct(inputs, frequencies))
 
 
