@@ -13,7 +13,7 @@ destroy all
 
 alterparam vin = 0.05
 reset
-tran 12n 150u
+tran 4n 150u
 write low_end.raw v(out) v(vin_source) v(vdd)
 .endc
 .end

@@ -9,7 +9,7 @@
 save v(out) v(vin_source) v(vdd)
 op
 let stop = 0.2u + 3.5 * 1.2u / v(vin_source)
-let step = stop / 8000
+let step = min(stop / 8000, 4n)
 set tstop = $&stop
 set tstep = $&step
 destroy all

@@ -41,7 +41,7 @@ def reading_deck(header, netlist, code, vin, vdd, periods, extra_saves=()):
 alterparam vdd = {vdd}
 reset
 save {saves}
-tran {stop / 12000:.4g} {stop:.4g}
+tran {min(stop / 12000, 4e-9):.4g} {stop:.4g}
 write reading.raw {saves}
 .endc
 .end

@@ -13,6 +13,20 @@ Each failure met while building Gosmet, with its cause and the fix. Figures come
 - **Follower too wide.** With W=4 the output cascode xn_casb kept only 17 mV at fast_hot and 0.05 V in, because the follower gate sat too low. W=2 raises it to 51 mV while slow_cold at 0.6 V keeps 68 mV.
 - **Fixed-gate PMOS cascode mirror.** The lvt Vsg is only 0.24 V at 83 nA and fast_hot, so no fixed cascode gate keeps both devices saturated from 83 nA to 1 uA. The mirror and its copies are self-cascoded (the cascode has 16 times the W/L of its device and shares its gate).
 
+## Comparator
+
+- **Low-side delay moved with the supply.** The first cut's tdL moved 9.6% from 1.62 to 1.98 V and tripped about 4 mV early (comparator bench), because the NMOS mirror outputs of the PMOS pair sat near VDD and their drain voltage followed the supply. The mirrors were cascoded from NC.
+- **PB current follows VDD.** The PB-fed tail of the PMOS pair gained 4.6% over the supply range, which alone moved tdL by 2.6%. The tail is mirrored from a cascoded NB copy, switched on only while discharging.
+- **Slow latch trip.** A standard nfet_01v8 sensing the high trip node took about 11 ns to flip the latch. An lvt device fixed that.
+- **OUT glitched at fast_hot.** The trip device lets go as soon as VCAP turns around, about 10 ns after the decision, and the current-limited keeper could leave the state near mid-rail and let it fall back (function bench, 20 ns high times at fast_hot). A 9 fF kick capacitor from CHARGE now completes the transition, and the pairs are handed over about 40 ns later, once the latch has switched.
+- **Low trip sensed against VDD leaked at fast_hot.** The lvt PMOS that sensed the low trip node against VDD has a threshold near 0.2 V at fast_hot, and with its drain at 1.9 V it leaked into the state node long before VL. The state crept up over hundreds of ns, tdL read -19 ns at full scale and the low-slope delays could not be measured (comparator bench at fast_hot). A longer device with a stronger keeper made tdL 41 to 63 ns and 355 ns at low slope, and a standard-threshold pfet_01v8 made it 52 to 105 ns, because the trip node then has to slew most of the supply. The low trip node now rises from VSS when VCAP falls below VL and is sensed by an lvt NMOS, as the high side is.
+- **Offset of the flipped low side.** The uncascoded PMOS source on the low trip node sits 1.4 V below its diode's drain at the trip point, and its drain-voltage gain tripped the comparator about 6 mV early at tt and more at fast_hot. L=2 for that mirror brought the trip within about 2.5 mV of VL at every corner, at the cost of a slower tdL (42 ns at tt, 48 ns at slow_cold).
+
+## Simulation
+
+- **Operating point overflow.** On some mismatch samples the kit's behavioural res_xhigh_po overflowed during dynamic gmin stepping (`out of range for ^` in the trim readings). A 1 Tohm shunt on every node (`rshunt=1e12` in the [spice] options) lets the operating point converge and moves the smallest ramp current by about 1e-5.
+- **Trapezoidal ringing.** With the kick capacitor, trapezoidal integration rang on the latch nodes (30 mV alternating steps on OUT) and produced false trips at 0.05 V in. Gear integration is used for every run.
+
 ## Core
 
-- **Full-scale frequency 11% high at code 64.** With 68 base units the first whole-macro runs gave 557 kHz at 0.6 V (function bench), because the comparator delay (about 20 ns a decision) is half the budget the architecture allowed for. The base array was enlarged to 84 units, computed from the measured delay term (80 ns at 0.6 V, characterize bench) and the VCAP capacitance outside the array (about 7 units).
+- **Full-scale frequency 11% high at code 64.** With 68 base units the first whole-macro runs gave 557 kHz at 0.6 V (function bench), because the comparator delay (about 20 ns a decision) is half the budget the architecture allowed for. The base array was enlarged to 84 units, computed from the measured delay term (80 ns at 0.6 V, characterize bench) and the VCAP capacitance outside the array (about 7 units). After the comparator changes the delay term grew to 121 ns and the base array went back to 80 units (500.6 kHz).
