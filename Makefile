@@ -13,7 +13,10 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# the open items first, then the whole sign-off; only SIGNOFF PASS on its last line is signed off
 signoff:
+	@echo "open items (signoff/pending):"
+	@grep -v '^#' signoff/pending | grep -v '^$$'
 	signoff run $(CONFIG)
 
 # one bench at one corner: make bench BENCH=comparator CORNER=tt

@@ -13,6 +13,7 @@ destroy all
 
 alterparam vin = 0.05
 reset
+* at most 4 ns a step, or a trip of the latch can be stepped over at 0.05 V
 tran 4n 150u
 write low_end.raw v(out) v(vin_source) v(vdd)
 .endc

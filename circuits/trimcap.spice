@@ -1,62 +1,77 @@
 * Gosmet trim capacitor: base array, 6-bit fine and 2-bit coarse arrays, bottom-plate switches
 
-* UNIT CELL
-* Every unit is the same MIM square with its own minimum switch, so base and bits keep one
-* ratio of plate to switch and the array can be drawn in common centroid.
-.subckt gosmet_trimcap_cell TOP GATE VSS
-xc TOP plate sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4                              ; 25 fF with the 0.15 um edge growth, 0.7% of C(64)
-xn plate GATE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; minimum, so an open bit hangs about 1 fF of junction on its plate
-.ends gosmet_trimcap_cell
+* UNIT
+* every capacitor of the array is this MIM square, so base and bits can be drawn in common centroid
+.subckt gosmet_trimcap_unit TOP BOTTOM
+xc TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4    $ 25 fF with the 0.15 um edge growth, 0.7% of C(64)
+.ends gosmet_trimcap_unit
 
 * BINARY GROUPS
-.subckt gosmet_trimcap_x2 TOP GATE VSS
-x0 TOP GATE VSS gosmet_trimcap_cell
-x1 TOP GATE VSS gosmet_trimcap_cell
+.subckt gosmet_trimcap_x2 TOP BOTTOM
+x0 TOP BOTTOM gosmet_trimcap_unit
+x1 TOP BOTTOM gosmet_trimcap_unit
 .ends gosmet_trimcap_x2
 
-.subckt gosmet_trimcap_x4 TOP GATE VSS
-x0 TOP GATE VSS gosmet_trimcap_x2
-x1 TOP GATE VSS gosmet_trimcap_x2
+.subckt gosmet_trimcap_x4 TOP BOTTOM
+x0 TOP BOTTOM gosmet_trimcap_x2
+x1 TOP BOTTOM gosmet_trimcap_x2
 .ends gosmet_trimcap_x4
 
-.subckt gosmet_trimcap_x8 TOP GATE VSS
-x0 TOP GATE VSS gosmet_trimcap_x4
-x1 TOP GATE VSS gosmet_trimcap_x4
+.subckt gosmet_trimcap_x8 TOP BOTTOM
+x0 TOP BOTTOM gosmet_trimcap_x4
+x1 TOP BOTTOM gosmet_trimcap_x4
 .ends gosmet_trimcap_x8
 
-.subckt gosmet_trimcap_x16 TOP GATE VSS
-x0 TOP GATE VSS gosmet_trimcap_x8
-x1 TOP GATE VSS gosmet_trimcap_x8
+.subckt gosmet_trimcap_x16 TOP BOTTOM
+x0 TOP BOTTOM gosmet_trimcap_x8
+x1 TOP BOTTOM gosmet_trimcap_x8
 .ends gosmet_trimcap_x16
 
-.subckt gosmet_trimcap_x32 TOP GATE VSS
-x0 TOP GATE VSS gosmet_trimcap_x16
-x1 TOP GATE VSS gosmet_trimcap_x16
+.subckt gosmet_trimcap_x32 TOP BOTTOM
+x0 TOP BOTTOM gosmet_trimcap_x16
+x1 TOP BOTTOM gosmet_trimcap_x16
 .ends gosmet_trimcap_x32
 
-.subckt gosmet_trimcap_x64 TOP GATE VSS
-x0 TOP GATE VSS gosmet_trimcap_x32
-x1 TOP GATE VSS gosmet_trimcap_x32
+.subckt gosmet_trimcap_x64 TOP BOTTOM
+x0 TOP BOTTOM gosmet_trimcap_x32
+x1 TOP BOTTOM gosmet_trimcap_x32
 .ends gosmet_trimcap_x64
 
 .subckt gosmet_trimcap VDD VSS VCAP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7
 
 * BASE
-* 80 units with their switches held on. The count sets code 64 to 500 kHz at tt once the
-* comparator delay and the rest of the VCAP capacitance are counted.
-xbase64 VCAP VDD VSS gosmet_trimcap_x64
-xbase16 VCAP VDD VSS gosmet_trimcap_x16
+* 80 units. The count sets code 64 to 500 kHz at tt once the comparator delay and the rest of
+* the VCAP capacitance are counted.
+xbase64 VCAP VSS gosmet_trimcap_x64
+xbase16 VCAP VSS gosmet_trimcap_x16
 
 * FINE BITS
-xbit0 VCAP TRIM0 VSS gosmet_trimcap_cell
-xbit1 VCAP TRIM1 VSS gosmet_trimcap_x2
-xbit2 VCAP TRIM2 VSS gosmet_trimcap_x4
-xbit3 VCAP TRIM3 VSS gosmet_trimcap_x8
-xbit4 VCAP TRIM4 VSS gosmet_trimcap_x16
-xbit5 VCAP TRIM5 VSS gosmet_trimcap_x32
+xbit0 VCAP plate0 gosmet_trimcap_unit
+xbit1 VCAP plate1 gosmet_trimcap_x2
+xbit2 VCAP plate2 gosmet_trimcap_x4
+xbit3 VCAP plate3 gosmet_trimcap_x8
+xbit4 VCAP plate4 gosmet_trimcap_x16
+xbit5 VCAP plate5 gosmet_trimcap_x32
 
 * COARSE BITS
-xbit6 VCAP TRIM6 VSS gosmet_trimcap_x32
-xbit7 VCAP TRIM7 VSS gosmet_trimcap_x64
+xbit6 VCAP plate6 gosmet_trimcap_x32
+xbit7 VCAP plate7 gosmet_trimcap_x64
 
+* BOTTOM-PLATE SWITCHES
+* 0.42 um of width per unit keeps the on-resistance times capacitance the same for every bit
+* (about 0.1 ns), and an open bit hangs a junction in proportion to its weight on its plates.
+xsw0 plate0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsw1 plate1 TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsw2 plate2 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xsw3 plate3 TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.30 ps=7.30
+xsw4 plate4 TRIM4 VSS VSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.02 ps=14.02
+xsw5 plate5 TRIM5 VSS VSS sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.90 as=3.90 pd=27.46 ps=27.46
+xsw6 plate6 TRIM6 VSS VSS sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.90 as=3.90 pd=27.46 ps=27.46
+xsw7 plate7 TRIM7 VSS VSS sky130_fd_pr__nfet_01v8 w=26.88 l=0.15 ad=7.80 as=7.80 pd=54.34 ps=54.34
+
+* WIRE LOADS
+* estimates for the bottom-plate runs on met2 under the array
+cw_plate5 plate5 VSS 4f
+cw_plate6 plate6 VSS 4f
+cw_plate7 plate7 VSS 8f
 .ends gosmet_trimcap

@@ -18,7 +18,7 @@ VIN ─► OTA ─► lvt follower ─► R 600k ─► VSS           IBIAS ─�
   ┌─────────────────┼──────── core ────────────────┼───────────────┐
   │   2x charging output ──► VCAP ◄── 4x sink, steered by CHG       │
   │                            │                                    │
-  │        trim capacitor C(n), 84 + n units of 25 fF               │
+  │        trim capacitor C(n), 80 + n units of 25 fF               │
   │                            │                                    │
   │   window comparator: NMOS pair vs VH, PMOS pair vs VL ──► OUT   │
   │   (VINIT holds VCAP at VL and OUT low)                          │
@@ -107,13 +107,13 @@ Two commands do all the work:
 | gosmet_vtoi | circuits/vtoi.spice | OTA, nfet_01v8_lvt follower, six 100 kohm res_xhigh_po segments |
 | gosmet_mirror | circuits/mirror.spice | self-cascoded mirror input, 1x copy, sink reference |
 | gosmet_comparator | circuits/comparator.spice | NMOS and PMOS pairs, state latch, VINIT, steering and output inverters |
-| gosmet_trimcap | circuits/trimcap.spice | 84 base units, 6-bit fine and 2-bit coarse arrays, one switch a unit |
+| gosmet_trimcap | circuits/trimcap.spice | 80 base units, 6-bit fine and 2-bit coarse arrays of the same 25 fF unit, one bottom-plate switch a bit |
 | gosmet_core | circuits/core.spice | charging output, steered sink, VINIT clamp, trim capacitor, comparator |
 | gosmet | circuits/gosmet.spice | the macro |
 
 ## Trim
 
-The trim code n runs from 0 to 159. The capacitance at code n is 84 + n units, plus about 8 units of comparator gates, drains and wiring on VCAP, so one step is 0.64% of the period at code 64. The production trim, in `gosmet/trim.py`, does only what a tester can do:
+The trim code n runs from 0 to 159. The capacitance at code n is 80 + n units, plus about 9 units of comparator gates, drains and wiring on VCAP, so one step is 0.64% of the period at code 64. The production trim, in `gosmet/trim.py`, does only what a tester can do:
 
 1. Read the frequency at 0.5 V with the nominal code 64 and with code 32, each the mean of ten periods.
 2. Fit T(n) = a (n + n0) + b, which separates the part's own delay term b from its RC slope a.
