@@ -12,7 +12,7 @@ xp_hrefd href href VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 p
 xp_hrefo hfold href VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1:1
 xn_hfold hfold hfold VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small gates for a fast mirror pole
 xn_hsink hightrip hfold VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1:1, low drain load on hightrip
-xn_hoff  hightrip dischargingl VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum, only holds hightrip low
+xn_hoff  hightrip discharging VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum, only holds hightrip low
 
 * LOW THRESHOLD PAIR
 * enabled while discharging
@@ -32,7 +32,7 @@ xn_lrefo lowtripx lref VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 p
 xn_lrefk lowtrip NC lowtripx VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matched to xn_lcapc, low drain load on lowtrip
 xp_lfold lfold lfold VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ L=2 against the drain-voltage gain of xp_lsrc
 xp_lsrc  lowtrip lfold VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1:1, sits 1.4 V below its diode's drain at the trip point
-xn_loff  lowtrip chargingl VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum, only holds lowtrip low
+xn_loff  lowtrip charging VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum, only holds lowtrip low
 
 * LOW TRIP SENSE
 * LOWTRIP rises when VCAP falls below VL and is sensed against VSS, as HIGHTRIP is. A PMOS against
@@ -75,10 +75,9 @@ xp_chgb  CHGB charge VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.49 a
 xn_chgb  CHGB charge VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ about 10 fF of steering gate
 
 * HAND-OVER DELAY
-* The pairs are swapped about 40 ns after the state changes, so the trip input is clamped only
-* once the latch has fully switched. Without the delay the clamp can leave the latch near mid-rail
-* at fast_hot, where the limited keeper lets it fall back and OUT glitches. The delay is outside
-* the timing path, since CHG and OUT come from the fast side.
+* The pairs are swapped about 40 ns after the state changes, once the latch has fully switched,
+* so an idle clamp never pulls on a trip node while the latch is still deciding. The delay is
+* outside the timing path, since CHG and OUT come from the fast side.
 xp_hos   handoverp PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ quarter PB unit, 0.25 uA
 xp_ho    handover charge handoverp VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum
 xn_ho    handover charge handovern VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum
@@ -86,20 +85,8 @@ xn_hos   handovern NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 
 xc_ho    handover VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2                                          $ 9 fF, 0.25 uA slews it to mid-rail in about 40 ns
 xp_chgl  charging handover VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ drives the enables
 xn_chgl  charging handover VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum
-xp_disl  discharging charging VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ drives the clamp delay and the bias copy
+xp_disl  discharging charging VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ drives the idle clamps
 xn_disl  discharging charging VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum
-* The idle clamps of the trip nodes let go another 40 ns later, once the newly enabled pair has
-* settled. Released together with the enable, the low trip node caught the start-up of the PMOS
-* pair's tail and set the state back at fast_hot.
-xp_cls   clampp PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ quarter PB unit, 0.25 uA
-xp_cl    clampdelay charging clampp VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum
-xn_cl    clampdelay charging clampn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum
-xn_cls   clampn NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ quarter NB unit, 0.25 uA
-xc_cl    clampdelay VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2                                          $ same 40 ns as the hand-over
-xp_chgc  chargingl clampdelay VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ drives the low clamp
-xn_chgc  chargingl clampdelay VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum
-xp_disc  dischargingl chargingl VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ drives the high clamp
-xn_disc  dischargingl chargingl VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum
 
 * OUTPUT INVERTER
 xp_out   OUT stateb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ inv_2 input and 20 fF of wire

@@ -20,11 +20,13 @@ Each failure met while building Gosmet, with its cause and the fix. Figures come
 - **Slow latch trip.** A standard nfet_01v8 sensing the high trip node took about 11 ns to flip the latch. An lvt device fixed that.
 - **OUT glitched at fast_hot.** The trip device lets go as soon as VCAP turns around, about 10 ns after the decision, and the current-limited keeper could leave the state near mid-rail and let it fall back (function bench, 20 ns high times at fast_hot). A 9 fF kick capacitor from CHARGE now completes the transition, and the pairs are handed over about 40 ns later, once the latch has switched.
 - **Low trip sensed against VDD leaked at fast_hot.** The lvt PMOS that sensed the low trip node against VDD has a threshold near 0.2 V at fast_hot, and with its drain at 1.9 V it leaked into the state node long before VL. The state crept up over hundreds of ns, tdL read -19 ns at full scale and the low-slope delays could not be measured (comparator bench at fast_hot). A longer device with a stronger keeper made tdL 41 to 63 ns and 355 ns at low slope, and a standard-threshold pfet_01v8 made it 52 to 105 ns, because the trip node then has to slew most of the supply. The low trip node now rises from VSS when VCAP falls below VL and is sensed by an lvt NMOS, as the high side is.
+- **Set device and keeper leaked at fast_hot.** With the low trip sensed from VSS, the state still flipped back about 80 ns after a VH trip at fast_hot and 0.05 V in (function bench), while the set signal stayed idle. The lvt set PMOS and the lvt keeper PMOS, with about 2 V across them, leaked more than the 0.25 uA keeper could hold once the high trip device let go. Both are now pfet_01v8. Their gates swing rail to rail, so the higher threshold costs no headroom, and they are the only standard-threshold PMOS in the signal path. A second delay that held the trip clamps 40 ns longer was tried first and did not help, so it was removed.
 - **Offset of the flipped low side.** The uncascoded PMOS source on the low trip node sits 1.4 V below its diode's drain at the trip point, and its drain-voltage gain tripped the comparator about 6 mV early at tt and more at fast_hot. L=2 for that mirror brought the trip within about 2.5 mV of VL at every corner, at the cost of a slower tdL (42 ns at tt, 48 ns at slow_cold).
 
 ## Simulation
 
 - **Operating point overflow.** On some mismatch samples the kit's behavioural res_xhigh_po overflowed during dynamic gmin stepping (`out of range for ^` in the trim readings). A 1 Tohm shunt on every node (`rshunt=1e12` in the [spice] options) lets the operating point converge and moves the smallest ramp current by about 1e-5.
+- **Latch trip stepped over.** With a 12 ns step limit at 0.05 V in, one VH trip at fast_hot produced a 2 ns runt that a 2 ns step limit did not show (function bench). Long transients now step at most 4 ns.
 - **Trapezoidal ringing.** With the kick capacitor, trapezoidal integration rang on the latch nodes (30 mV alternating steps on OUT) and produced false trips at 0.05 V in. Gear integration is used for every run.
 
 ## Core
