@@ -20,7 +20,7 @@ failing case, its severity, the fix taken, and the run or test that covers it. R
      - Delay budget of 40 ns at tt and 50 ns at slow_cold at full-scale slope, a regenerating
        last stage, and the correct period equation in the trim procedure.
      - comparator bench (tdH, tdL at three slopes and both supply ends); function and linearity
-       rows at every corner in signoff run (span 10.82 at worst, linearity 0.96% FS at worst);
+       rows at every corner in signoff run (span 10.82 at worst, linearity 0.98% FS at worst);
        the model comparison is not built yet. tdL is 43.9 ns at tt, over its 40 ns budget.
    * - The nominal code was centred on the ideal equation, so code 64 missed 475 kHz at tt and
        the slow corner needed a code below 0.
@@ -47,8 +47,8 @@ failing case, its severity, the fix taken, and the run or test that covers it. R
      - serious
      - Delay within 8% from 1.62 to 1.98 V, regenerating last stage, self-cascoded copy for the
        sink reference.
-     - comparator bench at 1.62 and 1.98 V (tdL moves 11 to 12%, over the 8% budget); supply row
-       at every corner in signoff run (0.85% at worst).
+     - comparator bench at 1.62 and 1.98 V (tdL moves 9 to 11%, over the 8% budget); supply row
+       at every corner in signoff run (0.87% at worst).
    * - The OTA input pair leaves saturation at fast_hot with 0.05 V in when its n-well is on its
        source.
      - serious
@@ -76,6 +76,7 @@ failing case, its severity, the fix taken, and the run or test that covers it. R
        supply shift at 0.6 V (half a step plus the shift can pass 1%).
      - serious
      - The trim bench finds the code at 1.8 V, holds it, and prints the error at the row's supply.
-     - trim row at 1.62, 1.8 and 1.98 V in signoff run (worst 0.66% at slow_cold and 1.98 V, with
-       the code found at 1.8 V). A step is 0.64%, so half a step and the 0.4 to 0.7% supply shift
-       fit in 1%.
+     - trim row at 1.62, 1.8 and 1.98 V in signoff run (worst -0.87% at the slow corner and 1.62 V,
+       with the code found at 1.8 V). A step is 0.64% at tt and 0.88% at the slow corner's low
+       code, so half a step and the 0.4 to 0.7% supply shift fit in 1% with little margin there.
+       A smaller unit with one more bit would widen it.

@@ -27,17 +27,17 @@ VIN ─► OTA ─► lvt follower ─► R 600k ─► VSS           IBIAS ─�
 
 ## Results
 
-Every figure is on transistors: the schematic, with junction areas and estimated wire loads, since no layout is drawn yet. The row figures come from one whole sign-off run, `signoff run signoff/gosmet.toml` in `.ci/run` on a clean clone (2026-12-23, 9 min 17 s on 8 cores, verdict SIGNOFF OPEN with the two model rows open). The block figures come from `signoff sim signoff/gosmet.toml BENCH --corner CORNER` runs of the same circuits on the same day. Only a last line of SIGNOFF PASS is a sign-off. The rows that are not met or not built stand in `signoff/pending`, which CI prints.
+Every figure is on transistors: the schematic, with junction areas and estimated wire loads, since no layout is drawn yet. The row figures come from one whole sign-off run, `signoff run signoff/gosmet.toml` in `.ci/run` on a clean clone (2026-12-23, 9 min 15 s on 8 cores, verdict SIGNOFF OPEN with the two model rows open). The block figures come from `signoff sim signoff/gosmet.toml BENCH --corner CORNER` runs of the same circuits on the same day. Only a last line of SIGNOFF PASS is a sign-off. The rows that are not met or not built stand in `signoff/pending`, which CI prints.
 
 | Row | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| function_typical | f at 0.6 V, code 64 | 475 to 525 kHz | 499.6 kHz | (372.2 kHz) | (686.3 kHz) |
+| function_typical | f at 0.6 V, code 64 | 475 to 525 kHz | 499.5 kHz | (372.3 kHz) | (686.2 kHz) |
 | function | f(0.6 V) / f(0.05 V), code 64 | 10.8 to 13.2 | 11.06 | 11.17 | 10.82 |
-| trim | error at 0.6 V at 1.62 / 1.8 / 1.98 V, trimmed once at 1.8 V and 27 C | -1 to 1% | -0.32 / 0.11 / 0.41% (code 64) | -0.04 / 0.41 / 0.66% (code 24) | -0.50 / -0.07 / 0.18% (code 125) |
-| trim_mismatch | the same at 1.8 V, ten fixed-seed samples | -1 to 1% | -0.86 to 0.09% (codes 54 to 74) | | |
-| linearity | deviation from the best-fit line, ten inputs | 2% FS | 0.81% | 0.73% | 0.96% |
-| power | at 0.6 V, 1.8 V, 27 C | 30 uW | 22.3 uW (12.4 uA) | | |
-| supply | f change at 0.3 V, 1.62 to 1.98 V | 1.5% | 0.60% | 0.85% | 0.41% |
+| trim | error at 0.6 V at 1.62 / 1.8 / 1.98 V, trimmed once at 1.8 V and 27 C | -1 to 1% | -0.21 / 0.06 / 0.40% (code 64) | -0.87 / -0.39 / -0.20% (code 25) | -0.47 / -0.16 / 0.14% (code 125) |
+| trim_mismatch | the same at 1.8 V, ten fixed-seed samples | -1 to 1% | -0.32 to 0.30% (codes 53 to 74) | | |
+| linearity | deviation from the best-fit line, ten inputs | 2% FS | 0.81% | 0.74% | 0.98% |
+| power | at 0.6 V, 1.8 V, 27 C | 30 uW | 21.5 uW (11.9 uA) | | |
+| supply | f change at 0.3 V, 1.62 to 1.98 V | 1.5% | 0.60% | 0.87% | 0.32% |
 | stability | phase margin at 0.05 / 0.6 V | 55 deg | 89.3 / 88.8 deg | 89.5 / 89.4 deg | 89.2 / 88.2 deg |
 | startup | end of first period after release, at 0.05 / 0.6 V | 2 nominal periods | 0.92 / 1.00 | 1.25 / 1.34 | 0.66 / 0.73 |
 | trim_population | model, 2 ms gate, 30 samples | -1 to 1% | not built | | |
@@ -45,18 +45,18 @@ Every figure is on transistors: the schematic, with junction areas and estimated
 | jitter (stretch) | model estimate at 0.05 V | 0.1% | not built | | |
 | drift (stretch) | gain change 0 to 85 C after a 27 C trim | -2 to 2% | not built | | |
 
-The slow_cold and fast_hot frequencies in parentheses are untrimmed and are not judged, because function_typical holds at tt only. The duty cycle at 0.6 V is 49.3% at tt (49.5% and 49.1% at the two extremes). The worst mismatch sample was trimmed to -0.86%, because its computed code was two steps off and the verify moves only one code. Power includes the IBIAS current and the counter's input inverter.
+The slow_cold and fast_hot frequencies in parentheses are untrimmed and are not judged, because function_typical holds at tt only. The duty cycle at 0.6 V is 49.4% at tt (49.5% and 49.1% at the two extremes). The trim rows run the corners' process, resistor and capacitor models at 27 C. The trim budget is tightest at the slow corner, where one step is about 0.88% because the code is low: the part ends 0.39% low at 1.8 V and the supply moves it another 0.48% at 1.62 V. Power includes the IBIAS current and the counter's input inverter.
 
 ### Block benches
 
 | Bench | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| comparator | tdH / tdL at 0.5 V/us (0.6 V in) | 22.1 / 43.9 ns | 22.9 / 49.6 ns | 22.4 / 36.6 ns |
-| comparator | tdH / tdL at 0.25 V/us (0.3 V in) | 24.3 / 49.2 ns | 24.6 / 59.3 ns | 23.8 / 37.1 ns |
-| comparator | tdH / tdL at 0.042 V/us (0.05 V in) | 6.3 / 23.1 ns | 8.9 / 67.1 ns | 3.7 / -38.1 ns |
-| comparator | full-scale tdL at 1.62 and 1.98 V | 46.0 and 41.0 ns | 49.6 and 44.7 ns | 41.0 and 36.6 ns |
-| comparator | overshoot beyond VH / VL at full scale | 10.9 / 21.8 mV | 11.3 / 24.6 mV | 11.0 / 18.1 mV |
-| comparator | supply current at full scale | 2.68 uA | 1.82 uA | 7.26 uA |
+| comparator | tdH / tdL at 0.5 V/us (0.6 V in) | 22.4 / 43.9 ns | 23.0 / 49.4 ns | 21.9 / 36.5 ns |
+| comparator | tdH / tdL at 0.25 V/us (0.3 V in) | 24.3 / 49.0 ns | 25.3 / 60.2 ns | 23.8 / 37.3 ns |
+| comparator | tdH / tdL at 0.042 V/us (0.05 V in) | 8.2 / 22.6 ns | 8.4 / 66.8 ns | 2.6 / -37.6 ns |
+| comparator | full-scale tdL at 1.62 and 1.98 V | 45.6 and 41.9 ns | 49.4 and 45.3 ns | 40.4 and 36.5 ns |
+| comparator | overshoot beyond VH / VL at full scale | 11.0 / 21.8 mV | 11.3 / 24.4 mV | 10.8 / 18.0 mV |
+| comparator | supply current at full scale | 2.25 uA | 1.71 uA | 5.38 uA |
 | comparator | VCAP input capacitance, charging / discharging | 18.3 / 14.9 fF | 18.5 / 15.2 fF | 19.2 / 15.9 fF |
 | trimcap | C(0), C(64), C(159), switches and open plates included | 2.085, 3.669, 6.024 pF | | |
 | trimcap | one step, and the step from code 63 to 64 | 24.77 fF, 0.85 step | | |
@@ -64,14 +64,14 @@ The slow_cold and fast_hot frequencies in parentheses are untrimmed and are not 
 | vtoi | V(R) - VIN at 0.05 / 0.6 V | 0.72 / -0.06 mV | | |
 | vtoi | charge and sink current over Iin at 0.05 V | 2.027 and 4.066 | | |
 | vtoi | smallest OTA saturation margin | 94 mV | 68 mV | 51 mV |
-| characterize | delay term 2 (tdH + tdL) at 0.5 / 0.6 V, code 64 | 131.3 / 124.4 ns | | |
+| characterize | delay term 2 (tdH + tdL) at 0.5 / 0.6 V, code 64 | 128.3 / 125.5 ns | | |
 
 The delays at the lowest slope are short or negative because each pair trips a few millivolts inside its threshold. That offset is a fixed voltage, so it acts as a gain error, which the trim removes. Two of the plan's comparator budgets are not kept, although every row that depends on them is met:
 
-- tdL at full scale is 43.9 ns at tt against a budget of 40 ns (49.6 ns at slow_cold is within its 50 ns). The low side carries an extra sensing stage and an L=2 mirror (see doc/failures.md).
-- tdL moves 11 to 12% from 1.62 to 1.98 V against a budget of 8%. The supply row still holds with 0.85% at its worst corner against 1.5%.
+- tdL at full scale is 43.9 ns at tt against a budget of 40 ns (49.4 ns at slow_cold is within its 50 ns). The low side carries an extra sensing stage and an L=2 mirror (see doc/failures.md).
+- tdL moves 9 to 11% from 1.62 to 1.98 V against a budget of 8%. The supply row still holds with 0.87% at its worst corner against 1.5%.
 
-The comparator draws 7.3 uA at fast_hot against 2.7 uA at tt, and the cause has not been traced yet. Power is judged at tt only.
+The comparator draws 5.4 uA at fast_hot against 2.3 uA at tt, and the cause has not been traced yet. Power is judged at tt only.
 
 ## Tools
 
