@@ -4,11 +4,12 @@ Writes trim_constants.json into SIGNOFF_DIR; `make trim-constants` copies it int
 """
 
 import json
+import os
 import sys
 
 import numpy as np
 
-from .measure import MeasurementError, find_edges, measure_wave
+from .measure import MeasurementError, measure_wave
 from .post import RELEASE, nominal_period
 from .rawfile import RawFileError, read_plot
 from .spice import SimulationError, environment, reading_deck, run_deck
@@ -51,7 +52,6 @@ def period_and_delay(code, vin, vdd, vh, vl):
 
 
 def main():
-    import os
     vdd = float(os.environ["SIGNOFF_VDD"])
     vh = float(os.environ["SIGNOFF_VH"])
     vl = float(os.environ["SIGNOFF_VL"])

@@ -3,6 +3,7 @@
 from dataclasses import dataclass
 
 import numpy as np
+from scipy import stats
 
 
 class MeasurementError(Exception):
@@ -134,7 +135,7 @@ def linearity_pct(inputs, frequencies):
     frequencies = np.asarray(frequencies, dtype=float)
     if inputs.size < 3 or inputs.size != frequencies.size:
         raise MeasurementError("linearity needs three or more inputs, each with a frequency")
-    slope, offset = np.polyfit(inputs, frequencies, 1)
-    deviation = frequencies - (slope * inputs + offset)
+    fit = stats.linregress(inputs, frequencies)
+    deviation = frequencies - (fit.slope * inputs + fit.intercept)
     worst = np.argmax(np.abs(deviation))
     return abs(deviation[worst]) / frequencies[np.argmax(inputs)] * 100.0
