@@ -27,7 +27,7 @@ VIN ─► OTA ─► lvt follower ─► R 600k ─► VSS           IBIAS ─�
 
 ## Results
 
-Every figure is on transistors: the schematic, with junction areas and estimated wire loads, since no layout is drawn yet. The row figures come from one whole sign-off run, `signoff run signoff/gosmet.toml` in `.ci/run` on a clean clone (2026-12-23, 9 min 15 s on 8 cores, verdict SIGNOFF OPEN with the two model rows open). The block figures come from `signoff sim signoff/gosmet.toml BENCH --corner CORNER` runs of the same circuits on the same day. Only a last line of SIGNOFF PASS is a sign-off. The rows that are not met or not built stand in `signoff/pending`, which CI prints.
+Every figure is on transistors: the schematic, with junction areas and estimated wire loads, since no layout is drawn yet. The row figures come from one whole sign-off run, `signoff run signoff/gosmet.toml` in `.ci/run` on a clean clone (2026-12-23, 8 min 17 s on 8 cores, verdict SIGNOFF OPEN with the two model rows open). The block figures come from `signoff sim signoff/gosmet.toml BENCH --corner CORNER` runs of the same circuits on the same day. Only a last line of SIGNOFF PASS is a sign-off. The rows that are not met or not built stand in `signoff/pending`, which CI prints.
 
 | Row | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
