@@ -61,7 +61,7 @@ xn_keepb keepn NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1
 * The trip device lets go as soon as VCAP turns around, about 10 ns after the decision, and the
 * limited keeper alone can leave the state near mid-rail at fast_hot. CHARGE follows the state
 * two inverters later and kicks it the rest of the way through this capacitor.
-xc_kick  charge state sky130_fd_pr__cap_mim_m3_1 w=2 l=2                                            $ 9 fF against about 8 fF on the state node
+xc_kick  charge state sky130_fd_pr__cap_mim_m3_1 w=2 l=2                                            $ 9 fF against an estimated 8 fF on the state node
 xp_inv   stateb state VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ drives three inverters
 xn_inv   stateb state VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum
 
@@ -75,14 +75,14 @@ xp_chgb  CHGB charge VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.49 a
 xn_chgb  CHGB charge VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ about 10 fF of steering gate
 
 * HAND-OVER DELAY
-* The pairs are swapped about 40 ns after the state changes, once the latch has fully switched,
+* The pairs are swapped some 40 ns (estimated) after the state changes, once the latch has fully switched,
 * so an idle clamp never pulls on a trip node while the latch is still deciding. The delay is
 * outside the timing path, since CHG and OUT come from the fast side.
 xp_hos   handoverp PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ quarter PB unit, 0.25 uA
 xp_ho    handover charge handoverp VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum
 xn_ho    handover charge handovern VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum
 xn_hos   handovern NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ quarter NB unit, 0.25 uA
-xc_ho    handover VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2                                          $ 9 fF, 0.25 uA slews it to mid-rail in about 40 ns
+xc_ho    handover VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2                                          $ 9 fF, 0.25 uA slews it to mid-rail in about 40 ns by hand estimate
 xp_chgl  charging handover VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ drives the enables
 xn_chgl  charging handover VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum
 xp_disl  discharging charging VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ drives the idle clamps

@@ -117,7 +117,7 @@ Two commands do all the work:
 
 ## Trim
 
-The trim code n runs from 0 to 159. The capacitance at code n is 80 + n units, plus about 9 units of comparator gates, drains and wiring on VCAP, so one step is 0.64% of the period at code 64. The production trim, in `gosmet/trim.py`, does only what a tester can do:
+The trim code n runs from 0 to 159. The capacitance at code n is 80 + n units, plus about 9 units of comparator gates, drains and wiring on VCAP, so one step is 0.65% of the period at code 64. The production trim, in `gosmet/trim.py`, does only what a tester can do:
 
 1. Read the frequency at 0.5 V with the nominal code 64 and with code 32, each the mean of ten periods.
 2. Fit T(n) = a (n + n0) + b, which separates the part's own delay term b from its RC slope a.

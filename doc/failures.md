@@ -31,9 +31,17 @@ Each failure met while building Gosmet, with its cause and the fix. Figures come
 
 ## Core
 
-- **Full-scale frequency 11% high at code 64.** With 68 base units the first whole-macro runs gave 557 kHz at 0.6 V (function bench), because the comparator delay (about 20 ns a decision) is half the budget the architecture allowed for. The base array was enlarged to 84 units, computed from the measured delay term (80 ns at 0.6 V, characterize bench) and the VCAP capacitance outside the array (about 7 units). After the comparator changes the delay term grew to 121 ns and the base array went back to 80 units (500.6 kHz).
+- **Full-scale frequency 11% high at code 64.** With 68 base units the first whole-macro runs gave 557 kHz at 0.6 V (function bench), because the comparator delay (about 20 ns a decision) is half the budget the architecture allowed for. The base array was enlarged to 84 units, computed from the measured delay term (80 ns at 0.6 V, characterize bench) and the VCAP capacitance outside the array (about 7 units). After the comparator changes the delay term grew to about 125 ns and the base array went back to 80 units, which gives 499.5 kHz in the signoff run.
 
 ## Trim capacitor
 
 - **Switch count slowed every transient.** The first array gave each unit its own minimum switch, 240 transistors that cost most of the simulation time. One switch a bit, 0.42 um wide for each unit it carries, keeps the same on-resistance times capacitance and off-plate junction for every bit, and the function bench ran three times faster (69 s against 210 s at tt).
 - **Plate wire estimate too large.** With 15 to 30 fF of estimated wire on the coarse bit plates, an open bit still coupled through its wire, and the step from code 63 to 64 fell to 0.43 of a step (trimcap bench). A 90 um met2 run under the array is nearer 4 to 8 fF, which gives 0.85 of a step.
+
+## Benches
+
+These were faults of the testbenches, not of the circuit, and each voided a run until it was mended.
+
+- ngspice read `vin$input.raw` as the variable `input.raw`, so the linearity and supply decks wrote no files. The name is now written `vin{$input}.raw`.
+- The start-up deck computed its stop time in the operating-point plot and then destroyed that plot before the transient. The values are now carried in shell variables.
+- The trim readings first failed on any word "error" in the log, and the operating-point overflow above showed up there. The check stays, and the overflow was removed at its cause.
