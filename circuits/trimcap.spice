@@ -37,7 +37,7 @@ x0 TOP BOTTOM gosmet_trimcap_x32
 x1 TOP BOTTOM gosmet_trimcap_x32
 .ends gosmet_trimcap_x64
 
-.subckt gosmet_trimcap VDD VSS VCAP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7
+.subckt gosmet_trimcap_array VCAP VSS PLATE0 PLATE1 PLATE2 PLATE3 PLATE4 PLATE5 PLATE6 PLATE7
 
 * BASE
 * 80 units. The count sets code 64 to 500 kHz at tt once the comparator delay and the rest of
@@ -46,32 +46,35 @@ xbase64 VCAP VSS gosmet_trimcap_x64
 xbase16 VCAP VSS gosmet_trimcap_x16
 
 * FINE BITS
-xbit0 VCAP plate0 gosmet_trimcap_unit
-xbit1 VCAP plate1 gosmet_trimcap_x2
-xbit2 VCAP plate2 gosmet_trimcap_x4
-xbit3 VCAP plate3 gosmet_trimcap_x8
-xbit4 VCAP plate4 gosmet_trimcap_x16
-xbit5 VCAP plate5 gosmet_trimcap_x32
+xbit0 VCAP PLATE0 gosmet_trimcap_unit
+xbit1 VCAP PLATE1 gosmet_trimcap_x2
+xbit2 VCAP PLATE2 gosmet_trimcap_x4
+xbit3 VCAP PLATE3 gosmet_trimcap_x8
+xbit4 VCAP PLATE4 gosmet_trimcap_x16
+xbit5 VCAP PLATE5 gosmet_trimcap_x32
 
 * COARSE BITS
-xbit6 VCAP plate6 gosmet_trimcap_x32
-xbit7 VCAP plate7 gosmet_trimcap_x64
+xbit6 VCAP PLATE6 gosmet_trimcap_x32
+xbit7 VCAP PLATE7 gosmet_trimcap_x64
+.ends gosmet_trimcap_array
 
-* BOTTOM-PLATE SWITCHES
+.subckt gosmet_trimcap_switches VSS PLATE0 PLATE1 PLATE2 PLATE3 PLATE4 PLATE5 PLATE6 PLATE7
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7
+
 * 0.42 um of width per unit keeps the on-resistance times capacitance the same for every bit
 * (about 0.1 ns), and an open bit hangs a junction in proportion to its weight on its plates.
-xsw0 plate0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsw1 plate1 TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xsw2 plate2 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xsw3 plate3 TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.30 ps=7.30
-xsw4 plate4 TRIM4 VSS VSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.02 ps=14.02
-xsw5 plate5 TRIM5 VSS VSS sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.90 as=3.90 pd=27.46 ps=27.46
-xsw6 plate6 TRIM6 VSS VSS sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.90 as=3.90 pd=27.46 ps=27.46
-xsw7 plate7 TRIM7 VSS VSS sky130_fd_pr__nfet_01v8 w=26.88 l=0.15 ad=7.80 as=7.80 pd=54.34 ps=54.34
+xsw0 PLATE0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsw1 PLATE1 TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsw2 PLATE2 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xsw3 PLATE3 TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.30 ps=7.30
+xsw4 PLATE4 TRIM4 VSS VSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.02 ps=14.02
+xsw5 PLATE5 TRIM5 VSS VSS sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.90 as=3.90 pd=27.46 ps=27.46
+xsw6 PLATE6 TRIM6 VSS VSS sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.90 as=3.90 pd=27.46 ps=27.46
+xsw7 PLATE7 TRIM7 VSS VSS sky130_fd_pr__nfet_01v8 w=26.88 l=0.15 ad=7.80 as=7.80 pd=54.34 ps=54.34
+.ends gosmet_trimcap_switches
 
-* WIRE LOADS
-* estimates for the bottom-plate runs on met2 under the array
-cw_plate5 plate5 VSS 4f
-cw_plate6 plate6 VSS 4f
-cw_plate7 plate7 VSS 8f
+.subckt gosmet_trimcap VDD VSS VCAP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7
+xarray VCAP VSS plate0 plate1 plate2 plate3 plate4 plate5 plate6 plate7 gosmet_trimcap_array
+xswitch VSS plate0 plate1 plate2 plate3 plate4 plate5 plate6 plate7 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7
++ gosmet_trimcap_switches
 .ends gosmet_trimcap
