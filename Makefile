@@ -1,23 +1,36 @@
 CONFIG := signoff/gosmet.toml
+CONFIGS := signoff/gosmet.toml signoff/gosmet_core.toml
+CROSSINGS := benches/crossings.toml
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CORNER ?= tt
+JOBS ?= 8
 
-.PHONY: main test unit signoff bench trim-constants clean
+CROSSING_CORNERS := slow_cold,fast_hot,ss_cold_1v98,ff_hot_1v62,ss_lowpass,ff_highpass,sf_cold_1v62,fs_hot_1v62,sf_hot_1v98,fs_cold_1v98
+BLOCK_BENCHES := bias vtoi stability comparator trimcap
+
+.PHONY: main test unit layout signoff bench trim-constants split crossings mismatch records clean
 
 # frequency against VIN at typical, on transistors
 main:
 	signoff sim $(CONFIG) linearity --corner tt
 
-test: unit signoff
+test: unit layout signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# the open items first, then the whole sign-off; only SIGNOFF PASS on its last line is signed off
+# the drawn core, built and never committed
+layout: build/layout/gosmet_core.gds
+
+build/layout/gosmet_core.gds: layout/*.py
+	$(LAYOUT_PYTHON) layout/core.py $@
+
+# the open items first, then every configuration whole; only SIGNOFF PASS on a last line is signed off
 signoff:
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^$$'
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # one bench at one corner: make bench BENCH=comparator CORNER=tt
 bench:
@@ -25,8 +38,23 @@ bench:
 
 # trim constants from the typical part, copied from the characterization run
 trim-constants:
-	signoff sim $(CONFIG) characterize --corner tt
-	cp build/signoff/gosmet.sim.characterize/spec/characterize/tt/trim_constants.json gosmet/trim_constants.json
+	signoff sim $(CONFIG) characterize --corner tt --out build/characterize
+	cp build/characterize/spec/characterize/tt/trim_constants.json gosmet/trim_constants.json
+
+# full-scale period from 1.62 to 1.98 V, split into ramps and turns
+split:
+	signoff sim $(CONFIG) split --corner $(CORNER) --out build/split
+
+# RECORDS OUTSIDE CI
+# doc/crossings.md and doc/mismatch.md are written from these runs by gosmet/records.py
+
+crossings:
+	signoff sim $(CROSSINGS) $(BLOCK_BENCHES) --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/crossings
+	$(PYTHON) -m gosmet.records crossings build/crossings > doc/crossings.md
+
+mismatch:
+	signoff sim $(CONFIG) function linearity vtoi comparator --corner tt --samples 30 -j $(JOBS) --out build/mismatch
+	$(PYTHON) -m gosmet.records mismatch build/mismatch > doc/mismatch.md
 
 clean:
 	rm -rf build tests/cases/*.raw

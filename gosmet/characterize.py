@@ -1,79 +1,124 @@
-"""Trim constants from the typical part: capacitance offset in steps and the delay law.
+"""Trim constants from the typical part, and the split of the full-scale supply shift.
 
-Writes trim_constants.json into SIGNOFF_DIR; `make trim-constants` copies it into gosmet/.
+`python3 -m gosmet.characterize` writes trim_constants.json into SIGNOFF_DIR, which
+`make trim-constants` copies into gosmet/. `python3 -m gosmet.characterize split` prints how the
+period at 0.6 V and code 64 moves from 1.62 to 1.98 V, ramp by ramp and turn by turn.
 """
 
 import json
 import os
 import sys
+from dataclasses import dataclass
 
 import numpy as np
 
-from .measure import MeasurementError, measure_wave
+from .measure import MeasurementError, crossings, measure_wave
 from .post import RELEASE, nominal_period
 from .rawfile import RawFileError, read_plot
 from .spice import SimulationError, environment, reading_deck, run_deck
-from .trim import NOMINAL_CODE, SECOND_CODE
+from .trim import NOMINAL_CODE, SECOND_CODE, TRIM_VIN, FULL_SCALE_VIN
 
 VCAP = "v(xdut.xcore.vcap)"
 PERIODS = 10
+INSET = 0.1                 # ramps are timed this far inside the window, clear of the turns
 
 
-def crossings(time, voltage, level, rising):
-    above = voltage >= level
-    index = np.flatnonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))
-    fraction = (level - voltage[index]) / (voltage[index + 1] - voltage[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+@dataclass
+class Phases:
+    """Mean times of one period, split at VL + INSET and VH - INSET on VCAP."""
+    period: float
+    rise: float             # VL + INSET to VH - INSET
+    fall: float             # VH - INSET to VL + INSET
+    top: float              # the turn at VH, less its share of the ramps
+    bottom: float           # the turn at VL, less its share of the ramps
 
 
-def period_and_delay(code, vin, vdd, vh, vl):
-    """Mean period, and the part of it that the ramps between VL and VH do not explain."""
+def phases(code, vin, vdd, vh, vl):
     folder, header, netlist = environment()
-    name = f"characterize_n{code}_v{vin * 1000:.0f}"
+    name = f"characterize_n{code}_v{vin * 1000:.0f}_s{vdd * 100:.0f}"
     plot = read_plot(run_deck(folder, name, reading_deck(header, netlist, code, vin, vdd, PERIODS, (VCAP,))))
     time, vcap = plot["time"], plot[VCAP]
     start = RELEASE + 0.5 * nominal_period(vin)
     wave = measure_wave(time, plot["v(out)"], vdd, start=start, periods=PERIODS)
     end = wave.start + wave.periods.sum()
 
-    up_low = crossings(time, vcap, vl, True)
-    up_high = crossings(time, vcap, vh, True)
-    down_high = crossings(time, vcap, vh, False)
-    down_low = crossings(time, vcap, vl, False)
-    ramps = []
+    low, high = vl + INSET, vh - INSET
+    up_low = crossings(time, vcap, low, True)
+    up_high = crossings(time, vcap, high, True)
+    down_high = crossings(time, vcap, high, False)
+    down_low = crossings(time, vcap, low, False)
+    rise, fall, top, bottom = [], [], [], []
     for first in up_low[(up_low >= wave.start) & (up_low < end)]:
-        top = up_high[up_high > first][0]
-        fall = down_high[down_high > top][0]
-        bottom = down_low[down_low > fall][0]
-        ramps.append((top - first) + (bottom - fall))
-    if len(ramps) < PERIODS - 1:
-        raise MeasurementError(f"{len(ramps)} VCAP ramps found in {PERIODS} periods")
-    return wave.period, wave.period - float(np.mean(ramps))
+        upper = up_high[up_high > first][0]
+        turned = down_high[down_high > upper][0]
+        lower = down_low[down_low > turned][0]
+        again = up_low[up_low > lower][0]
+        rise.append(upper - first)
+        fall.append(lower - turned)
+        top.append(turned - upper)
+        bottom.append(again - lower)
+    if len(rise) < PERIODS - 1:
+        raise MeasurementError(f"{len(rise)} VCAP ramps found in {PERIODS} periods")
+
+    # a turn holds INSET of ramp on each side at the ramps' own slopes
+    rise, fall = float(np.mean(rise)), float(np.mean(fall))
+    share = INSET / (high - low) * (rise + fall)
+    return Phases(wave.period, rise, fall, float(np.mean(top)) - share, float(np.mean(bottom)) - share)
 
 
-def main():
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    vh = float(os.environ["SIGNOFF_VH"])
-    vl = float(os.environ["SIGNOFF_VL"])
+def corner():
+    return float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VH"]), float(os.environ["SIGNOFF_VL"])
+
+
+def constants():
+    vdd, vh, vl = corner()
+    nominal = phases(NOMINAL_CODE, TRIM_VIN, vdd, vh, vl)
+    second = phases(SECOND_CODE, TRIM_VIN, vdd, vh, vl)
+    full = phases(NOMINAL_CODE, FULL_SCALE_VIN, vdd, vh, vl)
+    full_second = phases(SECOND_CODE, FULL_SCALE_VIN, vdd, vh, vl)
+
+    # ramp time grows as n + offset
+    ratio = (nominal.rise + nominal.fall) / (second.rise + second.fall)
+    offset = (NOMINAL_CODE - SECOND_CODE * ratio) / (ratio - 1)
+    steps = NOMINAL_CODE - SECOND_CODE
+    slope_trim = (nominal.period - second.period) / steps
+    slope_full = (full.period - full_second.period) / steps
+    delay_trim = nominal.period - slope_trim * (NOMINAL_CODE + offset)
+    delay_full = full.period - slope_full * (NOMINAL_CODE + offset)
+    values = {"offset_codes": round(offset, 3), "delay_ratio": round(delay_full / delay_trim, 4),
+              "slope_ratio": round(slope_full / slope_trim, 5),
+              "source": "generated by make trim-constants (gosmet/characterize.py at tt)"}
+    print(f"delay_0v5_ns = {delay_trim * 1e9:.4g}")
+    print(f"delay_0v6_ns = {delay_full * 1e9:.4g}")
+    for key in ("offset_codes", "delay_ratio", "slope_ratio"):
+        print(f"{key} = {values[key]:.6g}")
+    (environment()[0] / "trim_constants.json").write_text(json.dumps(values, indent=2) + "\n")
+
+
+def split():
+    _, vh, vl = corner()
+    ends = {vdd: phases(NOMINAL_CODE, FULL_SCALE_VIN, vdd, vh, vl) for vdd in (1.62, 1.8, 1.98)}
+    low, middle, high = ends[1.62], ends[1.8], ends[1.98]
+    window = (vh - vl) / (vh - vl - 2 * INSET)
+    parts = {"charge": window * (high.rise - low.rise), "discharge": window * (high.fall - low.fall),
+             "turn_high": high.top - low.top, "turn_low": high.bottom - low.bottom}
+    for name, value in parts.items():
+        print(f"shift_{name}_pct = {100 * value / middle.period:.4g}")
+    print(f"shift_period_pct = {100 * (high.period - low.period) / middle.period:.4g}")
+    for vdd, part in ends.items():
+        tag = f"{vdd * 100:.0f}"
+        print(f"turn_high_{tag}_ns = {part.top * 1e9:.4g}")
+        print(f"turn_low_{tag}_ns = {part.bottom * 1e9:.4g}")
+        print(f"f_{tag}_khz = {1e-3 / part.period:.6g}")
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
     try:
-        period_nominal, delay_nominal = period_and_delay(NOMINAL_CODE, 0.5, vdd, vh, vl)
-        period_second, delay_second = period_and_delay(SECOND_CODE, 0.5, vdd, vh, vl)
-        _, delay_full = period_and_delay(NOMINAL_CODE, 0.6, vdd, vh, vl)
+        split() if argv == ["split"] else constants()
     except (SimulationError, MeasurementError, RawFileError, IndexError) as error:
         print(f"characterization failed: {error}", file=sys.stderr)
         return 1
-
-    # ramp time grows as n + offset
-    ratio = (period_nominal - delay_nominal) / (period_second - delay_second)
-    offset = (NOMINAL_CODE - SECOND_CODE * ratio) / (ratio - 1)
-    delay_ratio = delay_full / delay_nominal
-    print(f"delay_0v5_ns = {delay_nominal * 1e9:.4g}")
-    print(f"delay_0v6_ns = {delay_full * 1e9:.4g}")
-    print(f"offset_codes = {offset:.5g}")
-    print(f"delay_ratio = {delay_ratio:.5g}")
-    constants = {"offset_codes": round(offset, 3), "delay_ratio": round(delay_ratio, 4),
-                 "source": "generated by make trim-constants (gosmet/characterize.py at tt)"}
-    (environment()[0] / "trim_constants.json").write_text(json.dumps(constants, indent=2) + "\n")
     return 0
 
 

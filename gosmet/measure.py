@@ -32,6 +32,16 @@ class Wave:
     low_times: np.ndarray
 
 
+def crossings(time, voltage, level, rising):
+    """Times at which voltage crosses level in one direction, interpolated between points."""
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    above = voltage >= level
+    index = np.flatnonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))
+    fraction = (level - voltage[index]) / (voltage[index + 1] - voltage[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
 def find_edges(time, voltage, vdd, invert=False):
     """Edges confirmed by hysteresis at 0.3 and 0.7 VDD, timed at their VDD/2 crossing."""
     time = np.asarray(time, dtype=float)

@@ -6,10 +6,12 @@ from pathlib import Path
 
 import numpy as np
 
+from . import capacitance
 from .measure import MeasurementError, first_period_ratio, linearity_pct, measure_wave, shift_pct
 from .rawfile import RawFileError, read_plot
 
-RELEASE = 200e-9            # VINIT release in every transistor bench
+RELEASE = 200e-9            # VINIT release in every macro bench
+CORE_RELEASE = 300e-9       # VINIT release in the core bench
 FULL_SCALE_HZ = 500e3       # nominal frequency at 0.6 V
 FULL_SCALE_VIN = 0.6
 LINEARITY_INPUTS = np.linspace(0.05, 0.6, 10)
@@ -105,8 +107,26 @@ def startup():
     emit("first_period_ratio", ratio)
 
 
+def core():
+    vl, vh = float(os.environ["SIGNOFF_VL"]), float(os.environ["SIGNOFF_VH"])
+    charge = read_plot(folder() / "reset_charge.raw")
+    discharge = read_plot(folder() / "reset_discharge.raw")
+    # the VL source delivers the net discharge current and takes the charging current
+    charge_current = capacitance.clamp_current(charge["time"], charge["i(vvl)"])
+    discharge_current = -capacitance.clamp_current(discharge["time"], discharge["i(vvl)"])
+    slopes = {}
+    for word in capacitance.WORDS:
+        plot = read_plot(folder() / f"ramp{word}.raw")
+        slopes[word] = capacitance.ramps(plot["time"], plot["v(xdut.vcap)"], vl, vh, CORE_RELEASE)
+    table = capacitance.capacitances(charge_current, discharge_current, slopes)
+    emit("charge_ua", charge_current * 1e6)
+    emit("discharge_ua", discharge_current * 1e6)
+    for name, value in capacitance.summary(table).items():
+        emit(name, value)
+
+
 BENCHES = {"function": function, "linearity": linearity, "supply": supply_shift, "power": power,
-           "startup": startup}
+           "startup": startup, "core": core}
 
 
 def main(argv=None):

@@ -1,6 +1,7 @@
 """Transistor readings of the macro for command benches, through signoff's header and netlist."""
 
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -24,12 +25,23 @@ def environment():
         raise SimulationError(f"{error.args[0]} is not set; run this through signoff") from error
 
 
+def subcircuits(path):
+    return set(re.findall(r"^\s*\.subckt\s+(\S+)", Path(path).read_text(errors="replace"), re.M | re.I))
+
+
+def parents(netlist):
+    """The parent files whose cells signoff's netlist does not already hold, drawn or not."""
+    held = {name.lower() for name in subcircuits(netlist)}
+    return [ROOT / parent for parent in PARENTS
+            if not {name.lower() for name in subcircuits(ROOT / parent)} & held]
+
+
 def reading_deck(header, netlist, code, vin, vdd, periods, extra_saves=()):
     """A transient of the whole macro at one code, input and supply."""
     period = nominal_period(vin)
     stop = RELEASE + (periods + 2.5) * 1.3 * period
     saves = " ".join(("v(out)", "v(vin_source)", "v(vdd)", *extra_saves))
-    includes = "\n".join(f".include {ROOT / parent}" for parent in PARENTS)
+    includes = "\n".join(f".include {parent}" for parent in parents(netlist))
     return f"""* gosmet reading at code {code}, {vin} V in, {vdd} V supply
 .include {header}
 .include {netlist}

@@ -25,6 +25,7 @@ class TrimConstants:
     """
     offset_codes: float     # whole VCAP capacitance at code 0, in steps
     delay_ratio: float      # delay term at 0.6 V over the one at 0.5 V
+    slope_ratio: float      # period per step at 0.6 V over the one at 0.5 V
     source: str = ""
 
     def capacitance(self, code):
@@ -34,7 +35,8 @@ class TrimConstants:
 def load_constants(path=CONSTANTS_FILE):
     with open(path) as handle:
         values = json.load(handle)
-    return TrimConstants(values["offset_codes"], values["delay_ratio"], values.get("source", ""))
+    return TrimConstants(values["offset_codes"], values["delay_ratio"], values["slope_ratio"],
+                         values.get("source", ""))
 
 
 def code_to_word(code):
@@ -60,7 +62,11 @@ class TrimResult:
 
 
 def trim(read, constants):
-    """Trim one part. read(code, vin) returns the measured frequency in Hz."""
+    """Trim one part. read(code, vin) returns the measured frequency in Hz.
+
+    The reader writes each code with VINIT asserted and reads only after one settling period,
+    because a code written while the part runs dumps an open plate's charge onto VCAP.
+    """
     readings = []
 
     def reading(code, vin):
@@ -80,7 +86,8 @@ def trim(read, constants):
     delay_term = period_nominal - slope * constants.capacitance(NOMINAL_CODE)
 
     # CODE FOR 500 KHZ AT FULL SCALE
-    slope_full = slope * TRIM_VIN / FULL_SCALE_VIN
+    # The series resistor's share of the slope does not scale with 1/VIN, so the ratio is characterised.
+    slope_full = slope * constants.slope_ratio
     delay_full = delay_term * constants.delay_ratio
     capacitance = (1.0 / TARGET_HZ - delay_full) / slope_full
     code = round(capacitance - constants.offset_codes)

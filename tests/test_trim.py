@@ -6,14 +6,19 @@ from gosmet.trim import (MAX_CODE, TARGET_HZ, TrimConstants, TrimError, code_to_
 # a part with 1.87 pF at code 0 and 24.85 fF steps, parasitics included
 BASE_FF = 1870.0
 UNIT_FF = 24.85
-CONSTANTS = TrimConstants(offset_codes=BASE_FF / UNIT_FF, delay_ratio=1.0)
+CONSTANTS = TrimConstants(offset_codes=BASE_FF / UNIT_FF, delay_ratio=1.0, slope_ratio=0.5 / 0.6)
+
+# 10 kohm in series with the capacitor, which takes 4 Rc C off every period
+SERIES_OHM = 10e3
+SERIES_CONSTANTS = TrimConstants(offset_codes=BASE_FF / UNIT_FF, delay_ratio=1.0,
+                                 slope_ratio=(600e3 * 0.5 / 0.6 - 4 * SERIES_OHM) / (600e3 - 4 * SERIES_OHM))
 
 
-def plant(scale, unit_scale=1.0, delay=80e-9):
-    """Synthetic part: R C (VH - VL) / VIN plus a constant delay term, scaled capacitance."""
+def plant(scale, unit_scale=1.0, delay=80e-9, series=0.0):
+    """Synthetic part: R C (VH - VL) / VIN - 4 Rc C plus a constant delay term, scaled capacitance."""
     def read(code, vin):
         capacitance = scale * (BASE_FF + unit_scale * code * UNIT_FF) * 1e-15
-        return 1.0 / (600e3 * capacitance * 0.5 / vin + delay)
+        return 1.0 / ((600e3 * 0.5 / vin - 4 * series) * capacitance + delay)
     return read
 
 
@@ -76,3 +81,20 @@ def test_verify_moves_one_code_and_keeps_the_better():
 def test_dead_part_fails():
     with pytest.raises(TrimError):
         trim(lambda code, vin: 0.0, CONSTANTS)
+
+
+def test_series_resistor_is_carried_by_the_slope_ratio():
+    # the characterised ratio lands the computed code, and the ideal 5/6 lands it two codes off
+    part = plant(1.0, delay=100e-9, series=SERIES_OHM)
+    carried = trim(part, SERIES_CONSTANTS)
+    assert len(carried.readings) == 3
+    assert abs(carried.error_pct) < 0.3
+    ideal = trim(part, CONSTANTS)
+    assert ideal.readings[2][0] <= carried.code - 2
+
+
+@pytest.mark.parametrize("scale, codes", [(0.75, (140, 159)), (1.85, (0, 20))])
+def test_series_resistor_at_both_ends_of_the_code_range(scale, codes):
+    result = trim(plant(scale, series=SERIES_OHM), SERIES_CONSTANTS)
+    assert codes[0] <= result.code <= codes[1]
+    assert abs(result.error_pct) < 0.5
