@@ -1,0 +1,31 @@
+import io
+
+import pytest
+
+from gosmet.records import figures, mismatch
+
+
+def write_run(folder, text):
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(text)
+
+
+def test_figures_read_only_name_number_lines(tmp_path):
+    write_run(tmp_path / "run", "Circuit: x\nspan_ratio = 11.5\nnote = seven\nf_fs_khz = 4.99e+02\n")
+    assert figures(tmp_path / "run") == {"span_ratio": 11.5, "f_fs_khz": 499.0}
+
+
+def test_mismatch_spread_and_failed_sample(tmp_path):
+    for sample, value in ((1, 10.0), (2, 12.0), (3, None)):
+        write_run(tmp_path / "spec" / "function" / f"tt_sample_{sample}",
+                  "" if value is None else f"span_ratio = {value}\n")
+    out = io.StringIO()
+    mismatch(tmp_path, out)
+    text = out.getvalue()
+    assert "| span_ratio | 10 | 12 | 11 | 1.414 |" in text
+    assert "Failed samples: 3." in text
+
+
+def test_not_an_output_folder_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        mismatch(tmp_path, io.StringIO())
