@@ -1,4 +1,4 @@
-* gosmet bias rails against unit loads
+* gosmet bias rails against unit loads and the comparator's PC cascode
 vdd vdd 0 {vdd}
 ibias vdd nb 1u
 rbias vdd nb 100meg
@@ -13,6 +13,15 @@ vnc vdd dc 0
 xp1 dp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vp dp 0 0
 
+* PC LOAD
+* Only the comparator's low-pair tail cascode sits on PC. VINIT holds the comparator with the low pair
+* enabled and VCAP at VL, the point where that pair decides.
+vvcap vcap 0 {vl}
+vvh vh 0 {vh}
+vvl vl 0 {vl}
+vvinit vinit 0 {vdd}
+xcomp vdd 0 vcap vh vl vinit nb nc pb pc chg chgb out gosmet_comparator
+
 .control
 op
 echo "nb_v = $&v(nb)"
@@ -24,5 +33,17 @@ let in = i(vn)*1e6
 let ip = i(vp)*1e6
 echo "nmos_unit_ua = $&in"
 echo "pmos_unit_ua = $&ip"
+
+* PB RAIL CURRENT
+* the diode's own current, free of the unit load's drain voltage
+let pb_rail = 1e6*abs(@m.xb.xp_ref.msky130_fd_pr__pfet_01v8_lvt[id])
+echo "pb_rail_ua = $&pb_rail"
+
+* MARGINS ON PC
+foreach device xp_lcasc xp_ltail
+  set path = m.xcomp.{$device}.msky130_fd_pr__pfet_01v8_lvt
+  let margin = 1000*(abs(@{$path}[vds]) - abs(@{$path}[vdsat]))
+  echo "pc_margin_mv_{$device} = $&margin"
+end
 .endc
 .end

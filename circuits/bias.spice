@@ -8,7 +8,10 @@ xn_ref IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.
 
 * PMOS RAIL
 * half current into a half-width diode, so a W=4 L=2 lvt source gives 1 uA
-xn_pb  PB IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The NB copy is self-cascoded, so PB no longer follows VDD. A cascode gate from NC would close a loop
+* through PB with a state of no current, and the bias block would need a start-up circuit.
+xn_pb  PBX IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=2 ad=0.35 as=0.35 pd=2.98 ps=2.98    ; wider for the 0.1 V it keeps
+xn_pbc PB IBIAS PBX VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58     ; self-cascode top
 xp_ref PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58    ; half of a W=4 unit
 
 * NMOS CASCODE GATE

@@ -5,21 +5,21 @@
 
 * CHARGING OUTPUT
 * two copies of the mirror's input stack give 2 Iin, always on
-xp_chg0  chg0 PGATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58          ; mirror device
-xp_chgc0 VCAP PGATE chg0 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58      ; self-cascode top
-xp_chg1  chg1 PGATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58          ; mirror device
-xp_chgc1 VCAP PGATE chg1 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58      ; self-cascode top
+xp_chg0  chg0 PGATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=20 ad=13.92 as=13.92 pd=96.58 ps=96.58     ; mirror device
+xp_chgc0 VCAP PGATE chg0 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58     ; self-cascode top
+xp_chg1  chg1 PGATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=20 ad=13.92 as=13.92 pd=96.58 ps=96.58     ; mirror device
+xp_chgc1 VCAP PGATE chg1 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58     ; self-cascode top
 
 * DISCHARGING SINK
 * four copies of the sink reference give 4 Iin into SINK
-xn_sinkc0 SINK NGATE sink0 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58         ; self-cascode top
-xn_sink0  sink0 NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58            ; sink device
-xn_sinkc1 SINK NGATE sink1 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58         ; copy of xn_sinkc0
-xn_sink1  sink1 NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58            ; copy of xn_sink0
-xn_sinkc2 SINK NGATE sink2 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58         ; copy of xn_sinkc0
-xn_sink2  sink2 NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58            ; copy of xn_sink0
-xn_sinkc3 SINK NGATE sink3 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58         ; copy of xn_sinkc0
-xn_sink3  sink3 NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58            ; copy of xn_sink0
+xn_sinkc0 SINK NGATE sink0 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58         ; self-cascode top
+xn_sink0  sink0 NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58           ; sink device
+xn_sinkc1 SINK NGATE sink1 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58         ; copy of xn_sinkc0
+xn_sink1  sink1 NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58           ; copy of xn_sink0
+xn_sinkc2 SINK NGATE sink2 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58         ; copy of xn_sinkc0
+xn_sink2  sink2 NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58           ; copy of xn_sink0
+xn_sinkc3 SINK NGATE sink3 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58         ; copy of xn_sinkc0
+xn_sink3  sink3 NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58           ; copy of xn_sink0
 
 * STEERING
 * The sink never stops: while charging it is steered to VDD, so its cascode node does not

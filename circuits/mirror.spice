@@ -2,21 +2,26 @@
 
 .subckt gosmet_mirror VDD VSS IN NGATE
 
-* Both mirrors are self-cascoded: each cascode shares its device's gate and has 16 times its W/L, so the device keeps about 0.1 V.
+* Both mirrors are self-cascoded: each cascode shares its device's gate, so no cascode bias has to span 83 nA to 1 uA.
 * A cascode gate from PC would leave the input cascode in triode at fast_hot and low current, because lvt |Vth| is only 0.21 V there.
 * The core copies these pairs exactly and ties their gates to IN and NGATE.
+* A ratio error that stays the same over the range is a gain error, which the trim removes. The devices are
+* long and large so that the error does not move with the current, about 0.25% sigma from 83 nA to 1 uA for
+* each PMOS and 0.16% for each NMOS by the kit's coefficients (estimate).
 
 * MIRROR INPUT
-* W/L of 1 keeps IN near 0.85 V at slow_cold and 1 uA, and the area serves matching
-xp_in PIN IN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp_incas IN IN PIN VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* W/L of 2.4 keeps the stack at 0.18 V or more at 83 nA and fs_hot_1v62. At W/L of 24 the charge ratio moved 5% over the range at fast_hot.
+xp_in PIN IN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=20 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xp_incas IN IN PIN VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58    ; ten times the W/L, small drain on VCAP in the core
 
 * UNIT COPY
-xp_copy PCOPY IN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp_copycas NGATE IN PCOPY VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xp_copy PCOPY IN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=20 ad=13.92 as=13.92 pd=96.58 ps=96.58    ; copy of xp_in
+xp_copycas NGATE IN PCOPY VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58    ; copy of xp_incas, cascoded since a sink error counts twice
 
 * SINK REFERENCE
-* long and narrow for matching and low gm per current, since the sink error counts twice
-xn_ref NMID NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn_refcas NGATE NGATE NMID VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* W/L of 1, so gm over I at 83 nA, which sets the jitter, is only about 5% above the first cut's.
+* A W=64 cascode kept xn_ref saturated but put 0.36 pF more on VCAP while discharging (core bench), so xn_ref
+* runs at about its saturation voltage under a narrow cascode instead.
+xn_ref NMID NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xn_refcas NGATE NGATE NMID VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58    ; 16 times the W/L
 .ends gosmet_mirror

@@ -10,11 +10,10 @@ xota VDD VSS VIN INN GATE NB NC PB gosmet_ota
 xn_follow DRAIN GATE SOURCE VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * INPUT RESISTOR
-* six 100 kohm segments, length set by simulation for 600 kohm at tt, and 0.1 V per segment keeps the voltage coefficient small
-xr1 SOURCE R1 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=31.70
-xr2 R1 R2 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=31.70
-xr3 R2 R3 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=31.70
-xr4 R3 R4 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=31.70
-xr5 R4 R5 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=31.70
-xr6 R5 VSS VSS sky130_fd_pr__res_xhigh_po w=0.69 l=31.70
+* One strip, length set by simulation for 600 kohm at tt. The kit's res_xhigh_po turns negative above some
+* hundreds of volts, and on mismatch samples the operating point settled there, with the follower off and the
+* inner nodes of a six-segment string near 1e9 V. The strip has no inner node, and the drain junction of an idle
+* PMOS holds SOURCE below VDD. The kit's pd2nw diode moved the follower current by up to 7% in that place.
+xr SOURCE VSS VSS sky130_fd_pr__res_xhigh_po w=0.69 l=190.2
+xp_clamp SOURCE VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends gosmet_vtoi
