@@ -9,6 +9,7 @@ LAYERS = {
     "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "urpm": (79, 20),
 }
 PINS = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
 TEXTS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
@@ -320,3 +321,41 @@ def label(cell, metal, box, text):
     cell.shapes(layout.layer(*PINS[metal])).insert(db.DBox(box.left, box.bottom, box.right, box.top))
     x, y = box.center
     cell.shapes(layout.layer(*TEXTS[metal])).insert(db.DText(text, snap(x), snap(y)))
+
+
+# RESISTOR
+
+@dataclass
+class Resistor:
+    """A drawn res_xhigh_po: the met1 over each head, lower first."""
+    heads: list
+
+
+HEAD = 2.08  # head length past the body, contact slot 0.19 by 2.0
+
+
+def xhigh_po(cell, x, y, length, width=0.69):
+    """A vertical res_xhigh_po whose body of length and width starts at y, centred on x.
+
+    Each head holds one 0.19 by 2.0 contact slot, covered by li, mcons and met1. The body is marked
+    on poly.res (66/13), so its drawn length is the length that extraction reports.
+    """
+    half = width / 2
+    bottom, top = y - HEAD, y + length + HEAD
+    rect(cell, "poly", x - half, bottom, x + half, top)
+    cell.shapes(cell.layout().layer(66, 13)).insert(db.DBox(snap(x - half), snap(y), snap(x + half), snap(y + length)))
+    for name in ("urpm", "psdm"):
+        rect(cell, name, x - half - 0.29, bottom - 0.2, x + half + 0.29, top + 0.2)
+    rect(cell, "npc", x - half - 0.095, bottom - 0.095, x + half + 0.095, top + 0.095)
+    heads = []
+    for low, high in ((bottom, y), (y + length, top)):
+        inner = (high - 0.08 - 2.0, high - 0.08) if low == bottom else (low + 0.08, low + 2.08)
+        rect(cell, "licon", x - 0.095, inner[0], x + 0.095, inner[1])
+        rect(cell, "li", x - half, low, x + half, high)
+        span = fits(inner[1] - inner[0], 0.17, 0.19, 0.06)
+        start = snap((inner[0] + inner[1]) / 2 - (span * 0.36 - 0.19) / 2)
+        for column in (-0.18, 0.18):
+            for n in range(span):
+                rect(cell, "mcon", x + column - 0.085, start + n * 0.36, x + column + 0.085, start + n * 0.36 + 0.17)
+        heads.append(rect(cell, "met1", x - half + 0.05, start - 0.06, x + half - 0.05, start + span * 0.36 - 0.19 + 0.06))
+    return Resistor(heads)

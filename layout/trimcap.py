@@ -70,8 +70,9 @@ def center(grid):
 
 def placement(base=BASE_UNITS):
     """{(column, row): net} of the inner grid: bit0 to bit7, base or spare."""
-    if not 80 <= base <= 97:
-        raise ValueError("the base array holds 80 to 97 units")
+    spares = (96 - base + base % 2) // 2
+    if base > 97 or spares > len(SPARE_ORDER):
+        raise ValueError(f"the base array holds {97 - 2 * len(SPARE_ORDER)} to 97 units")
     nets = {}
     for column, bit in BIT_COLUMNS.items():
         for row in range(SIDE):
@@ -83,7 +84,6 @@ def placement(base=BASE_UNITS):
         for row in range(SIDE):
             nets[column, row] = "base"
     nets[7, 8] = "base" if base % 2 else "spare"
-    spares = (96 - base + base % 2) // 2
     for column, row in SPARE_ORDER[:spares]:
         nets[column, row] = nets[SIDE - 1 - column, SIDE - 1 - row] = "spare"
     return nets

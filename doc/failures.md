@@ -13,6 +13,20 @@ Each failure met while building Gosmet, with its cause and the fix. Figures come
 - **Follower too wide.** With W=4 the output cascode xn_casb kept only 17 mV at fast_hot and 0.05 V in, because the follower gate sat too low. W=2 raises it to 51 mV while slow_cold at 0.6 V keeps 68 mV.
 - **Fixed-gate PMOS cascode mirror.** The lvt Vsg is only 0.24 V at 83 nA and fast_hot, so no fixed cascode gate keeps both devices saturated from 83 nA to 1 uA. The mirror and its copies are self-cascoded (the cascode has 16 times the W/L of its device and shares its gate).
 
+- **Offset of the whole chain.** Ten fixed-seed samples at tt moved f(0.05 V) from 31.6 to 65.8 kHz and the span from 8.0 to 15.5 (function bench), because the W=4 L=1 lvt pair and the short folding sinks and loads gave about 10 mV sigma at the input. The pair is now W=140 L=4, the sinks two L=20 devices in series and the loads L=16 in strong inversion, which gives 0.85 mV sigma over ten samples and 0.58 mV over thirty (vtoi bench).
+- **False operating point in the input resistor.** On some mismatch samples the operating point settled with the follower off, SOURCE near 1e5 V and the inner nodes of the six-segment string near 1e9 V, because the kit's res_xhigh_po body turns negative above some hundreds of volts. One strip has no inner node, and the drain junction of an idle pfet_01v8 holds SOURCE below VDD.
+- **The kit's diode as that clamp.** sky130_fd_pr__diode_pd2nw_05v5 on SOURCE moved the follower current by -7% at 1 um2 while reporting 2 pA, so its operating point did not balance. The pfet_01v8 drain junction replaced it.
+- **Folding sinks starved at fast_hot.** L=20 sinks copied from NB carried no more than the pair at fast_hot and the loop gain fell to 12 dB, because the NB copies and the PB-fed tail move apart over the corners. The sinks now mirror a PB copy (SREF).
+- **Output cascode at fast_hot.** With NC on its gate the output cascode kept 31 mV at fast_hot and 0.05 V in, whatever its size. lvt cascodes on SREF keep 78 mV or more.
+- **Long OTA loads.** L=20 loads put the load mirror's pole near 250 kHz and the phase margin fell to 63 degrees at fast_hot. L=16 with about 4 pF of compensation gives 71 degrees or more.
+
+## Mirrors
+
+- **Ratios that moved with the current.** The W=4 L=4 copies ran near strong inversion at 1 uA and in weak inversion at 83 nA, so their ratio errors changed over the range (3.7% sigma for the charging ratio). The stacks are now long (L=20) self-cascoded devices of large area, with 0.22% sigma for the charging ratio change over ten samples (vtoi bench).
+- **Wide PMOS mirror at hot corners.** A W/L of 24 kept the input stack in weak inversion but left it only 0.05 V at fs_hot_1v62 and 83 nA, with its cascode in triode, and the charging ratio moved 22% over the range. W/L of 2.4 brings that to -0.44%.
+- **Wide sink cascode.** A W=64 cascode put 0.36 pF more on VCAP while discharging (core bench), pulled the full-scale frequency down 4.2% and the duty cycle to 47.3%. A W=16 cascode leaves 0.04 pF.
+- **PB followed the supply.** The uncascoded NB copy that feeds PB let the rail gain 3.5% from 1.62 to 1.98 V. It is self-cascoded now (+0.75%).
+
 ## Comparator
 
 - **Low-side delay moved with the supply.** The first cut's tdL moved 9.6% from 1.62 to 1.98 V and tripped about 4 mV early (comparator bench), because the NMOS mirror outputs of the PMOS pair sat near VDD and their drain voltage followed the supply. The mirrors were cascoded from NC.
@@ -34,6 +48,13 @@ Each failure met while building Gosmet, with its cause and the fix. Figures come
 - **Full-scale frequency 11% high at code 64.** With 68 base units the first whole-macro runs gave 557 kHz at 0.6 V (function bench), because the comparator delay (about 20 ns a decision) is half the budget the architecture allowed for. The base array was enlarged to 84 units, computed from the measured delay term (80 ns at 0.6 V, characterize bench) and the VCAP capacitance outside the array (about 7 units). After the comparator changes the delay term grew to about 125 ns and the base array went back to 80 units, which gives 499.5 kHz in the signoff run.
 
 ## Trim capacitor
+
+- **Met4 over the whole plate.** With each top plate's met4 pad over its bottom plate, Magic counted met4-to-met3 overlap under the capm, 1.3 fF from each plate to VCAP, and C(64) came to 4.06 pF against 3.67 pF on the schematic. One via3 at the unit's edge, fed from VCAP strips in the channels, cut it to 0.4 fF a unit.
+- **Fine bits' trunks out of proportion.** Common centroid puts the fine bits at the centre, so each needs a 40 to 80 um trunk to its switch, and Magic gave bit 0's plate 11 fF to VSS against about 1.1 fF a unit for bit 7. An open bit's weight drops by its plate's capacitance to VSS less its capacitance to VCAP, so each bit is balanced with VCAP lines beside its trunk and a VCAP met1 strip under it.
+- **Fine trunks side by side.** Adjacent fine trunks coupled about 5 fF, so one bit's weight depended on another's state. Separator lines between the trunks bring the coupling under 1.4 fF.
+- **A floating balancing strip.** The VCAP met1 line stopped short of column 12, so bit 6's balancing strip floated and carry 63 to 64 read 1.15 steps on the extracted array. Extending the line mended it.
+- **Implant gap.** Fine switches 0.4 um apart left nsdm gaps under 0.38 um (KLayout nsdm.1). One implant covers the fine switch row.
+- **Kit-rule plate estimates.** Hand estimates from the tech file's coefficients missed Magic's extracted plate capacitance by up to 20 fF (plate 7), which alone moves a carry by half a step. The balance was set on Magic's figures.
 
 - **Switch count slowed every transient.** The first array gave each unit its own minimum switch, 240 transistors that cost most of the simulation time. One switch a bit, 0.42 um wide for each unit it carries, keeps the same on-resistance times capacitance and off-plate junction for every bit, and the function bench ran three times faster (69 s against 210 s at tt).
 - **Plate wire estimate too large.** With 15 to 30 fF of estimated wire on the coarse bit plates, an open bit still coupled through its wire, and the step from code 63 to 64 fell to 0.43 of a step (trimcap bench). A 90 um met2 run under the array is nearer 4 to 8 fF, which gives 0.85 of a step.
