@@ -14,8 +14,10 @@ xp1 dp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps
 vp dp 0 0
 
 * PC LOAD
-* Only the comparator's low-pair tail cascode sits on PC. VINIT holds the comparator with the low pair
-* enabled and VCAP at VL, the point where that pair decides.
+* The comparator's summing cascodes and its sense cascode sit on PC. VINIT holds the comparator with VCAP at VL,
+* where the low pair is balanced and the sense output may sit at either rail, so only the summing
+* cascodes' margins are printed.
+.include $ROOT/circuits/comparator.spice
 vvcap vcap 0 {vl}
 vvh vh 0 {vh}
 vvl vl 0 {vl}
@@ -40,7 +42,7 @@ let pb_rail = 1e6*abs(@m.xb.xp_ref.msky130_fd_pr__pfet_01v8_lvt[id])
 echo "pb_rail_ua = $&pb_rail"
 
 * MARGINS ON PC
-foreach device xp_lcasc xp_ltail
+foreach device xp_k1 xp_k2
   set path = m.xcomp.{$device}.msky130_fd_pr__pfet_01v8_lvt
   let margin = 1000*(abs(@{$path}[vds]) - abs(@{$path}[vdsat]))
   echo "pc_margin_mv_{$device} = $&margin"

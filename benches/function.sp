@@ -7,7 +7,7 @@
 
 .control
 save v(out) v(vin_source) v(vdd)
-tran 1n 13u
+tran 1n 16u
 write full_scale.raw v(out) v(vin_source) v(vdd)
 destroy all
 

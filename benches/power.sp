@@ -7,7 +7,7 @@
 
 .control
 save v(out) v(vin_source) v(vdd) i(vdd)
-tran 1n 13u
+tran 1n 16u
 write power.raw v(out) v(vin_source) v(vdd) i(vdd)
 .endc
 .end

@@ -1,94 +1,128 @@
 .subckt gosmet_comparator VDD VSS VCAP VH VL VINIT NB NC PB PC CHG CHGB OUT
 
+* LOCAL PMOS RAIL
+* T sources and the PMOS tail run from their own diode, fed by an NB copy, so their currents do not follow VDD as PB does
+xn_pbias pbias NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ quarter NB unit, 0.25 uA
+xp_pbias pbias pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ strong inversion, unit of the T sources
+
 * HIGH THRESHOLD PAIR
-* enabled while charging
-xn_hen   ntail charging VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ enable, a few mV at 1 uA
-xn_htail ncom NB ntail VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one NB unit, 1 uA
-xn_hcap  hcap VCAP ncom VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt keeps 0.35 V on the tail at VH
-xn_href  href VH ncom VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matched to xn_hcap
-xp_hcapd hcap hcap VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small gates for a fast mirror pole
-xp_hcapo hightrip hcap VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1:1, low drain load on hightrip
-xp_hrefd href href VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matched to xp_hcapd
-xp_hrefo hfold href VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1:1
-xn_hfold hfold hfold VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small gates for a fast mirror pole
-xn_hsink hightrip hfold VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1:1, low drain load on hightrip
-xn_hoff  hightrip discharging VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum, only holds hightrip low
+* enabled while charging, drains folded into F1 and F2
+xn_hen   ntail q VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ enable
+xn_htail ncom NB ntail VSS sky130_fd_pr__nfet_01v8 w=2.4 l=2 ad=0.696 as=0.696 pd=5.38 ps=5.38  $ 1.2 uA
+xn_hcap  f1 VCAP ncom VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.6 ps=24.6  $ 24 um2 for about 1.6 mV sigma, lvt keeps the tail out of triode
+xn_href  f2 VH ncom VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.6 ps=24.6  $ matched to xn_hcap
 
 * LOW THRESHOLD PAIR
-* enabled while discharging
-* The NMOS mirrors are cascoded because the fold sits near VDD, where their drain voltage would move the trip point with the supply.
-xp_len   ptail charging VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ enable, a few mV at 1 uA
-xp_ltail pcas ltailg ptail VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ PB unit size, 1 uA from the local rail
-xp_lcasc pcom PC pcas VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ PC cascode at tail density, flat current over the supply
-xp_lcap  lcap VCAP pcom VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ well on VDD, tail keeps 0.67 V at VL
-xp_lref  lref VL pcom VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matched to xp_lcap
-xn_lcapc lcap NC lcapx VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NC unit density, holds lcapx at 0.2 V
-xn_lcapd lcapx lcap VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small gates for a fast mirror pole
-xn_lcapo lfoldx lcap VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1:1
-xn_lcapk lfold NC lfoldx VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matched to xn_lcapc
-xn_lrefc lref NC lrefx VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matched to xn_lcapc
-xn_lrefd lrefx lref VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matched to xn_lcapd
-xn_lrefo lowtripx lref VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1:1
-xn_lrefk lowtrip NC lowtripx VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matched to xn_lcapc, low drain load on lowtrip
-xp_lfold lfold lfold VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ L=2 against the drain-voltage gain of xp_lsrc
-xp_lsrc  lowtrip lfold VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1:1, sits 1.4 V below its diode's drain at the trip point
-xn_loff  lowtrip charging VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum, only holds lowtrip low
+* enabled while discharging, drains into the sources of the NMOS cascodes
+xp_len   ptail q VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ enable, gate swings rail to rail
+xp_ltail pcom pbias ptail VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ 1 uA
+xp_lcap  z2 VCAP pcom VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=161 ps=161  $ 160 um2, lvt PMOS needs ten times the NMOS area
+xp_lref  z1 VL pcom VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=161 ps=161  $ matched to xp_lcap
 
-* LOW TRIP SENSE
-* LOWTRIP rises when VCAP falls below VL and is sensed against VSS, as HIGHTRIP is. A PMOS against
-* VDD trips on a 0.2 V swing at fast_hot and leaks into the state node well before VL.
-xn_lsense lowset lowtrip VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matched to xn_trip
-xp_lsetb  lowset PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ quarter PB unit holds LOWSET at VDD
+* SUMMING STAGE
+* Both pairs share one folded cascode. A trip of either pair raises X, so one sense path serves both.
+* The high pair needs 1.4 uA from each T side, the low pair only the 0.6 uA base, so TB is switched off while discharging.
+xp_ta1 f1 pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.8 l=16 ad=1.39 as=1.39 pd=10.2 ps=10.2  $ 0.6 uA, long for matching
+xp_ta2 f2 pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.8 l=16 ad=1.39 as=1.39 pd=10.2 ps=10.2  $ matched to xp_ta1
+* one switch a side, because a shared source node lets TB1 and TB2 pass current between F1 and F2 when off
+xp_tbs1 tbs1 qb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ on while charging
+xp_tbs2 tbs2 qb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ on while charging
+xp_tb1 f1 pbias tbs1 VDD sky130_fd_pr__pfet_01v8_lvt w=6.4 l=16 ad=1.86 as=1.86 pd=13.4 ps=13.4  $ 0.8 uA
+xp_tb2 f2 pbias tbs2 VDD sky130_fd_pr__pfet_01v8_lvt w=6.4 l=16 ad=1.86 as=1.86 pd=13.4 ps=13.4  $ matched to xp_tb1
+xp_k1 y1 PC f1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small drain on X and Y1
+xp_k2 x PC f2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* lvt cascodes sit Z near 0.4 V, so the long mirror below stays saturated
+xn_c1 y1 NC z1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xn_c2 x NC z2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xn_b1 z1 y1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=12 ad=0.487 as=0.487 pd=3.94 ps=3.94  $ 20 um2 in strong inversion, kept static by the link
+xn_b2 z2 y1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=12 ad=0.487 as=0.487 pd=3.94 ps=3.94  $ matched to xn_b1
 
-* LOW PAIR TAIL RAIL
-* The PB rail gains about 5% from 1.62 to 1.98 V, so the tail is mirrored from a cascoded NB copy instead.
-* The copy runs only while discharging. Its rail settles in about 40 ns at typical, well inside the shortest ramp.
-xn_lben  lbiass discharging VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ enable, a few mV at 0.5 uA
-xn_lbias lbiasx NB lbiass VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ half NB unit, 0.5 uA
-xn_lbiasc ltailg NC lbiasx VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NC unit density
-xp_lbiasd ltailg ltailg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1:2 into the tail, PB unit density
+* LINK
+* While X sits below Y1 the link carries half the difference current from Y1 to X, so the mirror gate stays
+* still and X waits about 0.1 V under its trip level instead of at VSS. Above Y1 it carries at most 2.5 nA.
+xp_lkr  vg PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ 25 nA into the replica
+xp_lkx  x PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ the same 25 nA into X balances it
+xn_lkr  vg vg y1 VSS sky130_fd_pr__nfet_01v8 w=4.2 l=0.5 ad=1.22 as=1.22 pd=8.98 ps=8.98  $ ten times the link
+xn_link y1 vg x VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* SENSE
+* X is compared with Y1. The X side is 1.25 times wider, which trips the sense a few mV of X early, a fraction
+* of a millivolt at the input. VH holds the drain of the X side near 0.45 V so that its current does not follow VDD.
+xn_stail scom NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 0.5 uA
+xn_sx  sdx x scom VSS sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.3 ad=0.609 as=0.609 pd=4.78 ps=4.78  $ 0.6 um2 a side, the sense offset reaches the input through the link
+xn_sxc sd VH sdx VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn_sy  tn y1 scom VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.3 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xp_sd  sd sd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp_so  soc sd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp_soc tn PC soc VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ cascode, same reason
+
+* SET AND RESET
+* TN rises from near VSS at a trip and is judged by an NMOS against VSS, so the switching point does not follow VDD.
+* Each path also needs its arm node, which rises only after its pair has pulled X back under Y1. Once the latch
+* starts to follow a trip, SHOLD or RHOLD keeps its path conducting in place of TN until the arm node is
+* cleared, so a slow trip at 0.05 V in cannot leave the latch at its balance point.
+xp_sload sn PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ 0.1 uA, no static current
+xn_sarm  sn ald sna VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn_strip sna tn snb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn_shold sna q snb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn_sinit snb initb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ no set during VINIT
+xp_rload rn PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn_rarm  rn ahd rna VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn_rtrip rna tn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn_rhold rna qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ARM DELAYS
+* Each arm node is charged only while TJB is low, that is while TN is under the level at which an NMOS like the
+* trip devices still conducts against 0.1 uA. TN falls there only once the pair that has just been enabled has
+* pulled X back under Y1, and the trip stack, with two more devices in series, needs TN higher still, so the path
+* being armed cannot act on the sense output of the trip that ended the last phase: the hand-over is ordered by
+* the sense itself and not by a race between two delays. 125 nA then takes the node through the arm device's
+* threshold within some 70 ns at fast_hot and 200 ns at slow_cold, wiring counted. A 12 nA source with no switch
+* arms the path on its own after about 1.5 us, so that a phase in which TN never fell (the release of VINIT with
+* VCAP at VL) cannot hold the latch.
+* When the phase ends the node is cleared by 0.25 uA, so the path that has just tripped stays armed for about
+* 100 ns. A clear at full strength cut the path while the latch was still near its balance point, which left
+* the latch stuck or let it fall back (a runt on OUT at 0.05 V in with mismatch at slow_cold and fast_hot).
+xp_tjl   tj PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ 0.1 uA, the trip paths' load
+xn_tj    tj tn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ the trip devices' size, one gate on TN
+xp_tji   tjb tj VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn_tji   tjb tj VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp_ahsrc ahd PB ahs VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ 12 nA, half the link source
+xp_ahfs  ahf PB ahs VDD sky130_fd_pr__pfet_01v8_lvt w=1.05 l=4 ad=0.305 as=0.305 pd=3.1 ps=3.1  $ 125 nA, five link sources
+xp_ahtn  ahd tjb ahf VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ on while TN is low
+xp_ahsw  ahs CHGB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn_ahclr ahd CHGB ahl VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn_ahlim ahl NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ quarter NB unit, clears in about 100 ns
+xc_ah    ahd VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xp_alsrc ald PB als VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ matched to xp_ahsrc
+xp_alfs  alf PB als VDD sky130_fd_pr__pfet_01v8_lvt w=1.05 l=4 ad=0.305 as=0.305 pd=3.1 ps=3.1  $ matched to xp_ahfs
+xp_altn  ald tjb alf VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp_alsw  als CHG VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn_alclr ald CHG all VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn_allim all NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xc_al    ald VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * STATE LATCH
-* Each trip node is sensed by one device against its own rail, so the decision point does not move with VDD.
-xn_trip  state hightrip VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lvt trips on a short swing of hightrip
-xp_trip  state lowset rblock VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ standard Vth, since an lvt one leaks past the keeper at fast_hot; LOWSET swings rail to rail
-xp_block rblock VINIT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ opens the set-high path during VINIT
-xn_init  state VINIT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ overrides the 0.25 uA keeper
-xp_keepb keepp PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ quarter PB unit limits the keeper
-xp_keep  state stateb keepp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum, standard Vth for low leakage at fast_hot
-xn_keep  state stateb keepn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum
-xn_keepb keepn NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ quarter NB unit limits the keeper
-* The trip device lets go as soon as VCAP turns around, about 10 ns after the decision, and the
-* limited keeper alone can leave the state near mid-rail at fast_hot. CHARGE follows the state
-* two inverters later and kicks it the rest of the way through this capacitor.
-xc_kick  charge state sky130_fd_pr__cap_mim_m3_1 w=2 l=2                                            $ 9 fF against an estimated 8 fF on the state node
-xp_inv   stateb state VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ drives three inverters
-xn_inv   stateb state VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum
+* NAND pair, Q high while charging. The inputs that switch first sit next to VSS, so that no stack node is left
+* floating when the device above it turns off, which kicked those nodes 0.2 V under VSS.
+xp_qs  q sn VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp_qf  q qb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn_qf  q qb qm VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn_qs  qm sn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp_qbr qb rn VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp_qbf qb q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp_qbi qb initb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn_qbf qb q qbm VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn_qbi qbm initb qbn VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1  $ its junctions steady QBM and QBN
+xn_qbr qbn rn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp_init initb VINIT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn_init initb VINIT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* STEERING OUTPUTS
-* internal copies switch the pairs
-xp_chg   charge stateb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ drives CHGB and the hand-over delay
-xn_chg   charge stateb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum
-xp_chgo  CHG stateb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94  $ about 10 fF of steering gate
-xn_chgo  CHG stateb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ about 10 fF of steering gate
-xp_chgb  CHGB charge VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94  $ about 10 fF of steering gate
-xn_chgb  CHGB charge VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ about 10 fF of steering gate
-
-* HAND-OVER DELAY
-* The pairs are swapped some 40 ns (estimated) after the state changes, once the latch has fully switched,
-* so an idle clamp never pulls on a trip node while the latch is still deciding. The delay is
-* outside the timing path, since CHG and OUT come from the fast side.
-xp_hos   handoverp PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ quarter PB unit, 0.25 uA
-xp_ho    handover charge handoverp VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum
-xn_ho    handover charge handovern VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum
-xn_hos   handovern NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ quarter NB unit, 0.25 uA
-xc_ho    handover VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2                                          $ 9 fF, 0.25 uA slews it to mid-rail in about 40 ns by hand estimate
-xp_chgl  charging handover VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ drives the enables
-xn_chgl  charging handover VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum
-xp_disl  discharging charging VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ drives the idle clamps
-xn_disl  discharging charging VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum
-
-* OUTPUT INVERTER
-xp_out   OUT stateb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ inv_2 input and 20 fF of wire
-xn_out   OUT stateb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ inv_2 input and 20 fF of wire
+* OUTPUTS
+xp_chg  CHG qb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ about 10 fF of steering gate
+xn_chg  CHG qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp_chgb CHGB q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ about 10 fF of steering gate
+xn_chgb CHGB q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp_out  OUT qb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ inv_2 input and 20 fF of wire
+xn_out  OUT qb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends gosmet_comparator

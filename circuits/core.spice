@@ -32,13 +32,12 @@ xn_park SINK CHG VDD VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xn_clamp VCAP VINIT VL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58           ; 2 Iin through it moves VCAP under 1 mV
 
 * TIMING CAPACITOR
-xcap VDD VSS VCAP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 gosmet_trimcap
+* The comparator sees VCAP, which leads the capacitor's own voltage by I Rc, so each crossing comes Rc C
+* early. 4 Rc C takes back most of the 2 (tdH + tdL) delay term of the extracted core at tt, and being the
+* same poly as R it tracks R over the corners, so the trim's slope ratio holds it.
+xrc VCAP VTOP VSS sky130_fd_pr__res_xhigh_po w=0.69 l=5.3      ; 16.5 kohm, Rc C of about 60 ns at C(64)
+xcap VDD VSS VTOP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 gosmet_trimcap
 
 * WINDOW COMPARATOR
 xcomp VDD VSS VCAP VH VL VINIT NB NC PB PC CHG CHGB OUT gosmet_comparator
-
-* WIRE LOADS
-* estimates for the drawn core, VCAP across the array and the sink nets
-cw_vcap VCAP VSS 40f
-cw_sink SINK VSS 10f
 .ends gosmet_core

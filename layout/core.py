@@ -13,29 +13,88 @@ SCHEMATIC = [ROOT / "circuits" / name for name in ("core.spice", "comparator.spi
 OUTPUT = ROOT / "build" / "layout" / "gosmet_core.gds"
 
 # PLACEMENT
-# Rows from the bottom up: (kind, finger width, devices). 'name/k' draws k segments of a device.
-ROWS = None
+# Rows from the bottom up, each (kind, finger width, devices); 'name/k' is one of k equal segments
+# of a device, and every segment stands where its entry stands. Matched groups are common centroid:
+# the four sink copies and the two charging copies over two rows each, with their cascodes at the
+# rows' ends, and the pairs, T sources and folded mirror of the comparator as ABBA BAAB or ABBA.
+# The comparator's sense nodes X and TN carry tens of nanoamps, and each femtofarad on them costs
+# about a nanosecond of delay, so every device on them sits at the left end of the two logic rows,
+# next to the arm delays, whose timing capacitors stand just left of the rows.
+C = "xcomp."
+ROWS = [
+    ("n", 10.0, ["xn_sinkc0", "xn_sink0/2", "xn_sink1/2", "xn_sink2/2", "xn_sink3/2", "xn_sinkc1"]),
+    ("n", 10.0, ["xn_sinkc2", "xn_sink3/2", "xn_sink2/2", "xn_sink1/2", "xn_sink0/2", "xn_sinkc3"]),
+    ("n", 3.0, ["xn_dis", "xn_park", "xn_clamp", C + "xn_hen", C + "xn_htail"]
+     + [C + name + "/4" for name in ("xn_hcap", "xn_href", "xn_href", "xn_hcap", "xn_href", "xn_hcap", "xn_hcap", "xn_href")]
+     + [C + name for name in ("xn_b1/2", "xn_b2/2", "xn_b2/2", "xn_b1/2")]),
+    ("n", 2.0, [C + name for name in ("xn_c2", "xn_link", "xn_sx", "xn_sxc", "xn_sy", "xn_tj", "xn_strip", "xn_rtrip", "xn_tji", "xn_rarm",
+                                       "xn_ahclr", "xn_ahlim", "xn_sarm", "xn_alclr", "xn_allim", "xn_stail", "xn_lkr",
+                                       "xn_c1", "xn_shold", "xn_sinit", "xn_rhold", "xn_qf", "xn_qs", "xn_qbf", "xn_qbi",
+                                       "xn_qbr", "xn_init", "xn_chg", "xn_chgb", "xn_out", "xn_pbias")]),
+    ("p", 2.0, [C + name for name in ("xp_k2", "xp_lkx", "xp_sd", "xp_so", "xp_soc", "xp_tjl", "xp_tji", "xp_ahtn", "xp_ahfs", "xp_ahsrc", "xp_ahsw",
+                                       "xp_altn", "xp_alfs", "xp_alsrc", "xp_alsw",
+                                       "xp_lkr", "xp_k1", "xp_sload", "xp_rload", "xp_qs", "xp_qf", "xp_qbr",
+                                       "xp_qbf", "xp_qbi", "xp_init", "xp_chg", "xp_chgb", "xp_out", "xp_tbs1", "xp_tbs2",
+                                       "xp_len")]),
+    ("p", 4.0, [C + name for name in ("xp_ta1/2", "xp_ta2/2", "xp_ta2/2", "xp_ta1/2", "xp_pbias")]),
+    ("p", 8.0, [C + name for name in ("xp_tb1/2", "xp_tb2/2", "xp_tb2/2", "xp_tb1/2", "xp_ltail")]),
+    ("p", 5.0, [C + name + "/8" for name in ("xp_lcap", "xp_lref", "xp_lref", "xp_lcap", "xp_lref", "xp_lcap", "xp_lcap",
+                                              "xp_lref") * 2]),
+    ("p", 12.0, ["xp_chgc0", "xp_chg0/4", "xp_chg1/4", "xp_chg1/4", "xp_chg0/4"]),
+    ("p", 12.0, ["xp_chg1/4", "xp_chg0/4", "xp_chg0/4", "xp_chg1/4", "xp_chgc1"]),
+]
 
 
-def default_rows(devices):
-    """Every device in netlist order, small ones in rows of their type, large ones apart."""
-    groups = {("n", False): [], ("p", False): [], ("n", True): [], ("p", True): []}
+def check_plan(devices, plan):
+    """Every MOS of the schematic drawn once in full, so that no device is left out or doubled."""
+    share = {}
+    for _, _, names in plan:
+        for entry in names:
+            name, _, count = entry.partition("/")
+            share[name] = share.get(name, 0.0) + 1.0 / int(count or 1)
     for device in devices:
-        if device.model.startswith(("nfet", "pfet")):
-            groups[device.model[0], device.w * device.l > 40].append(device.name)
-    plan = []
-    for (kind, large), names in groups.items():
-        width = 12.0 if large else 2.0
-        for start in range(0, len(names), 24):
-            plan.append((kind, width, names[start:start + 24]))
-    return plan
+        if device.model.startswith(("nfet", "pfet")) and abs(share.pop(device.name, 0.0) - 1.0) > 1e-9:
+            raise SystemExit(f"{device.name} is not placed exactly once")
+    if share:
+        raise SystemExit(f"placed but not in the schematic: {', '.join(share)}")
+
+
+def base_units(subcircuits):
+    """The base count of the trim array's schematic, so that the drawing follows it."""
+    count = 0
+    for name, _, target, _ in subcircuits["gosmet_trimcap_array"][1]:
+        if name.startswith("xbase"):
+            count += int(target.rsplit("_x", 1)[1]) if "_x" in target else 1
+    return count
+
+
+def place_risers(placed, wanted, outside):
+    """{net: x} of the met3 risers. Each stands just right of its net's last strap and spans the rows
+    that the net reaches, so that its tracks stay short; risers closer than their pitch must not
+    share a row. Nets that leave the rows for the array or a capacitor span every row."""
+    reach, last = {}, {}
+    for index, row in enumerate(placed):
+        for x, _, net in row.straps:
+            low, high = reach.get(net, (index, index))
+            reach[net] = (min(low, index), max(high, index))
+            last[net] = max(last.get(net, x), x)
+    taken, found = [], {}
+    for net in sorted(wanted, key=lambda name: (last.get(name, 0.0), name)):
+        low, high = (0, len(placed) - 1) if net in outside else reach[net]
+        x = draw.snap(last.get(net, 0.0) + 0.7)
+        while any(abs(x - other) < rows.RISER_PITCH and low <= top and high >= bottom for other, bottom, top in taken):
+            x = draw.snap(x + 0.2)
+        taken.append((x, low, high))
+        found[net] = x
+    return found
 
 
 def main(output=OUTPUT):
     subcircuits = rows.read_subcircuits(SCHEMATIC)
     devices, kept = rows.flatten(subcircuits, "gosmet_core", keep=("gosmet_trimcap",))
     ports = subcircuits["gosmet_core"][0]
-    plan = ROWS or default_rows(devices)
+    plan = ROWS
+    check_plan(devices, plan)
 
     layout = db.Layout()
     layout.dbu = 0.001
@@ -50,7 +109,6 @@ def main(output=OUTPUT):
         row.cell = layout.create_cell(f"row{index}")
         rows.draw_row(row.cell, row, 0.0)
         placed.append(row)
-    right = draw.snap(max(row.right for row in placed) + 2.0)
 
     # RISERS
     channels = {}
@@ -58,9 +116,11 @@ def main(output=OUTPUT):
         for _, _, net in row.straps:
             channels.setdefault(net, set()).add(id(row))
     caps = [device for device in devices if device.model.startswith("cap_mim")]
-    outside = {net for device in caps for net in device.nets.values()} | {"VCAP", "VSS", "VDD"}
-    wanted = [net for net in channels if len(channels[net]) > 1 or net in ports or net in outside]
-    risers = {net: right + index * rows.RISER_PITCH for index, net in enumerate(sorted(wanted))}
+    resistors = [device for device in devices if device.model.startswith("res_")]
+    outside = {"VCAP", "VSS", "VDD"}
+    wanted = [net for net in channels if len(channels[net]) > 1 or net in ports or net in outside
+              or any(net == device.nets["top"] for device in caps)]
+    risers = place_risers(placed, wanted, outside)
 
     # CHANNELS
     spans, y = {}, 0.0
@@ -93,46 +153,73 @@ def main(output=OUTPUT):
 
     # TRIM CAPACITOR
     array = layout.create_cell("trimcap")
-    gates, vss_bar, vcap = trimcap.draw_array(array, trimcap.BASE_UNITS)
+    gates, vss_bar, vcap = trimcap.draw_array(array, base_units(subcircuits))
     vss_y = bands[0]
     shift = draw.snap(vss_y - vss_bar.center[1])
-    array_x = draw.snap(max(risers.values()) + 7.0)
+    array_x = draw.snap(max(max(risers.values()), max(row.right for row in placed)) + 7.0)
     cell.insert(db.DCellInstArray(array.cell_index(), db.DTrans(array_x, shift)))
-    draw.rect(cell, "met1", risers["VSS"] - 0.16, vss_y - 0.115, array_x + vss_bar.left + 0.2, vss_y + 0.115)
-    rows.riser_via(cell, risers["VSS"], vss_y, from_met1=True)
+    vss_end = draw.snap(array_x + vss_bar.left + 0.3)
+    draw.rect(cell, "met2", risers["VSS"] - 0.185, vss_y - 0.14, vss_end + 0.16, vss_y + 0.14)
+    rows.riser_via(cell, risers["VSS"], vss_y)
+    rows.strap_via(cell, vss_end, vss_y)
     vcap_y = shift - 1.2
-    draw.rect(cell, "met4", risers["VCAP"] - 0.2, vcap_y - 0.2, array_x + vcap.right, vcap_y + 0.2)
-    draw.rect(cell, "via3", risers["VCAP"] - 0.1, vcap_y - 0.1, risers["VCAP"] + 0.1, vcap_y + 0.1)
+
+    # SERIES RESISTOR
+    # between VCAP's riser and the array's top plates, in the gap before the array: the lower head by
+    # met2 onto the riser in a free band, the upper head by met4 onto the array's VCAP
+    resistor, = resistors
+    if {resistor.nets["a"], resistor.nets["b"]} != {"VCAP", "VTOP"}:
+        raise SystemExit("the series resistor must join VCAP and VTOP")
+    band = min(y for y in bands[1:] if y > vcap_y + 4.0)
+    rc_x = draw.snap(array_x - 2.5)
+    drawn = draw.xhigh_po(cell, rc_x, band + draw.HEAD / 2, resistor.l, resistor.w)
+    lower, upper = drawn.heads
+    draw.via_stack(cell, "met1", "met2", rc_x, band)
+    draw.rect(cell, "met2", risers["VCAP"] - 0.185, band - 0.14, rc_x + 0.2, band + 0.14)
+    rows.riser_via(cell, risers["VCAP"], band)
+    top_y = draw.snap(upper.center[1])
+    draw.via_stack(cell, "met1", "met4", rc_x, top_y)
+    draw.rect(cell, "met4", rc_x - 0.2, vcap_y - 0.2, rc_x + 0.2, top_y + 0.2)
+    draw.rect(cell, "met4", rc_x - 0.2, vcap_y - 0.2, array_x + vcap.right, vcap_y + 0.2)
     for bit, bar in gates.items():
         draw.label(cell, "met1", draw.Box("met1", array_x + bar.left, shift + bar.bottom, array_x + bar.right,
                                           shift + bar.top), f"TRIM{bit}")
 
     # CAPACITORS
-    # right of the risers, the top plate by met4 and the bottom plate's tab by met2 onto their risers
-    cap_x = draw.snap(max(risers.values()) + 3.0)
-    cap_places = []
-    for device, tab_y in zip(caps, [y for y in reversed(bands[1:]) if abs(y - vcap_y) > 4.0]):
-        y = draw.snap(tab_y + device.l / 2 + 0.24)
-        unit = draw.mim(cell, cap_x, y, side=device.w, via3s=2)
-        cap_places.append((device, y, tab_y))
-        draw.rect(cell, "met2", risers[device.nets["bottom"]] - 0.185, tab_y - 0.14, cap_x + 0.185, tab_y + 0.14)
-        rows.riser_via(cell, risers[device.nets["bottom"]], tab_y)
-        top = risers[device.nets["top"]]
-        draw.rect(cell, "met4", top - 0.2, y - 0.2, unit.top.left + 0.1, y + 0.2)
-        draw.rect(cell, "via3", top - 0.1, y - 0.1, top + 0.1, y + 0.1)
-    if len(cap_places) < len(caps):
-        raise SystemExit("more capacitors than free bands beside the rows")
+    # Each stands left of the NMOS row that holds most of its top plate's net, so that the node stays
+    # small: the bottom plate's tab meets the row's VSS tap, the top plate reaches the riser by met4.
+    cap_places, stacked = [], {}
+    for device in caps:
+        if device.nets["bottom"] != "VSS":
+            raise SystemExit(f"{device.name}: only capacitors to VSS are placed")
+        net = device.nets["top"]
+        row = max((row for row in placed if row.kind == "n"), key=lambda row: sum(n == net for _, _, n in row.straps))
+        half = device.w / 2
+        count = stacked.get(id(row), 0)
+        stacked[id(row)] = count + 1
+        x = draw.snap(-half - 1.2 - count * (device.w + 1.0))
+        tap_y = draw.snap(row.offset + (row.tap.bottom + row.tap.top) / 2)
+        y = draw.snap(tap_y + half + 0.24 + count * (device.w + 1.5))
+        unit = draw.mim(cell, x, y, side=device.w, via3s=2)
+        tab_x, tab_y = unit.tab
+        draw.rect(cell, "met2", tab_x - 0.185, tap_y - 0.185, tab_x + 0.185, tab_y + 0.185)
+        draw.rect(cell, "via", tab_x - 0.075, tap_y - 0.075, tab_x + 0.075, tap_y + 0.075)
+        draw.rect(cell, "met1", tab_x - 0.16, tap_y - 0.13, tab_x + 0.16, tap_y + 0.13)
+        draw.rect(cell, "met1", tab_x - 0.16, tap_y - 0.115, row.tap.left + 0.1, tap_y + 0.115)
+        riser = risers[net]
+        draw.rect(cell, "met4", unit.top.right - 0.1, y - 0.2, riser + 0.2, y + 0.2)
+        draw.rect(cell, "via3", riser - 0.1, y - 0.1, riser + 0.1, y + 0.1)
+        cap_places.append((device, y))
 
     # RISERS
     def reach(net, y):
         low, high = spans.get(net, (y, y))
         spans[net] = (min(low, y), max(high, y))
 
-    for device, y, tab_y in cap_places:
+    for device, y in cap_places:
         reach(device.nets["top"], y)
-        reach(device.nets["bottom"], tab_y)
     reach("VSS", vss_y)
-    reach("VCAP", vcap_y)
+    reach("VCAP", band)
     for net, x in risers.items():
         low, high = spans.get(net, (0.0, 1.0))
         bar = draw.rect(cell, "met3", x - rows.RISER_WIDTH / 2, low - 0.3, x + rows.RISER_WIDTH / 2, high + 0.3)

@@ -193,9 +193,9 @@ def route_channel(cell, row, risers, bottom, offset):
     for x, _, net in row.straps:
         left, right = intervals.get(net, (x, x))
         intervals[net] = (min(left, x), max(right, x))
-    for net in intervals:
+    for net, (left, right) in intervals.items():
         if net in risers:
-            intervals[net] = (intervals[net][0], risers[net])
+            intervals[net] = (min(left, risers[net]), max(right, risers[net]))
     levels = pack(intervals)
     first = draw.snap(bottom + TRACK_WIDTH / 2 + 0.2)
     for net, (left, right) in intervals.items():
