@@ -9,7 +9,7 @@ JOBS ?= 8
 CROSSING_CORNERS := slow_cold,fast_hot,ss_cold_1v98,ff_hot_1v62,ss_lowpass,ff_highpass,sf_cold_1v62,fs_hot_1v62,sf_hot_1v98,fs_cold_1v98
 BLOCK_BENCHES := bias vtoi stability comparator trimcap
 
-.PHONY: main test unit layout signoff bench trim-constants split crossings mismatch records clean
+.PHONY: main test unit layout picture signoff bench trim-constants split crossings mismatch records clean
 
 # frequency against VIN at typical, on transistors
 main:
@@ -23,8 +23,12 @@ unit:
 # the drawn core, built and never committed
 layout: build/layout/gosmet_core.gds
 
-build/layout/gosmet_core.gds: layout/*.py
+build/layout/gosmet_core.gds: layout/*.py circuits/core.spice circuits/comparator.spice circuits/trimcap.spice
 	$(LAYOUT_PYTHON) layout/core.py $@
+
+# the committed picture of the drawn core
+picture: layout
+	$(LAYOUT_PYTHON) layout/picture.py build/layout/gosmet_core.gds doc/layout.png 900
 
 # the open items first, then every configuration whole; only SIGNOFF PASS on a last line is signed off
 signoff:

@@ -72,17 +72,13 @@ xn_rtrip rna tn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 xn_rhold rna qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ARM DELAYS
-* Each arm node is charged only while TJB is low, that is while TN is under the level at which an NMOS like the
-* trip devices still conducts against 0.1 uA. TN falls there only once the pair that has just been enabled has
-* pulled X back under Y1, and the trip stack, with two more devices in series, needs TN higher still, so the path
-* being armed cannot act on the sense output of the trip that ended the last phase: the hand-over is ordered by
-* the sense itself and not by a race between two delays. 125 nA then takes the node through the arm device's
-* threshold within some 70 ns at fast_hot and 200 ns at slow_cold, wiring counted. A 12 nA source with no switch
-* arms the path on its own after about 1.5 us, so that a phase in which TN never fell (the release of VINIT with
-* VCAP at VL) cannot hold the latch.
-* When the phase ends the node is cleared by 0.25 uA, so the path that has just tripped stays armed for about
-* 100 ns. A clear at full strength cut the path while the latch was still near its balance point, which left
-* the latch stuck or let it fall back (a runt on OUT at 0.05 V in with mismatch at slow_cold and fast_hot).
+* An arm node charges only while TJB is low, that is once TN has fallen under the level at which one trip-sized
+* NMOS still sinks 0.1 uA. The trip stack needs TN higher than that, so a path never acts on the sense output of
+* the trip that ended the last phase. The 12 nA source arms a path on its own after about 1.5 us, for a phase in
+* which TN never fell (release of VINIT with VCAP at VL).
+* The switch sits on the VDD side of the sources, so that closing it dumps no charge onto the arm node.
+* The clear is limited to 0.25 uA and keeps the path that has just tripped armed for about 100 ns. A clear at full
+* strength left the latch stuck or let it fall back at 0.05 V in.
 xp_tjl   tj PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ 0.1 uA, the trip paths' load
 xn_tj    tj tn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ the trip devices' size, one gate on TN
 xp_tji   tjb tj VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -36,6 +36,13 @@ Each failure met while building Gosmet, with its cause and the fix. Figures come
 - **Low trip sensed against VDD leaked at fast_hot.** The lvt PMOS that sensed the low trip node against VDD has a threshold near 0.2 V at fast_hot, and with its drain at 1.9 V it leaked into the state node long before VL. The state crept up over hundreds of ns, tdL read -19 ns at full scale and the low-slope delays could not be measured (comparator bench at fast_hot). A longer device with a stronger keeper made tdL 41 to 63 ns and 355 ns at low slope, and a standard-threshold pfet_01v8 made it 52 to 105 ns, because the trip node then has to slew most of the supply. The low trip node now rises from VSS when VCAP falls below VL and is sensed by an lvt NMOS, as the high side is.
 - **Set device and keeper leaked at fast_hot.** With the low trip sensed from VSS, the state still flipped back about 80 ns after a VH trip at fast_hot and 0.05 V in (function bench), while the set signal stayed idle. The lvt set PMOS and the lvt keeper PMOS, with about 2 V across them, leaked more than the 0.25 uA keeper could hold once the high trip device let go. Both are now pfet_01v8. Their gates swing rail to rail, so the higher threshold costs no headroom, and they are the only standard-threshold PMOS in the signal path. A second delay that held the trip clamps 40 ns longer was tried first and did not help, so it was removed.
 - **Offset of the flipped low side.** The uncascoded PMOS source on the low trip node sits 1.4 V below its diode's drain at the trip point, and its drain-voltage gain tripped the comparator about 6 mV early at tt and more at fast_hot. L=2 for that mirror brought the trip within about 2.5 mV of VL at every corner, at the cost of a slower tdL (42 ns at tt, 48 ns at slow_cold).
+- **Runt at the hand-over.** At a crossing with 0.17 V in, OUT rose again about 70 ns after a high trip, because the low side's set path was live while its pair and mirrors were still settling from their enable. The second comparator blocks each path with an arm node that a small current charges after the enable, and the comparator bench prints the margin as a time.
+- **Latch stuck at its balance point.** A full-strength clear of the arm node cut the path that had just tripped while the latch was still deciding, which left it stuck or let it fall back at 0.05 V in (runts with mismatch at slow_cold and fast_hot). The clear is limited to 0.25 uA, so the path stays armed for about 100 ns.
+- **Stack nodes kicked below VSS.** Inputs that switch first were placed at the top of the NAND stacks, and the node left floating under them was kicked about 0.2 V under VSS. The early inputs now sit next to VSS.
+- **Arm delay too slow once drawn.** The extracted core carried 11 to 13 fF of wiring on each arm node on top of the 18 fF capacitor, and at slow_cold the arm device reached its threshold about 1.2 us after the enable, later than the ramp. The high trip came about 190 ns late and the span fell to 9.3 (function bench on the extracted core). A 1.5 times larger arm current cured slow_cold but left the schematic at fast_hot with a negative hand-over margin (the sense node still high when the low arm node crossed 0.35 V), and 1.2 times left both ends short. A delay that must cover both the schematic at fast_hot and the drawn core at slow_cold has a spread of about seven, while the window between the settling time and the ramp is about eight.
+- **Arm gated by TN through a PMOS.** The first sense-ordered arm switched the arm current with a PMOS on TN. It turns on as soon as TN falls below VDD less its threshold, about 1.2 V at tt, while the trip stack still conducts down to about 0.5 V, so the arm node rose with TN still high (0.79 V at tt and 1.64 V at fast_hot at the unblock level, comparator bench). TN is now judged by an NMOS of the trip devices' size into the same 0.1 uA load and inverted (TJB).
+- **Charge sharing from the arm source.** With the arm switch between the source and the arm node, the source's drain was pulled to VDD while the switch was open. Once drawn, with the sources in another row, that node carried about 20 fF, and closing the switch dumped it onto the arm node, which armed the set path at once while the reset path was still active. Q and QB both stayed high and VCAP ran to VDD (characterize bench on the extracted core at tt). The switch now sits between VDD and the sources, and the sources sit beside the switches.
+- **Supply shift of tdL.** tdL moves 10.7% at slow_cold and 8.2% at fast_hot from 1.62 to 1.98 V against the 8% budget (comparator bench), and 5.4% at tt. A cascoded low-side mirror, a cascoded tail and a separate PMOS rail for the T sources each took part of it out. The rest comes from the VDD-referred PMOS pair's tail switch and the sense stage's loads, and the supply row holds with margin.
 
 ## Simulation
 
@@ -46,6 +53,13 @@ Each failure met while building Gosmet, with its cause and the fix. Figures come
 ## Core
 
 - **Full-scale frequency 11% high at code 64.** With 68 base units the first whole-macro runs gave 557 kHz at 0.6 V (function bench), because the comparator delay (about 20 ns a decision) is half the budget the architecture allowed for. The base array was enlarged to 84 units, computed from the measured delay term (80 ns at 0.6 V, characterize bench) and the VCAP capacitance outside the array (about 7 units). After the comparator changes the delay term grew to about 125 ns and the base array went back to 80 units, which gives 499.5 kHz in the signoff run.
+
+- **Delay term of the drawn core.** The extracted comparator was slower than the schematic (the sense nodes X and TN cost about 1 ns a femtofarad, and they carry 10 and 9 fF of wiring). A 6.25 kohm res_xhigh_po in series with the capacitor took back too little, 13.7 kohm left 3.8% at fast_hot, and 16.5 kohm brings the net delay term to 2.4% at fast_hot, 0.9% at tt and -0.2% at slow_cold of the full-scale period (function bench on the extracted core). The base array went from 80 to 55 units, because the extracted VCAP adds about 285 fF, and code 64 gives 503 kHz at tt before the last unit was added.
+
+## Layout
+
+- **Sense nodes spread over the rows.** The first placement put X and TN on devices at both ends of the logic rows, and the extracted tdH and tdL rose by tens of nanoseconds. Every device on X and TN now sits at the left end of the two logic rows, next to the arm capacitors.
+- **Unit on the wrong plate.** The planted layout fault wires one fine cell to another bit's plate, and LVS catches it (signoff/gosmet_core.toml, fault lvs).
 
 ## Trim capacitor
 
