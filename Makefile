@@ -57,8 +57,10 @@ crossings:
 	$(PYTHON) -m gosmet.records crossings build/crossings > doc/crossings.md
 
 mismatch:
-	signoff sim $(CONFIG) function linearity vtoi comparator --corner tt --samples 30 -j $(JOBS) --out build/mismatch
-	$(PYTHON) -m gosmet.records mismatch build/mismatch > doc/mismatch.md
+	signoff sim $(CONFIG) function --corner tt --samples 30 -j $(JOBS) --out build/mm/function
+	signoff sim $(CONFIG) linearity --corner tt --samples 30 -j $(JOBS) --out build/mm/linearity
+	signoff sim $(CONFIG) vtoi comparator --corner tt --samples 30 -j $(JOBS) --out build/mm/blocks
+	$(PYTHON) -m gosmet.records mismatch build/mm/function build/mm/linearity build/mm/blocks > doc/mismatch.md
 
 clean:
 	rm -rf build tests/cases/*.raw

@@ -80,3 +80,81 @@ failing case, its severity, the fix taken, and the run or test that covers it. R
        with the code found at 1.8 V). A step is 0.64% at tt and 0.88% at the slow corner's low
        code, so half a step and the 0.4 to 0.7% supply shift fit in 1% with little margin there.
        A smaller unit with one more bit would widen it.
+
+Review of the as-built circuit
+------------------------------
+
+A second review ran the schematic against mismatch samples and against crossings of the
+specification's ranges that the locked corners do not hold (R1 to R9). The figures below come
+from ``signoff sim`` runs of 2026-12-23 on the drawn and extracted core unless the schematic is
+named, and the records in doc/crossings.md and doc/mismatch.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 32 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1. Nothing was sized for matching: six of ten mismatch samples missed the span (8.0 to
+       15.5), from about 10 mV sigma at the OTA input and mirror ratios that moved with current.
+     - serious
+     - Input pair W=140 L=4, folding sinks two L=20 devices on their own PMOS-derived rail,
+       L=16 loads, long self-cascoded mirror stacks in strong inversion, one-strip input
+       resistor. The compensation was raised with the larger pair.
+     - function_mismatch (10 samples, extracted core): span 11.50 to 12.00. Stability 71.5 deg
+       at worst over the corners and the crossings. The 30-sample record of function,
+       linearity, vtoi and comparator is doc/mismatch.md.
+   * - R2. The delay term was 6.6% of the full-scale period, and the span had 0.02 of margin at
+       fast_hot.
+     - serious
+     - A 16.5 kohm res_xhigh_po in series with the timing capacitor takes 4 Rc C off each
+       period. The base array was re-sized to 55 units on the extracted core.
+     - function bench on the extracted core: net delay term from f(0.6 V) and f(0.05 V) 1.1%
+       at tt, 1.3% at slow_cold and 1.9% at fast_hot (aim 3%); span 11.79 to 11.88 at the
+       three corners.
+   * - R3. A race at the hand-over let the low side's set path act while its pair settled,
+       which gave a runt at 0.17 V in at a crossing.
+     - serious
+     - Each side's arm node charges only once TN, judged by an NMOS like the trip devices, has
+       fallen, so the order is set by the sense and not by two delays. A 12 nA fallback arms a
+       path that never saw TN fall.
+     - comparator bench (schematic): hand-over margin 47 to 90 ns and TN at most 0.21 V at the
+       unblock, over the three corners and the eight crossings, no runt over four periods at
+       0.17 V in. Function and linearity with 30 mismatch samples in doc/mismatch.md.
+   * - R4. Trim margin was 0.13% at the slow corner and 1.62 V.
+     - serious
+     - Supply shift of the currents and tdL cut (PB cascoded, comparator tail and T sources on
+       their own rails).
+     - trim row on the extracted core: -0.41 to 0.59% at tt and fast_hot and at the slow
+       corner's 1.8 and 1.98 V. Not met at the slow corner and 1.62 V (+2.05%, see
+       signoff/pending). The 0.6% aim is not reached.
+   * - R5. Plate wiring out of proportion to the bit weights would move the carries by a step.
+     - serious
+     - Each fine trunk balanced with VCAP lines and strips, separators between trunks, the
+       array in common centroid inside a ring of dummies.
+     - trimcap bench: carries at both passive corners with kit-rule estimates, and the core bench
+       on the extracted core at tt (carries 0.96 to 1.02 steps).
+   * - R6. No bench measured the whole capacitance on VCAP, so a model would read about 2.6% high.
+     - serious
+     - The core bench measures the VCAP capacitance in both ramp directions, on the schematic
+       and on the extracted core.
+     - core bench. model_agreement waits for the model (signoff/pending), which must take its
+       capacitance and delay law from these runs.
+   * - R7. The comparator drew 5.4 uA at fast_hot, untraced.
+     - minor
+     - Traced by branch in the comparator bench. The shoot-through stage is gone with the second
+       comparator.
+     - comparator bench: 3.84 uA at fast_hot and 3.94 uA at worst over the crossings, split into
+       the folding stage, the pair tails, the bias, the sense, the latch and the inverters.
+   * - R8. Inner nodes swung beyond the rails (2.05 V and -0.15 V at tt).
+     - minor
+     - The kick capacitor is gone, and the early inputs of the NAND stacks sit next to VSS.
+     - comparator bench prints every node's extremes. Three nodes pass 0.1 V under VSS by up to
+       20 mV at some crossings (AHL 120 mV, AHD 108 mV, SNA 102 mV); listed in signoff/pending.
+   * - R9. Codes and inputs changed while the part runs upset VCAP and the ten-period mean.
+     - minor
+     - None in the circuit. The trim procedure writes codes under VINIT and waits after each VIN
+       change.
+     - gosmet/trim.py. The datasheet, with the same rule, is not written yet.

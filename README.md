@@ -1,10 +1,10 @@
 # Gosmet
 
-Gosmet is a micropower voltage-to-frequency converter macro for SKY130. It turns a sensor voltage of 0.05 to 0.6 V into a square wave of up to 500 kHz, whose pulses a microcontroller or link MAC counts. The gain is trimmed in production to 1% by a capacitor code. The macro runs from 1.62 to 1.98 V over 0 to 85 C and draws about 12 uA at full scale.
+Gosmet is a micropower voltage-to-frequency converter macro for SKY130. It turns a sensor voltage of 0.05 to 0.6 V into a square wave of up to 500 kHz, whose pulses a microcontroller or link MAC counts. The gain is trimmed in production to 1% by a capacitor code. The macro runs from 1.62 to 1.98 V over 0 to 85 C and draws about 13 uA at full scale.
 
-An OTA and an nfet_01v8_lvt follower force VIN across 600 kohm of res_xhigh_po, so Iin = VIN/R. A self-cascoded PMOS mirror charges the timing capacitor with 2 Iin and a steered NMOS sink of 4 Iin discharges it, so both ramps carry 2 Iin. An all-MOS window comparator turns the ramp around at VH (0.9 V) and VL (0.4 V), with an NMOS pair against VH and a PMOS pair against VL that the output state enables in turn. The period is
+An OTA and an nfet_01v8_lvt follower force VIN across 600 kohm of res_xhigh_po, so Iin = VIN/R. A self-cascoded PMOS mirror charges the timing capacitor with 2 Iin and a steered NMOS sink of 4 Iin discharges it, so both ramps carry 2 Iin. An all-MOS window comparator turns the ramp around at VH (0.9 V) and VL (0.4 V), with an NMOS pair against VH and a PMOS pair against VL that the output state enables in turn. A resistor Rc of 16.5 kohm in series with the trim capacitor makes the comparator see each crossing Rc C early, which takes back most of the comparator's delay. The period is
 
-    T = R C (VH - VL) / VIN + 2 (tdH + tdL)
+    T = R C (VH - VL) / VIN + 2 (tdH + tdL) - 4 Rc C
 
 where tdH and tdL are the comparator's decision delays. The technique follows "A high-sensitivity voltage-to-frequency converter using an all-MOS voltage window comparator" (Sections 2.1 to 2.4), with a 1:2 mirror and a 4x sink in place of the paper's ratios.
 
@@ -15,63 +15,75 @@ VIN ─► OTA ─► lvt follower ─► R 600k ─► VSS           IBIAS ─�
                     ▼
          mirror input (IIN) ──► 1x copy ──► sink reference (NGATE)
                     │                              │
-  ┌─────────────────┼──────── core ────────────────┼───────────────┐
+  ┌─────────────────┼──────── core (drawn) ────────┼───────────────┐
   │   2x charging output ──► VCAP ◄── 4x sink, steered by CHG       │
   │                            │                                    │
-  │        trim capacitor C(n), 80 + n units of 25 fF               │
+  │                      Rc 16.5k                                   │
   │                            │                                    │
-  │   window comparator: NMOS pair vs VH, PMOS pair vs VL ──► OUT   │
-  │   (VINIT holds VCAP at VL and OUT low)                          │
+  │        trim capacitor C(n), 55 + n units of 25 fF               │
+  │                                                                 │
+  │   window comparator on VCAP: NMOS pair vs VH, PMOS pair vs VL   │
+  │   ──► OUT   (VINIT holds VCAP at VL and OUT low)                │
   └─────────────────────────────────────────────────────────────────┘
 ```
 
+The comparator's two pairs share one folded summing stage and one sense path (X against Y1, sense output TN). Each side's trip path is armed only once TN has fallen after that side's pair was enabled, so a path never acts on the sense output of the trip that ended the last phase. The bench prints this hand-over margin as a time.
+
 ## Results
 
-Every figure is on transistors: the schematic, with junction areas and estimated wire loads, since no layout is drawn yet. The row figures come from one whole sign-off run, `signoff run signoff/gosmet.toml` in `.ci/run` on a clean clone (2026-12-23, 8 min 17 s on 8 cores, verdict SIGNOFF OPEN with the two model rows open). The block figures come from `signoff sim signoff/gosmet.toml BENCH --corner CORNER` runs of the same circuits on the same day. Only a last line of SIGNOFF PASS is a sign-off. The rows that are not met or not built stand in `signoff/pending`, which CI prints.
+The row figures are on the drawn and extracted core (gosmet_core from layout/core.py, extracted by the sign-off flow), with the bias, OTA, follower and mirror as schematics with junction areas and estimated wire loads outside the core. Each figure comes from a `signoff sim signoff/gosmet.toml BENCH --corner CORNER` run of 2026-12-23 on the circuits of commit d5a983b (`--samples 10` for the mismatch rows). The whole sign-off of both configurations then ran in `.ci/run` on a clean clone. Only a last line of SIGNOFF PASS is a sign-off. The rows that are not met or not built stand in `signoff/pending`, which CI prints.
 
 | Row | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| function_typical | f at 0.6 V, code 64 | 475 to 525 kHz | 499.5 kHz | (372.3 kHz) | (686.2 kHz) |
-| function | f(0.6 V) / f(0.05 V), code 64 | 10.8 to 13.2 | 11.06 | 11.17 | 10.82 |
-| trim | error at 0.6 V at 1.62 / 1.8 / 1.98 V, trimmed once at 1.8 V and 27 C | -1 to 1% | -0.21 / 0.06 / 0.40% (code 64) | -0.87 / -0.39 / -0.20% (code 25) | -0.47 / -0.16 / 0.14% (code 125) |
-| trim_mismatch | the same at 1.8 V, ten fixed-seed samples | -1 to 1% | -0.32 to 0.30% (codes 53 to 74) | | |
-| linearity | deviation from the best-fit line, ten inputs | 2% FS | 0.81% | 0.74% | 0.98% |
-| power | at 0.6 V, 1.8 V, 27 C | 30 uW | 21.5 uW (11.9 uA) | | |
-| supply | f change at 0.3 V, 1.62 to 1.98 V | 1.5% | 0.60% | 0.87% | 0.32% |
-| stability | phase margin at 0.05 / 0.6 V | 55 deg | 89.3 / 88.8 deg | 89.5 / 89.4 deg | 89.2 / 88.2 deg |
-| startup | end of first period after release, at 0.05 / 0.6 V | 2 nominal periods | 0.92 / 1.00 | 1.25 / 1.34 | 0.66 / 0.73 |
+| function_typical | f at 0.6 V, code 64 | 475 to 525 kHz | 501.6 kHz | (380.7 kHz) | (672.6 kHz) |
+| function | f(0.6 V) / f(0.05 V), code 64 | 10.8 to 13.2 | 11.88 | 11.86 | 11.79 |
+| function_mismatch | the same, ten fixed-seed samples | 10.8 to 13.2 | 11.50 to 12.00 | | |
+| trim | error at 0.6 V at 1.62 / 1.8 / 1.98 V, trimmed once at 1.8 V and 27 C | -1 to 1% | -0.41 / -0.22 / -0.23% (code 65) | **+2.05** / -0.21 / -0.04% (code 23), not met | 0.54 / 0.59 / 0.44% (code 128) |
+| trim_mismatch | the same at 1.8 V, ten fixed-seed samples | -1 to 1% | -0.27 to 0.16% | | |
+| linearity | deviation from the best-fit line, ten inputs | 2% FS | 0.04% | 0.67% | 0.09% |
+| power | at 0.6 V, 1.8 V, 27 C | 30 uW | 23.6 uW | | |
+| supply | f change at 0.3 V, 1.62 to 1.98 V | 1.5% | 0.41% | 0.09% | 0.63% |
+| stability | phase margin at 0.05 / 0.6 V | 55 deg | 73.8 / 74.6 deg | 74.8 / 76.6 deg | 72.5 / 71.5 deg |
+| startup | end of first period after release, at 0.05 / 0.6 V | 2 nominal periods | 0.99 / 1.01 | 1.31 / 1.30 | 0.73 / 0.75 |
+| trim_extracted | trim at tt in signoff/gosmet_core.toml | -1 to 1% | from the CI run | | |
 | trim_population | model, 2 ms gate, 30 samples | -1 to 1% | not built | | |
 | model_agreement | model against transistors at 0.3 V | -2 to 2% | not built | | |
 | jitter (stretch) | model estimate at 0.05 V | 0.1% | not built | | |
 | drift (stretch) | gain change 0 to 85 C after a 27 C trim | -2 to 2% | not built | | |
 
-The slow_cold and fast_hot frequencies in parentheses are untrimmed and are not judged, because function_typical holds at tt only. The duty cycle at 0.6 V is 49.4% at tt (49.5% and 49.1% at the two extremes). The trim rows run the corners' process, resistor and capacitor models at 27 C. The trim budget is tightest at the slow corner, where one step is about 0.88% because the code is low: the part ends 0.39% low at 1.8 V and the supply moves it another 0.48% at 1.62 V. Power includes the IBIAS current and the counter's input inverter.
+The slow_cold and fast_hot frequencies in parentheses are untrimmed and are not judged, because function_typical holds at tt only. The duty cycle at 0.6 V is 49.1% at tt (49.4% and 48.5% at the two extremes). The trim rows run the corners' process, resistor and capacitor models at 27 C.
+
+The trim row is not met at the slow corner and 1.62 V. There the drawn comparator's high trip settles, over a few periods, to a delay about 26 ns shorter than at 1.8 V, and the part trimmed at 1.8 V reads 2.05% high. The same reading with the core's schematic moves only 0.4% from 1.62 to 1.8 V, so the cause lies in the drawn core's wiring. A 1 pF bypass on PB and NC in a copy of the macro cut those rails' 0.11 V swing to 0.02 V and did not move the periods. The cause is not found yet.
+
+The delay term, net of the series resistor, is 1.1% of the full-scale period at tt, 1.3% at slow_cold and 1.9% at fast_hot, computed from the function bench's two frequencies on the extracted core (aim 3%).
 
 ### Block benches
 
+These run on the schematics of the blocks (the comparator and trim capacitor alone), except the core bench, which measures the whole capacitance on VCAP on the extracted core and on its schematic.
+
 | Bench | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| comparator | tdH / tdL at 0.5 V/us (0.6 V in) | 22.4 / 43.9 ns | 23.0 / 49.4 ns | 21.9 / 36.5 ns |
-| comparator | tdH / tdL at 0.25 V/us (0.3 V in) | 24.3 / 49.0 ns | 25.3 / 60.2 ns | 23.8 / 37.3 ns |
-| comparator | tdH / tdL at 0.042 V/us (0.05 V in) | 8.2 / 22.6 ns | 8.4 / 66.8 ns | 2.6 / -37.6 ns |
-| comparator | full-scale tdL at 1.62 and 1.98 V | 45.6 and 41.9 ns | 49.4 and 45.3 ns | 40.4 and 36.5 ns |
-| comparator | overshoot beyond VH / VL at full scale | 11.0 / 21.8 mV | 11.3 / 24.4 mV | 10.8 / 18.0 mV |
-| comparator | supply current at full scale | 2.25 uA | 1.71 uA | 5.38 uA |
-| comparator | VCAP input capacitance, charging / discharging | 18.3 / 14.9 fF | 18.5 / 15.2 fF | 19.2 / 15.9 fF |
-| trimcap | C(0), C(64), C(159), switches and open plates included | 2.085, 3.669, 6.024 pF | | |
-| trimcap | one step, and the step from code 63 to 64 | 24.77 fF, 0.85 step | | |
-| vtoi | follower gate at 0.05 / 0.6 V | 0.453 / 1.208 V | 0.498 / 1.246 V | 0.384 / 1.156 V |
-| vtoi | V(R) - VIN at 0.05 / 0.6 V | 0.72 / -0.06 mV | | |
-| vtoi | charge and sink current over Iin at 0.05 V | 2.027 and 4.066 | | |
-| vtoi | smallest OTA saturation margin | 94 mV | 68 mV | 51 mV |
-| characterize | delay term 2 (tdH + tdL) at 0.5 / 0.6 V, code 64 | 128.3 / 125.5 ns | | |
+| comparator | tdH / tdL at 0.5 V/us (0.6 V in) | 25.2 / 27.1 ns | 30.5 / 36.5 ns | 20.0 / 20.0 ns |
+| comparator | tdL change from 1.62 to 1.98 V (budget 8%) | 5.4% | 10.7% | 8.2% |
+| comparator | hand-over margin, low / high side | 64 / 72 ns | 82 / 90 ns | 49 / 59 ns |
+| comparator | TN at the unblock, low / high side | 0.15 / 0.10 V | 0.10 / 0.05 V | 0.21 / 0.15 V |
+| comparator | supply current at full scale | 3.20 uA | 2.71 uA | 3.84 uA |
+| comparator | VCAP input capacitance, charging / discharging | 297 / 284 fF | 315 / 301 fF | 284 / 272 fF |
+| core (extracted) | C(0), C(64), C(159) while charging | 2.218, 3.780, 6.096 pF | | |
+| core (schematic) | C(0), C(64), C(159) while charging | 1.763, 3.354, 5.720 pF | | |
+| core (extracted) | carries 31/32, 63/64, 95/96, 127/128 | 1.02, 1.00, 0.96, 0.99 steps | | |
 
-The delays at the lowest slope are short or negative because each pair trips a few millivolts inside its threshold. That offset is a fixed voltage, so it acts as a gain error, which the trim removes. Two of the plan's comparator budgets are not kept, although every row that depends on them is met:
+The comparator's VCAP input capacitance includes the mirror output and sink that the bench loads it with. The extracted core carries about 0.44 pF more on VCAP than its schematic (C(64) 3.78 against 3.35 pF): the array's plate and top wiring, the comparator's input wiring and the drawn junctions. The base array of 55 units was sized on the extracted core.
 
-- tdL at full scale is 43.9 ns at tt against a budget of 40 ns (49.4 ns at slow_cold is within its 50 ns). The low side carries an extra sensing stage and an L=2 mirror (see doc/failures.md).
-- tdL moves 9 to 11% from 1.62 to 1.98 V against a budget of 8%. The supply row still holds with 0.87% at its worst corner against 1.5%.
+### Drawn core
 
-The comparator draws 5.4 uA at fast_hot against 2.3 uA at tt, and the cause has not been traced yet. Power is judged at tt only.
+layout/core.py draws gosmet_core with klayout.db into build/layout/gosmet_core.gds (`make layout`, never committed). The core is 30,209 um2 (bounding box reported by the sign-off flow). It passes KLayout and Magic DRC with no errors and matches its schematic in Netgen LVS (`signoff run signoff/gosmet_core.toml`). The trim array stands in common centroid inside a ring of dummy units, with each fine bit's plate wiring balanced to its weight. The sink and charging copies stand in two-row common centroid, the comparator's pairs, T sources and folded mirror as ABBA BAAB or ABBA, and every device on the sense nodes X and TN at the left end of the logic rows, next to the arm capacitors. `make picture` draws doc/layout.png from the built GDS.
+
+![gosmet_core](doc/layout.png)
+
+### Records outside CI
+
+`make crossings` runs the block benches (bias, vtoi, stability, comparator, trimcap) on the schematic at slow_cold, fast_hot and eight crossings of the specification's ranges, and doc/crossings.md holds every figure. `make mismatch` runs function, linearity, vtoi and the comparator at 30 fixed-seed samples at tt, and doc/mismatch.md holds the spreads. Both files are written by gosmet/records.py from the runs.
 
 ## Tools
 
@@ -79,12 +91,12 @@ The project needs these tools on the machine:
 
 - `signoff`, the sign-off command, which runs the benches at the corners and mismatch samples of `signoff/gosmet.limits.toml` and judges each figure. Only SIGNOFF PASS on its last line is signed off.
 - ngspice 45 and the SKY130 PDK (`$PDK_ROOT/sky130A`, models from `libs.tech/combined`).
-- Python 3 with numpy, scipy and pytest (`requirements.txt`).
+- Python 3 with numpy, scipy, pytest and the klayout module (`requirements.txt`), and Magic, Netgen and KLayout for the sign-off of the drawn core.
 
 Two commands do all the work:
 
     make main    # the converter at typical: frequency against VIN at ten inputs
-    make test    # the measurement tests, then signoff run of signoff/gosmet.toml
+    make test    # the measurement tests, the drawn core, then signoff run of both configurations
 
 `.ci/run` installs what they use and calls `make test`. `make bench BENCH=comparator CORNER=tt` runs one bench, and `make trim-constants` characterises the typical part and rewrites `gosmet/trim_constants.json`.
 
@@ -107,17 +119,17 @@ Two commands do all the work:
 | Cell | File | Contents |
 |---|---|---|
 | gosmet_bias | circuits/bias.spice | IBIAS diode (NB), PMOS rail PB, cascode gates NC and PC |
-| gosmet_ota | circuits/ota.spice | folded-cascode OTA, pfet_01v8_lvt pair with its well on VDD, 1.8 pF compensation |
-| gosmet_vtoi | circuits/vtoi.spice | OTA, nfet_01v8_lvt follower, six 100 kohm res_xhigh_po segments |
+| gosmet_ota | circuits/ota.spice | folded-cascode OTA, pfet_01v8_lvt pair W=140 L=4 with its well on VDD, about 4 pF compensation |
+| gosmet_vtoi | circuits/vtoi.spice | OTA, nfet_01v8_lvt follower, one 600 kohm res_xhigh_po strip |
 | gosmet_mirror | circuits/mirror.spice | self-cascoded mirror input, 1x copy, sink reference |
-| gosmet_comparator | circuits/comparator.spice | NMOS and PMOS pairs, state latch, VINIT, steering and output inverters |
-| gosmet_trimcap | circuits/trimcap.spice | 80 base units, 6-bit fine and 2-bit coarse arrays of the same 25 fF unit, one bottom-plate switch a bit |
-| gosmet_core | circuits/core.spice | charging output, steered sink, VINIT clamp, trim capacitor, comparator |
+| gosmet_comparator | circuits/comparator.spice | NMOS and PMOS pairs, folded summing stage, sense, arm nodes, state latch, VINIT, steering and output inverters |
+| gosmet_trimcap | circuits/trimcap.spice | 55 base units, 6-bit fine and 2-bit coarse arrays of the same 25 fF unit, one bottom-plate switch a bit |
+| gosmet_core | circuits/core.spice, layout/core.py | charging output, steered sink, VINIT clamp, Rc, trim capacitor, comparator; drawn |
 | gosmet | circuits/gosmet.spice | the macro |
 
 ## Trim
 
-The trim code n runs from 0 to 159. The capacitance at code n is 80 + n units, plus about 9 units of comparator gates, drains and wiring on VCAP, so one step is 0.65% of the period at code 64. The production trim, in `gosmet/trim.py`, does only what a tester can do:
+The trim code n runs from 0 to 159. The array switches 55 + n units onto VCAP. The open plates, the comparator and the wiring add to it (C(0) is 2.22 pF on the extracted core, about 91 units), so one step is 0.65% of the period at code 64. The production trim, in `gosmet/trim.py`, does only what a tester can do:
 
 1. Read the frequency at 0.5 V with the nominal code 64 and with code 32, each the mean of ten periods.
 2. Fit T(n) = a (n + n0) + b, which separates the part's own delay term b from its RC slope a.
@@ -132,4 +144,4 @@ The constants n0 and the delay ratio come from the typical part alone (`make tri
 
 ## Not built yet
 
-The drawn core and its extraction, the configuration of kind analog, the Python model with its model, model_trim and drift benches, the planted faults and the datasheet are not built. Each stands in `signoff/pending`.
+The Python model with its model, model_trim and drift benches, the jitter estimate, the model's planted fault and the datasheet are not built. Each stands in `signoff/pending`, with the missed trim row and aims.
