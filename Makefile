@@ -56,7 +56,7 @@ crossings:
 	signoff sim $(CROSSINGS) $(BLOCK_BENCHES) --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/crossings
 	$(PYTHON) -m gosmet.records crossings build/crossings > doc/crossings.md
 
-mismatch:
+mismatch: layout
 	signoff sim $(CONFIG) function --corner tt --samples 30 -j $(JOBS) --out build/mm/function
 	signoff sim $(CONFIG) linearity --corner tt --samples 30 -j $(JOBS) --out build/mm/linearity
 	signoff sim $(CONFIG) vtoi comparator --corner tt --samples 30 -j $(JOBS) --out build/mm/blocks

@@ -10,6 +10,7 @@ FULL_SCALE_VIN = 0.6
 NOMINAL_CODE = 64
 SECOND_CODE = NOMINAL_CODE - 32
 MAX_CODE = 159
+MAX_MOVES = 4  # readings after the verify, at most
 CONSTANTS_FILE = Path(__file__).with_name("trim_constants.json")
 
 
@@ -94,14 +95,26 @@ def trim(read, constants):
     code = min(max(code, 0), MAX_CODE)
 
     # VERIFY
-    # A reading more than half a step off moves one code, and the better of the two is kept.
+    # A reading more than half a step off moves the code by the error over the step, at least one code,
+    # until a reading lands within half a step, the error changes sign or the code reaches an end.
+    # The computed code can miss by a few steps on a part far from typical, since the constants are
+    # typical. The best reading is kept.
     frequency = reading(code, FULL_SCALE_VIN)
-    step = slope_full * frequency
     error = frequency / TARGET_HZ - 1.0
-    if abs(error) > step / 2:
-        neighbour = min(max(code + (1 if error > 0 else -1), 0), MAX_CODE)
-        if neighbour != code:
-            other = reading(neighbour, FULL_SCALE_VIN)
-            if abs(other / TARGET_HZ - 1.0) < abs(error):
-                code, frequency, error = neighbour, other, other / TARGET_HZ - 1.0
+    best = (abs(error), code, frequency, error)
+    for _ in range(MAX_MOVES):
+        step = slope_full * frequency
+        if abs(error) <= step / 2:
+            break
+        direction = 1 if error > 0 else -1
+        neighbour = min(max(code + direction * max(1, round(abs(error) / step)), 0), MAX_CODE)
+        if neighbour == code:
+            break
+        code = neighbour
+        frequency = reading(code, FULL_SCALE_VIN)
+        last, error = error, frequency / TARGET_HZ - 1.0
+        best = min(best, (abs(error), code, frequency, error))
+        if (error > 0) != (last > 0):
+            break
+    _, code, frequency, error = best
     return TrimResult(code, frequency, 100.0 * error, readings)

@@ -172,7 +172,7 @@ def main(output=OUTPUT):
         raise SystemExit("the series resistor must join VCAP and VTOP")
     band = min(y for y in bands[1:] if y > vcap_y + 4.0)
     rc_x = draw.snap(array_x - 2.5)
-    drawn = draw.xhigh_po(cell, rc_x, band + draw.HEAD / 2, resistor.l, resistor.w)
+    drawn = draw.poly_resistor(cell, rc_x, band + draw.HEAD / 2, resistor.l, resistor.w, resistor.model)
     lower, upper = drawn.heads
     draw.via_stack(cell, "met1", "met2", rc_x, band)
     draw.rect(cell, "met2", risers["VCAP"] - 0.185, band - 0.14, rc_x + 0.2, band + 0.14)

@@ -9,7 +9,7 @@ LAYERS = {
     "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
-    "urpm": (79, 20),
+    "urpm": (79, 20), "rpm": (86, 20),
 }
 PINS = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
 TEXTS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
@@ -327,25 +327,31 @@ def label(cell, metal, box, text):
 
 @dataclass
 class Resistor:
-    """A drawn res_xhigh_po: the met1 over each head, lower first."""
+    """A drawn poly resistor: the met1 over each head, lower first."""
     heads: list
 
 
 HEAD = 2.08  # head length past the body, contact slot 0.19 by 2.0
 
 
-def xhigh_po(cell, x, y, length, width=0.69):
-    """A vertical res_xhigh_po whose body of length and width starts at y, centred on x.
+# the implant marker of each poly resistor of the kit
+MARKERS = {"res_high_po": "rpm", "res_xhigh_po": "urpm"}
 
-    Each head holds one 0.19 by 2.0 contact slot, covered by li, mcons and met1. The body is marked
-    on poly.res (66/13), so its drawn length is the length that extraction reports.
+
+def poly_resistor(cell, x, y, length, width, model):
+    """A vertical res_high_po or res_xhigh_po whose body of length and width starts at y, centred on x.
+
+    Each head holds one 0.19 by 2.0 contact slot, covered by li, mcons (one column under 0.69 of width,
+    two from there) and met1. The body is marked on poly.res (66/13), so its drawn length is the
+    length that extraction reports.
     """
     half = width / 2
     bottom, top = y - HEAD, y + length + HEAD
     rect(cell, "poly", x - half, bottom, x + half, top)
     cell.shapes(cell.layout().layer(66, 13)).insert(db.DBox(snap(x - half), snap(y), snap(x + half), snap(y + length)))
-    for name in ("urpm", "psdm"):
-        rect(cell, name, x - half - 0.29, bottom - 0.2, x + half + 0.29, top + 0.2)
+    side = max(0.29, snap((1.27 - width) / 2 + 0.005))  # rpm is at least 1.27 wide
+    for name in (MARKERS[model], "psdm"):
+        rect(cell, name, x - half - side, bottom - 0.2, x + half + side, top + 0.2)
     rect(cell, "npc", x - half - 0.095, bottom - 0.095, x + half + 0.095, top + 0.095)
     heads = []
     for low, high in ((bottom, y), (y + length, top)):
@@ -354,7 +360,7 @@ def xhigh_po(cell, x, y, length, width=0.69):
         rect(cell, "li", x - half, low, x + half, high)
         span = fits(inner[1] - inner[0], 0.17, 0.19, 0.06)
         start = snap((inner[0] + inner[1]) / 2 - (span * 0.36 - 0.19) / 2)
-        for column in (-0.18, 0.18):
+        for column in ((-0.18, 0.18) if width >= 0.69 else (0.0,)):
             for n in range(span):
                 rect(cell, "mcon", x + column - 0.085, start + n * 0.36, x + column + 0.085, start + n * 0.36 + 0.17)
         heads.append(rect(cell, "met1", x - half + 0.05, start - 0.06, x + half - 0.05, start + span * 0.36 - 0.19 + 0.06))

@@ -78,6 +78,16 @@ def test_verify_moves_one_code_and_keeps_the_better():
     assert abs(exact.error_pct) < 0.5
 
 
+def test_verify_walks_several_codes_to_within_half_a_step():
+    # 40% larger units put the computed code several steps off; the verify walks to within half a step
+    result = trim(plant(1.0, unit_scale=1.4), CONSTANTS)
+    computed = result.readings[2][0]
+    assert abs(result.code - computed) >= 3
+    assert len(result.readings) <= 3 + 4
+    step = 1.4 * UNIT_FF / (BASE_FF + 1.4 * result.code * UNIT_FF)
+    assert abs(result.error_pct) / 100 <= step / 2 + 1e-4
+
+
 def test_dead_part_fails():
     with pytest.raises(TrimError):
         trim(lambda code, vin: 0.0, CONSTANTS)
