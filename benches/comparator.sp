@@ -42,6 +42,9 @@ cchg chg 0 10f   $ steering gate in the core
 cchgb chgb 0 10f $ steering gate in the core
 
 .control
+* More Newton iterations for the operating points: at sf_hot_1v98 the point at 1.98 V, taken after the run at
+* 1.62 V, ran out of source-stepping iterations with the default limits and failed.
+option itl1=1000 itl6=1000
 save vdd vcap out chg chgb vh vl vdd#branch
 save xdut.x xdut.y1 xdut.tn xdut.ahd xdut.ald
 save xdut.pbias xdut.ntail xdut.ncom xdut.f1 xdut.f2 xdut.ptail xdut.pcom xdut.z1 xdut.z2 xdut.tbs1 xdut.tbs2

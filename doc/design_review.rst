@@ -32,8 +32,10 @@ failing case, its severity, the fix taken, and the run or test that covers it. R
    * - One ratio f(0.5 V)/f(0.6 V) from tt cannot carry the trim to 1% at other corners.
      - serious
      - Two 0.5 V readings 32 codes apart separate each part's own delay term, the code is
-       computed for 0.6 V with constants from tt, and a 0.6 V verify moves one code if needed.
-     - tests/test_trim.py (synthetic parts at both ends of the code range, a large delay term);
+       computed for 0.6 V with constants from tt, and a 0.6 V verify walks toward the target
+       until a reading lands within half a step (at most four more readings).
+     - tests/test_trim.py (synthetic parts at both ends of the code range, a large delay term,
+       a computed code several steps off);
        trim and trim_mismatch rows in signoff run.
    * - A single-threshold edge finder always alternates, so a runt passes start-up and one runt
        in ten periods reads 10% high.

@@ -13,6 +13,7 @@ import numpy as np
 
 FIGURE = re.compile(r"^([A-Za-z_][\w]*) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 SAMPLE = re.compile(r"^(.*)_sample_(\d+)$")
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|measurement failed|exited with")
 
 
 def figures(run):
@@ -28,6 +29,15 @@ def figures(run):
     return found
 
 
+def broken(run):
+    """True where a log of the run holds an error, even if the run printed some figures first."""
+    for log in ("run.log", "post.log", "command.log"):
+        path = run / log
+        if path.exists() and any(ERROR.search(line) for line in path.read_text(errors="replace").splitlines()):
+            return True
+    return False
+
+
 def runs(folder):
     """{bench: {run name: figures}} for every run folder under folder/spec."""
     spec = Path(folder) / "spec"
@@ -36,6 +46,7 @@ def runs(folder):
     table = {}
     for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
         table[bench.name] = {run.name: figures(run) for run in sorted(bench.iterdir()) if run.is_dir()}
+        table[bench.name]["failed"] = [run.name for run in sorted(bench.iterdir()) if run.is_dir() and broken(run)]
     return table
 
 
@@ -61,6 +72,7 @@ def crossings(folder, out):
               "the named extremes. A run that printed nothing failed, and its folder's run.log says why.\n\n")
     out.write("## Rows at these corners, as signoff judged them\n\n" + verdicts(folder) + "\n")
     for bench, results in table.items():
+        broken_runs = results.pop("failed")
         corners = list(results)
         names = []
         for values in results.values():
@@ -71,9 +83,10 @@ def crossings(folder, out):
             out.write("| (nothing printed) |" + " failed |" * len(corners) + "\n")
         for name in names:
             out.write(f"| {name} | " + " | ".join(number(results[corner].get(name)) for corner in corners) + " |\n")
-        failed = [corner for corner, values in results.items() if not values]
+        failed = [corner for corner, values in results.items() if not values or corner in broken_runs]
         if failed:
-            out.write(f"\nFailed runs: {', '.join(failed)}.\n")
+            out.write(f"\nFailed runs (nothing printed, or an error in a log; figures printed before the error "
+                      f"are kept above): {', '.join(failed)}.\n")
 
 
 def mismatch(folders, out):
@@ -90,6 +103,8 @@ def mismatch(folders, out):
 
 
 def write_spread(bench, results, out):
+    results = dict(results)
+    broken_runs = results.pop("failed", [])
     samples = {int(SAMPLE.match(name).group(2)): values for name, values in results.items() if SAMPLE.match(name)}
     if not samples:
         return
@@ -101,9 +116,10 @@ def write_spread(bench, results, out):
         values = np.array([samples[k][name] for k in sorted(samples) if name in samples[k]])
         out.write(f"| {name} | {number(values.min())} | {number(values.max())} | {number(values.mean())} | "
                   f"{number(values.std(ddof=1) if values.size > 1 else None)} |\n")
-    failed = sorted(k for k, values in samples.items() if not values)
+    broken_samples = {int(SAMPLE.match(name).group(2)) for name in broken_runs if SAMPLE.match(name)}
+    failed = sorted(k for k, values in samples.items() if not values or k in broken_samples)
     if failed:
-        out.write(f"\nFailed samples: {', '.join(map(str, failed))}.\n")
+        out.write(f"\nFailed samples (nothing printed, or an error in a log): {', '.join(map(str, failed))}.\n")
 
 
 def main(argv=None):

@@ -2,7 +2,7 @@ import io
 
 import pytest
 
-from gosmet.records import figures, mismatch
+from gosmet.records import crossings, figures, mismatch
 
 
 def write_run(folder, text):
@@ -23,7 +23,17 @@ def test_mismatch_spread_and_failed_sample(tmp_path):
     mismatch(tmp_path, out)
     text = out.getvalue()
     assert "| span_ratio | 10 | 12 | 11 | 1.414 |" in text
-    assert "Failed samples: 3." in text
+    assert "Failed samples (nothing printed, or an error in a log): 3." in text
+
+
+def test_a_run_that_printed_then_failed_is_listed(tmp_path):
+    write_run(tmp_path / "spec" / "comparator" / "tt", "tdh_fs_ns = 20\n")
+    write_run(tmp_path / "spec" / "comparator" / "hot", "tdh_fs_ns = 21\nError: Transient op failed, timestep too small\n")
+    out = io.StringIO()
+    crossings(tmp_path, out)
+    text = out.getvalue()
+    assert "| tdh_fs_ns | 21 | 20 |" in text
+    assert "are kept above): hot." in text
 
 
 def test_not_an_output_folder_fails(tmp_path):

@@ -43,12 +43,20 @@ Each failure met while building Gosmet, with its cause and the fix. Figures come
 - **Arm gated by TN through a PMOS.** The first sense-ordered arm switched the arm current with a PMOS on TN. It turns on as soon as TN falls below VDD less its threshold, about 1.2 V at tt, while the trip stack still conducts down to about 0.5 V, so the arm node rose with TN still high (0.79 V at tt and 1.64 V at fast_hot at the unblock level, comparator bench). TN is now judged by an NMOS of the trip devices' size into the same 0.1 uA load and inverted (TJB).
 - **Charge sharing from the arm source.** With the arm switch between the source and the arm node, the source's drain was pulled to VDD while the switch was open. Once drawn, with the sources in another row, that node carried about 20 fF, and closing the switch dumped it onto the arm node, which armed the set path at once while the reset path was still active. Q and QB both stayed high and VCAP ran to VDD (characterize bench on the extracted core at tt). The switch now sits between VDD and the sources, and the sources sit beside the switches.
 - **Supply shift of tdL.** tdL moves 10.7% at slow_cold and 8.2% at fast_hot from 1.62 to 1.98 V against the 8% budget (comparator bench), and 5.4% at tt. A cascoded low-side mirror, a cascoded tail and a separate PMOS rail for the T sources each took part of it out. The rest comes from the VDD-referred PMOS pair's tail switch and the sense stage's loads, and the supply row holds with margin.
+- **T sources short of the high pair's tail at the slow skews.** The quarter-unit NMOS that feeds the T sources' diode was W=0.5 L=2, and its narrow channel gave 0.84 to 1.28 of a quarter over the process skews. At ss each T side then carried 1.10 uA against the high pair's 1.17 uA tail (device currents in a transient of the macro). While VCAP was far under VH, F2 sank to about 0.3 V, and each high trip waited for F2 to climb back. On the drawn core, with 40 fF on F2, that wait depended on the supply: the high trip came 26 ns earlier at 1.62 V than at 1.8 V, and a part trimmed at 1.8 V read +2.05% at 1.62 V (trim bench, slow corner). Moving the TB switches away from F1 (first attempt) took 8.5 fF of coupling off F1 and left +2.29%. The quarter unit is now W=1 L=4 (0.98 to 1.17 of a quarter over the skews and temperatures) and TB carries 1.2 uA, so each side carries 1.8 uA, 1.5 times the tail. F2 holds at 1.25 V through the ramp, and the error at 1.62 V is -0.81% (second attempt).
+- **Delay that still follows the supply at the slow corner.** On the extracted core at ss, the low trip takes about 6 ns and the high trip about 4 ns longer at 1.62 V than at 1.8 V: X must rise about 0.3 V above Y1 before TN reaches the level at which the trip stack overcomes its 0.1 uA load, and X rises at about 7 mV/ns after the crossing, set by the pair's transconductance times the ramp's slope. Three times the sense tail (1.5 uA, third attempt) cut both delays by about 17 ns but the supply shift only from -0.78% to -0.64% of the period, and would have needed Rc and the base array re-sized, so it was not kept. The trim row holds with -0.81% at worst, and the mismatch samples at the slow corner reach -0.98%.
 
 ## Simulation
 
+- **VTOP ran away on a mismatch sample.** Sample 27 of the 30-sample function run at tt stopped after two periods at 0.05 V in. At a low trip a Newton step put about 28 V across the series resistor Rc, where the voltage term of the kit's res_xhigh_po body makes its resistance negative, and VTOP then ran to 220 V while VCAP sat at -1.05 V. Rc is now res_high_po, whose model is linear, and the same sample runs on.
+- **Decks run outside signoff lacked its start-up file.** A deck copied out of a run folder and run by hand gave a 3% different period, because signoff's .spiceinit sets `ngbehavior=hsa` for the kit. Hand runs now point SPICE_USERINIT_DIR at a copy of that file.
 - **Operating point overflow.** On some mismatch samples the kit's behavioural res_xhigh_po overflowed during dynamic gmin stepping (`out of range for ^` in the trim readings). A 1 Tohm shunt on every node (`rshunt=1e12` in the [spice] options) lets the operating point converge and moves the smallest ramp current by about 1e-5.
 - **Latch trip stepped over.** With a 12 ns step limit at 0.05 V in, one VH trip at fast_hot produced a 2 ns runt that a 2 ns step limit did not show (function bench). Long transients now step at most 4 ns.
 - **Trapezoidal ringing.** With the kick capacitor, trapezoidal integration rang on the latch nodes (30 mV alternating steps on OUT) and produced false trips at 0.05 V in. Gear integration is used for every run.
+
+## Trim
+
+- **The verify moved one code at most.** On mismatch samples at the slow corner the code computed from typical constants missed by up to three steps, and the part ended at -1.23% at 1.8 V (trim bench, sample 6). The verify now moves by the error over the step, at least one code, until a reading lands within half a step or the error changes sign, with at most four more readings, and keeps the best.
 
 ## Core
 
@@ -80,3 +88,4 @@ These were faults of the testbenches, not of the circuit, and each voided a run 
 - ngspice read `vin$input.raw` as the variable `input.raw`, so the linearity and supply decks wrote no files. The name is now written `vin{$input}.raw`.
 - The start-up deck computed its stop time in the operating-point plot and then destroyed that plot before the transient. The values are now carried in shell variables.
 - The trim readings first failed on any word "error" in the log, and the operating-point overflow above showed up there. The check stays, and the overflow was removed at its cause.
+- The comparator bench's operating point at 1.98 V, taken after its run at 1.62 V, failed at the crossing sf_hot_1v98 once the T sources carried 1.8 uA, and the run ended with the last two cases unmeasured. More Newton iterations (`itl1` and `itl6`) let it converge. gosmet/records.py now lists a run that printed some figures and then failed, where before only a run that printed nothing was listed.
