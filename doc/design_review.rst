@@ -105,17 +105,19 @@ named, and the records in doc/crossings.md and doc/mismatch.md.
      - Input pair W=140 L=4, folding sinks two L=20 devices on their own PMOS-derived rail,
        L=16 loads, long self-cascoded mirror stacks in strong inversion, one-strip input
        resistor. The compensation was raised with the larger pair.
-     - function_mismatch (10 samples, extracted core): span 11.50 to 12.00. Stability 71.5 deg
-       at worst over the corners and the crossings. The 30-sample record of function,
+     - function_mismatch (10 samples, extracted core): span 11.46 to 12.18 at tt, 10.83 to 12.12
+       at slow_cold, 11.47 to 12.10 at fast_hot. Stability 71.5 deg at worst over the corners and
+       the crossings. The 30-sample record of function,
        linearity, vtoi and comparator is doc/mismatch.md.
    * - R2. The delay term was 6.6% of the full-scale period, and the span had 0.02 of margin at
        fast_hot.
      - serious
-     - A 16.5 kohm res_xhigh_po in series with the timing capacitor takes 4 Rc C off each
-       period. The base array was re-sized to 55 units on the extracted core.
-     - function bench on the extracted core: net delay term from f(0.6 V) and f(0.05 V) 1.1%
-       at tt, 1.3% at slow_cold and 1.9% at fast_hot (aim 3%); span 11.79 to 11.88 at the
-       three corners.
+     - A 16.5 kohm resistor in series with the timing capacitor takes 4 Rc C off each period. It
+       is res_high_po, since the kit's res_xhigh_po model gave a false solution on a mismatch
+       sample. The base array was re-sized to 55 units on the extracted core.
+     - function bench on the extracted core: net delay term from f(0.6 V) and f(0.05 V) 1.25%
+       at tt, 4.7% at slow_cold and 1.4% at fast_hot; the 3% aim is missed at slow_cold since
+       the T sources were raised (R4). Span 11.48 to 11.86 at the three corners.
    * - R3. A race at the hand-over let the low side's set path act while its pair settled,
        which gave a runt at 0.17 V in at a crossing.
      - serious
@@ -128,10 +130,12 @@ named, and the records in doc/crossings.md and doc/mismatch.md.
    * - R4. Trim margin was 0.13% at the slow corner and 1.62 V.
      - serious
      - Supply shift of the currents and tdL cut (PB cascoded, comparator tail and T sources on
-       their own rails).
-     - trim row on the extracted core: -0.41 to 0.59% at tt and fast_hot and at the slow
-       corner's 1.8 and 1.98 V. Not met at the slow corner and 1.62 V (+2.05%, see
-       signoff/pending). The 0.6% aim is not reached.
+       their own rails). On the drawn core the T sources now carry 1.5 times the high pair's
+       tail at every skew, so F2 no longer sinks during the ramp, and the verify walks to
+       within half a step.
+     - trim row on the extracted core: -0.81% at worst (slow corner, 1.62 V), and -0.98% at
+       worst over the mismatch samples at the three corners. The 0.6% aim is not reached
+       (signoff/pending).
    * - R5. Plate wiring out of proportion to the bit weights would move the carries by a step.
      - serious
      - Each fine trunk balanced with VCAP lines and strips, separators between trunks, the
@@ -148,13 +152,14 @@ named, and the records in doc/crossings.md and doc/mismatch.md.
      - minor
      - Traced by branch in the comparator bench. The shoot-through stage is gone with the second
        comparator.
-     - comparator bench: 3.84 uA at fast_hot and 3.94 uA at worst over the crossings, split into
+     - comparator bench: 3.87 uA at fast_hot and 3.88 uA at worst over the crossings, split into
        the folding stage, the pair tails, the bias, the sense, the latch and the inverters.
    * - R8. Inner nodes swung beyond the rails (2.05 V and -0.15 V at tt).
      - minor
      - The kick capacitor is gone, and the early inputs of the NAND stacks sit next to VSS.
      - comparator bench prints every node's extremes. Three nodes pass 0.1 V under VSS by up to
-       20 mV at some crossings (AHL 120 mV, AHD 108 mV, SNA 102 mV); listed in signoff/pending.
+       16 mV at fast_hot and ff_highpass (AHL 116 mV, AHD 107 mV, SNA 104 mV); listed in
+       signoff/pending.
    * - R9. Codes and inputs changed while the part runs upset VCAP and the ten-period mean.
      - minor
      - None in the circuit. The trim procedure writes codes under VINIT and waits after each VIN
