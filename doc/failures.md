@@ -45,6 +45,7 @@ Each failure met while building Gosmet, with its cause and the fix. Figures come
 - **Supply shift of tdL.** tdL moves 10.7% at slow_cold and 8.2% at fast_hot from 1.62 to 1.98 V against the 8% budget (comparator bench), and 5.4% at tt. A cascoded low-side mirror, a cascoded tail and a separate PMOS rail for the T sources each took part of it out. The rest comes from the VDD-referred PMOS pair's tail switch and the sense stage's loads, and the supply row holds with margin.
 - **T sources short of the high pair's tail at the slow skews.** The quarter-unit NMOS that feeds the T sources' diode was W=0.5 L=2, and its narrow channel gave 0.84 to 1.28 of a quarter over the process skews. At ss each T side then carried 1.10 uA against the high pair's 1.17 uA tail (device currents in a transient of the macro). While VCAP was far under VH, F2 sank to about 0.3 V, and each high trip waited for F2 to climb back. On the drawn core, with 40 fF on F2, that wait depended on the supply: the high trip came 26 ns earlier at 1.62 V than at 1.8 V, and a part trimmed at 1.8 V read +2.05% at 1.62 V (trim bench, slow corner). Moving the TB switches away from F1 (first attempt) took 8.5 fF of coupling off F1 and left +2.29%. The quarter unit is now W=1 L=4 (0.98 to 1.17 of a quarter over the skews and temperatures) and TB carries 1.2 uA, so each side carries 1.8 uA, 1.5 times the tail. F2 holds at 1.25 V through the ramp, and the error at 1.62 V is -0.81% (second attempt).
 - **Delay that still follows the supply at the slow corner.** On the extracted core at ss, the low trip takes about 6 ns and the high trip about 4 ns longer at 1.62 V than at 1.8 V: X must rise about 0.3 V above Y1 before TN reaches the level at which the trip stack overcomes its 0.1 uA load, and X rises at about 7 mV/ns after the crossing, set by the pair's transconductance times the ramp's slope. Three times the sense tail (1.5 uA, third attempt) cut both delays by about 17 ns but the supply shift only from -0.78% to -0.64% of the period, and would have needed Rc and the base array re-sized, so it was not kept. The trim row holds with -0.81% at worst, and the mismatch samples at the slow corner reach -0.98%.
+- **Delay term at slow_cold after the T-source change.** With the T sources at 1.5 times the tail, the net delay term at slow_cold rose from 1.3% to 4.7% of the full-scale period, and the span there from 11.86 to 11.48 (function bench on the extracted core). The cause is not traced yet; it stands in signoff/pending.
 
 ## Simulation
 
