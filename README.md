@@ -31,7 +31,7 @@ The comparator's two pairs share one folded summing stage and one sense path (X 
 
 ## Results
 
-The row figures are on the drawn and extracted core (gosmet_core from layout/core.py, extracted by the sign-off flow), with the bias, OTA, follower and mirror as schematics with junction areas and estimated wire loads outside the core. Each figure comes from one run of 2026-12-23 on the circuits of commit d768995, `signoff sim signoff/gosmet.toml bias trimcap stability vtoi function linearity power supply startup trim comparator core --corner tt,slow_cold,fast_hot -j 4 --out build/rows`, which also ran the ten fixed-seed samples of the mismatch rows at each corner. The whole sign-off of both configurations then ran in `.ci/run` on a clean clone. Only a last line of SIGNOFF PASS is a sign-off. The rows that are not met or not built stand in `signoff/pending`, which CI prints.
+The row figures are on the drawn and extracted core (gosmet_core from layout/core.py, extracted by the sign-off flow), with the bias, OTA, follower and mirror as schematics with junction areas and estimated wire loads outside the core. Each figure comes from one run of 2026-12-23 on the circuits of commit d768995, `signoff sim signoff/gosmet.toml bias trimcap stability vtoi function linearity power supply startup trim comparator core --corner tt,slow_cold,fast_hot -j 4 --out build/rows`, which also ran the ten fixed-seed samples of the mismatch rows at each corner. The whole sign-off of both configurations then ran in `.ci/run` on a clean clone with an empty HOME, in about 12 minutes on 8 cores: SIGNOFF OPEN for both, with the open rows of `signoff/pending`, and both planted faults caught (the compensation capacitor at a tenth by the stability row, the unit on the wrong plate by LVS). Only a last line of SIGNOFF PASS is a sign-off. The rows that are not met or not built stand in `signoff/pending`, which CI prints.
 
 | Row | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -45,7 +45,7 @@ The row figures are on the drawn and extracted core (gosmet_core from layout/cor
 | supply | f change at 0.3 V, 1.62 to 1.98 V | 1.5% | 0.38% | 0.43% | 0.61% |
 | stability | phase margin at 0.05 / 0.6 V | 55 deg | 73.8 / 74.6 deg | 74.8 / 76.6 deg | 72.5 / 71.5 deg |
 | startup | end of first period after release, at 0.05 / 0.6 V | 2 nominal periods | 0.99 / 1.01 | 1.30 / 1.36 | 0.73 / 0.75 |
-| trim_extracted | trim at tt in signoff/gosmet_core.toml, at 1.62 / 1.8 / 1.98 V | -1 to 1% | judged by the CI run; the same bench at tt above gives -0.04 / 0.16 / 0.21% | | |
+| trim_extracted | trim at tt in signoff/gosmet_core.toml, at 1.62 / 1.8 / 1.98 V | -1 to 1% | -0.05 / 0.15 / 0.21% with the core extracted (CI run); open in signoff/pending, since signoff counts it as on the schematic while the bias, OTA and mirror are not drawn | | |
 | trim_population | model, 2 ms gate, 30 samples | -1 to 1% | not built | | |
 | model_agreement | model against transistors at 0.3 V | -2 to 2% | not built | | |
 | jitter (stretch) | model estimate at 0.05 V | 0.1% | not built | | |
