@@ -2,7 +2,7 @@
 
 * LOCAL PMOS RAIL
 * T sources and the PMOS tail run from their own diode, fed by an NB copy, so their currents do not follow VDD as PB does
-xn_pbias pbias NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ quarter NB unit, 0.25 uA; a W=0.5 quarter ran 0.84 to 1.28 of it over the skews
+xn_pbias pbias NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ quarter NB unit, 0.27 uA at tt; 0.98 to 1.17 of a quarter over the skews, where W=0.5 L=2 ran 0.84 to 1.28
 xp_pbias pbias pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ strong inversion, unit of the T sources
 
 * HIGH THRESHOLD PAIR
@@ -24,12 +24,12 @@ xp_lref  z1 VL pcom VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=
 * Each T side must carry more than the high pair's whole 1.2 uA tail, or F2 sinks to the tail while VCAP is far
 * under VH and the trip waits for F2 to climb back. TB is switched off while discharging, since the low pair needs
 * only the 0.6 uA base.
-xp_ta1 f1 pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.8 l=16 ad=1.39 as=1.39 pd=10.2 ps=10.2  $ 0.6 uA, long for matching
+xp_ta1 f1 pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.8 l=16 ad=1.39 as=1.39 pd=10.2 ps=10.2  $ 0.6 uA (0.65 at tt), long for matching
 xp_ta2 f2 pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.8 l=16 ad=1.39 as=1.39 pd=10.2 ps=10.2  $ matched to xp_ta1
 * one switch a side, because a shared source node lets TB1 and TB2 pass current between F1 and F2 when off
 xp_tbs1 tbs1 qb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ on while charging
 xp_tbs2 tbs2 qb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ on while charging
-xp_tb1 f1 pbias tbs1 VDD sky130_fd_pr__pfet_01v8_lvt w=9.6 l=16 ad=2.78 as=2.78 pd=19.8 ps=19.8  $ 1.2 uA, a side carries 1.8 uA, 1.5 times the tail
+xp_tb1 f1 pbias tbs1 VDD sky130_fd_pr__pfet_01v8_lvt w=9.6 l=16 ad=2.78 as=2.78 pd=19.8 ps=19.8  $ 1.2 uA (1.3 at tt), so a side carries 1.5 times the 1.2 uA tail
 xp_tb2 f2 pbias tbs2 VDD sky130_fd_pr__pfet_01v8_lvt w=9.6 l=16 ad=2.78 as=2.78 pd=19.8 ps=19.8  $ matched to xp_tb1
 xp_k1 y1 PC f1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small drain on X and Y1
 xp_k2 x PC f2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
