@@ -20,11 +20,16 @@ test: unit layout signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# the drawn core, built and never committed
-layout: build/layout/gosmet_core.gds
+# the drawn core and blocks, built and never committed
+BLOCKS := bias ota mirror
+
+layout: build/layout/gosmet_core.gds $(BLOCKS:%=build/layout/gosmet_%.gds)
 
 build/layout/gosmet_core.gds: layout/*.py circuits/core.spice circuits/comparator.spice circuits/trimcap.spice
 	$(LAYOUT_PYTHON) layout/core.py $@
+
+$(BLOCKS:%=build/layout/gosmet_%.gds): build/layout/gosmet_%.gds: layout/*.py circuits/%.spice
+	$(LAYOUT_PYTHON) layout/blocks.py gosmet_$* $@
 
 # the committed picture of the drawn core
 picture: layout

@@ -45,20 +45,6 @@ ROWS = [
 ]
 
 
-def check_plan(devices, plan):
-    """Every MOS of the schematic drawn once in full, so that no device is left out or doubled."""
-    share = {}
-    for _, _, names in plan:
-        for entry in names:
-            name, _, count = entry.partition("/")
-            share[name] = share.get(name, 0.0) + 1.0 / int(count or 1)
-    for device in devices:
-        if device.model.startswith(("nfet", "pfet")) and abs(share.pop(device.name, 0.0) - 1.0) > 1e-9:
-            raise SystemExit(f"{device.name} is not placed exactly once")
-    if share:
-        raise SystemExit(f"placed but not in the schematic: {', '.join(share)}")
-
-
 def base_units(subcircuits):
     """The base count of the trim array's schematic, so that the drawing follows it."""
     count = 0
@@ -68,83 +54,16 @@ def base_units(subcircuits):
     return count
 
 
-def place_risers(placed, wanted, outside):
-    """{net: x} of the met3 risers. Each stands just right of its net's last strap and spans the rows
-    that the net reaches, so that its tracks stay short; risers closer than their pitch must not
-    share a row. Nets that leave the rows for the array or a capacitor span every row."""
-    reach, last = {}, {}
-    for index, row in enumerate(placed):
-        for x, _, net in row.straps:
-            low, high = reach.get(net, (index, index))
-            reach[net] = (min(low, index), max(high, index))
-            last[net] = max(last.get(net, x), x)
-    taken, found = [], {}
-    for net in sorted(wanted, key=lambda name: (last.get(name, 0.0), name)):
-        low, high = (0, len(placed) - 1) if net in outside else reach[net]
-        x = draw.snap(last.get(net, 0.0) + 0.7)
-        while any(abs(x - other) < rows.RISER_PITCH and low <= top and high >= bottom for other, bottom, top in taken):
-            x = draw.snap(x + 0.2)
-        taken.append((x, low, high))
-        found[net] = x
-    return found
-
-
 def main(output=OUTPUT):
     subcircuits = rows.read_subcircuits(SCHEMATIC)
     devices, kept = rows.flatten(subcircuits, "gosmet_core", keep=("gosmet_trimcap",))
     ports = subcircuits["gosmet_core"][0]
-    plan = ROWS
-    check_plan(devices, plan)
 
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell("gosmet_core")
-
-    # ROWS
-    # each row is drawn in a cell of its own at y = 0 and placed once its channel below is known
-    placed = []
-    for index, (kind, width, names) in enumerate(plan):
-        parts = rows.parts(devices, names, width)
-        row = rows.Row(kind, parts, max(part.w for part in parts))
-        row.cell = layout.create_cell(f"row{index}")
-        rows.draw_row(row.cell, row, 0.0)
-        placed.append(row)
-
-    # RISERS
-    channels = {}
-    for row in placed:
-        for _, _, net in row.straps:
-            channels.setdefault(net, set()).add(id(row))
-    caps = [device for device in devices if device.model.startswith("cap_mim")]
-    resistors = [device for device in devices if device.model.startswith("res_")]
-    outside = {"VCAP", "VSS", "VDD"}
-    wanted = [net for net in channels if len(channels[net]) > 1 or net in ports or net in outside
-              or any(net == device.nets["top"] for device in caps)]
-    risers = place_risers(placed, wanted, outside)
-
-    # CHANNELS
-    spans, y = {}, 0.0
-    for row in placed:
-        offset = draw.snap(y - row.bottom)
-        cell.insert(db.DCellInstArray(row.cell.cell_index(), db.DTrans(0.0, offset)))
-        row.offset = offset
-        y = rows.route_channel(cell, row, risers, offset + row.height + 0.4, offset) + 0.3
-        for net, (level, _, _) in row.tracks.items():
-            if net in risers:
-                low, high = spans.get(net, (level, level))
-                spans[net] = (min(low, level), max(high, level))
-        tap_y = offset + (row.tap.bottom + row.tap.top) / 2
-        supply = "VDD" if row.kind == "p" else "VSS"
-        low, high = spans.get(supply, (tap_y, tap_y))
-        spans[supply] = (min(low, tap_y), max(high, tap_y))
-    # TAPS TO THE SUPPLY RISERS
-    for row in placed:
-        net = "VDD" if row.kind == "p" else "VSS"
-        tap = row.tap
-        x = risers[net]
-        y = row.offset + (tap.bottom + tap.top) / 2
-        draw.rect(cell, "met1", tap.right - 0.1, row.offset + tap.bottom, x + 0.2, row.offset + tap.top)
-        rows.riser_via(cell, x, y, from_met1=True)
+    block = rows.draw_block(cell, devices, ports, ROWS, outside={"VCAP", "VSS", "VDD"})
+    placed, risers = block.placed, block.risers
 
     # FREE BANDS
     # Right of the rows only the risers and the tracks that reach them run, so a wire from the
@@ -167,7 +86,7 @@ def main(output=OUTPUT):
     # SERIES RESISTOR
     # between VCAP's riser and the array's top plates, in the gap before the array: the lower head by
     # met2 onto the riser in a free band, the upper head by met4 onto the array's VCAP
-    resistor, = resistors
+    resistor, = [device for device in devices if device.model.startswith("res_")]
     if {resistor.nets["a"], resistor.nets["b"]} != {"VCAP", "VTOP"}:
         raise SystemExit("the series resistor must join VCAP and VTOP")
     band = min(y for y in bands[1:] if y > vcap_y + 4.0)
@@ -185,46 +104,11 @@ def main(output=OUTPUT):
         draw.label(cell, "met1", draw.Box("met1", array_x + bar.left, shift + bar.bottom, array_x + bar.right,
                                           shift + bar.top), f"TRIM{bit}")
 
-    # CAPACITORS
-    # Each stands left of the NMOS row that holds most of its top plate's net, so that the node stays
-    # small: the bottom plate's tab meets the row's VSS tap, the top plate reaches the riser by met4.
-    cap_places, stacked = [], {}
-    for device in caps:
-        if device.nets["bottom"] != "VSS":
-            raise SystemExit(f"{device.name}: only capacitors to VSS are placed")
-        net = device.nets["top"]
-        row = max((row for row in placed if row.kind == "n"), key=lambda row: sum(n == net for _, _, n in row.straps))
-        half = device.w / 2
-        count = stacked.get(id(row), 0)
-        stacked[id(row)] = count + 1
-        x = draw.snap(-half - 1.2 - count * (device.w + 1.0))
-        tap_y = draw.snap(row.offset + (row.tap.bottom + row.tap.top) / 2)
-        y = draw.snap(tap_y + half + 0.24 + count * (device.w + 1.5))
-        unit = draw.mim(cell, x, y, side=device.w, via3s=2)
-        tab_x, tab_y = unit.tab
-        draw.rect(cell, "met2", tab_x - 0.185, tap_y - 0.185, tab_x + 0.185, tab_y + 0.185)
-        draw.rect(cell, "via", tab_x - 0.075, tap_y - 0.075, tab_x + 0.075, tap_y + 0.075)
-        draw.rect(cell, "met1", tab_x - 0.16, tap_y - 0.13, tab_x + 0.16, tap_y + 0.13)
-        draw.rect(cell, "met1", tab_x - 0.16, tap_y - 0.115, row.tap.left + 0.1, tap_y + 0.115)
-        riser = risers[net]
-        draw.rect(cell, "met4", unit.top.right - 0.1, y - 0.2, riser + 0.2, y + 0.2)
-        draw.rect(cell, "via3", riser - 0.1, y - 0.1, riser + 0.1, y + 0.1)
-        cap_places.append((device, y))
-
-    # RISERS
-    def reach(net, y):
-        low, high = spans.get(net, (y, y))
-        spans[net] = (min(low, y), max(high, y))
-
-    for device, y in cap_places:
-        reach(device.nets["top"], y)
-    reach("VSS", vss_y)
-    reach("VCAP", band)
-    for net, x in risers.items():
-        low, high = spans.get(net, (0.0, 1.0))
-        bar = draw.rect(cell, "met3", x - rows.RISER_WIDTH / 2, low - 0.3, x + rows.RISER_WIDTH / 2, high + 0.3)
-        if net in ports:
-            draw.label(cell, "met3", bar, net)
+    # CAPACITORS AND RISERS
+    rows.place_capacitors(cell, block, [device for device in devices if device.model.startswith("cap_mim")])
+    block.reach("VSS", vss_y)
+    block.reach("VCAP", band)
+    rows.draw_risers(cell, block, ports)
 
     cell.flatten(True)
     output.parent.mkdir(parents=True, exist_ok=True)

@@ -3,11 +3,13 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import klayout.db as db
+
 import devices as draw
 
 # NETLIST
 # Device sizes and connections are read from the schematic, so the layout cannot drift from it;
-# placement and the order of every matched group are set by hand in core.py.
+# placement and the order of every matched group are set by hand in core.py and blocks.py.
 
 
 @dataclass
@@ -212,3 +214,142 @@ def route_channel(cell, row, risers, bottom, offset):
     top = first + (max(levels.values(), default=0) + 1) * TRACK_PITCH
     row.channel = (bottom, top)
     return top
+
+
+# PLAN
+
+def check_plan(devices, plan):
+    """Every MOS of the schematic drawn once in full, so that no device is left out or doubled."""
+    share = {}
+    for _, _, names in plan:
+        for entry in names:
+            name, _, count = entry.partition("/")
+            share[name] = share.get(name, 0.0) + 1.0 / int(count or 1)
+    for device in devices:
+        if device.model.startswith(("nfet", "pfet")) and abs(share.pop(device.name, 0.0) - 1.0) > 1e-9:
+            raise SystemExit(f"{device.name} is not placed exactly once")
+    if share:
+        raise SystemExit(f"placed but not in the schematic: {', '.join(share)}")
+
+
+# RISERS
+
+def place_risers(placed, wanted, outside):
+    """{net: x} of the met3 risers. Each stands just right of its net's last strap and spans the rows
+    that the net reaches, so that its tracks stay short; risers closer than their pitch must not
+    share a row. Nets that leave the rows for the array or a capacitor span every row."""
+    reach, last = {}, {}
+    for index, row in enumerate(placed):
+        for x, _, net in row.straps:
+            low, high = reach.get(net, (index, index))
+            reach[net] = (min(low, index), max(high, index))
+            last[net] = max(last.get(net, x), x)
+    taken, found = [], {}
+    for net in sorted(wanted, key=lambda name: (last.get(name, 0.0), name)):
+        low, high = (0, len(placed) - 1) if net in outside else reach[net]
+        x = draw.snap(last.get(net, 0.0) + 0.7)
+        while any(abs(x - other) < RISER_PITCH and low <= top and high >= bottom for other, bottom, top in taken):
+            x = draw.snap(x + 0.2)
+        taken.append((x, low, high))
+        found[net] = x
+    return found
+
+
+# BLOCK
+
+@dataclass
+class Block:
+    """Rows stacked with their channels, the x of every riser and the height range each must span."""
+    placed: list
+    risers: dict
+    spans: dict = field(default_factory=dict)
+    top: float = 0.0
+
+    def reach(self, net, y):
+        low, high = self.spans.get(net, (y, y))
+        self.spans[net] = (min(low, y), max(high, y))
+
+
+def draw_block(cell, devices, ports, plan, outside):
+    """The rows of plan from the bottom up, each with its channel above it, and every row's tap on its
+    supply riser. Nets that run in more than one channel, ports, nets in outside and the top plates
+    of capacitors get risers."""
+    check_plan(devices, plan)
+    layout = cell.layout()
+
+    # each row is drawn in a cell of its own at y = 0 and placed once its channel below is known
+    placed = []
+    for index, (kind, width, names) in enumerate(plan):
+        found = parts(devices, names, width)
+        row = Row(kind, found, max(part.w for part in found))
+        row.cell = layout.create_cell(f"row{index}")
+        draw_row(row.cell, row, 0.0)
+        placed.append(row)
+
+    channels = {}
+    for row in placed:
+        for _, _, net in row.straps:
+            channels.setdefault(net, set()).add(id(row))
+    tops = {device.nets["top"] for device in devices if device.model.startswith("cap_mim")}
+    wanted = [net for net in channels if len(channels[net]) > 1 or net in ports or net in outside or net in tops]
+    block = Block(placed, place_risers(placed, wanted, outside))
+
+    # CHANNELS
+    y = 0.0
+    for row in placed:
+        offset = draw.snap(y - row.bottom)
+        cell.insert(db.DCellInstArray(row.cell.cell_index(), db.DTrans(0.0, offset)))
+        row.offset = offset
+        y = route_channel(cell, row, block.risers, offset + row.height + 0.4, offset) + 0.3
+        for net, (level, _, _) in row.tracks.items():
+            if net in block.risers:
+                block.reach(net, level)
+        block.reach("VDD" if row.kind == "p" else "VSS", offset + (row.tap.bottom + row.tap.top) / 2)
+    block.top = y
+
+    # TAPS TO THE SUPPLY RISERS
+    for row in placed:
+        tap = row.tap
+        x = block.risers["VDD" if row.kind == "p" else "VSS"]
+        draw.rect(cell, "met1", tap.right - 0.1, row.offset + tap.bottom, x + 0.2, row.offset + tap.top)
+        riser_via(cell, x, row.offset + (tap.bottom + tap.top) / 2, from_met1=True)
+    return block
+
+
+def place_capacitors(cell, block, capacitors, row=None):
+    """MIM capacitors to VSS, each left of the given NMOS row or else of the one that holds most of its
+    top plate's net, so that the node stays small. The bottom plate's tab meets the row's VSS tap,
+    and the top plate reaches its riser by met4. A second capacitor on a row stands further left
+    and higher."""
+    stacked = {}
+    for device in capacitors:
+        if device.nets["bottom"] != "VSS":
+            raise SystemExit(f"{device.name}: only capacitors to VSS are placed")
+        net = device.nets["top"]
+        home = row or max((one for one in block.placed if one.kind == "n"),
+                          key=lambda one: sum(n == net for _, _, n in one.straps))
+        half = device.w / 2
+        count = stacked.get(id(home), 0)
+        stacked[id(home)] = count + 1
+        x = draw.snap(-half - 1.2 - count * (device.w + 1.0))
+        tap_y = draw.snap(home.offset + (home.tap.bottom + home.tap.top) / 2)
+        y = draw.snap(tap_y + half + 0.24 + count * (device.w + 1.5))
+        unit = draw.mim(cell, x, y, side=device.w, via3s=2)
+        tab_x, tab_y = unit.tab
+        draw.rect(cell, "met2", tab_x - 0.185, tap_y - 0.185, tab_x + 0.185, tab_y + 0.185)
+        draw.rect(cell, "via", tab_x - 0.075, tap_y - 0.075, tab_x + 0.075, tap_y + 0.075)
+        draw.rect(cell, "met1", tab_x - 0.16, tap_y - 0.13, tab_x + 0.16, tap_y + 0.13)
+        draw.rect(cell, "met1", tab_x - 0.16, tap_y - 0.115, home.tap.left + 0.1, tap_y + 0.115)
+        riser = block.risers[net]
+        draw.rect(cell, "met4", unit.top.right - 0.1, y - 0.2, riser + 0.2, y + 0.2)
+        draw.rect(cell, "via3", riser - 0.1, y - 0.1, riser + 0.1, y + 0.1)
+        block.reach(net, y)
+
+
+def draw_risers(cell, block, ports):
+    """Every riser over the height it must span, labelled where its net is a port."""
+    for net, x in block.risers.items():
+        low, high = block.spans.get(net, (0.0, 1.0))
+        bar = draw.rect(cell, "met3", x - RISER_WIDTH / 2, low - 0.3, x + RISER_WIDTH / 2, high + 0.3)
+        if net in ports:
+            draw.label(cell, "met3", bar, net)
