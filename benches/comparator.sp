@@ -53,6 +53,8 @@ save xdut.q xdut.qm xdut.qb xdut.qbm xdut.qbn xdut.initb
 save @m.xdut.xn_htail.msky130_fd_pr__nfet_01v8[id] @m.xdut.xp_ltail.msky130_fd_pr__pfet_01v8_lvt[id]
 save @m.xdut.xp_ta1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xp_ta2.msky130_fd_pr__pfet_01v8_lvt[id]
 save @m.xdut.xp_tb1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xp_tb2.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xdut.xp_ta1.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xp_ta2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xp_tb1.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xp_tb2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xdut.xp_pbias.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xp_lkr.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xp_lkx.msky130_fd_pr__pfet_01v8_lvt[id]
 save @m.xdut.xp_sd.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xp_so.msky130_fd_pr__pfet_01v8_lvt[id]
 save @m.xdut.xp_sload.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xp_rload.msky130_fd_pr__pfet_01v8_lvt[id]
@@ -143,6 +145,24 @@ foreach tag fs mid low fs_1v62 fs_1v98 in017
     meas tran tnath find v(xdut.tn) at=$&tunblockh
     echo "tn_at_unblock_l_v = $&tnatl"
     echo "tn_at_unblock_h_v = $&tnath"
+  end
+
+  * T-SOURCE HEADROOM
+  * Source-drain voltage above saturation of the T sources over one full-scale period, at the corner's supply and
+  * at 1.62 V. TB counts only while its switch is on.
+  let fullscale = (case eq 0) + (case eq 3)
+  if fullscale > 0
+    let charging = v(xdut.q) gt vmid
+    let headroom_ta1 = 1e3*(v(vdd) - v(xdut.f1) - abs(@m.xdut.xp_ta1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+    let headroom_ta2 = 1e3*(v(vdd) - v(xdut.f2) - abs(@m.xdut.xp_ta2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+    let headroom_tb1 = 1e3*(v(xdut.tbs1) - v(xdut.f1) - abs(@m.xdut.xp_tb1.msky130_fd_pr__pfet_01v8_lvt[vdsat])) + 1e4*(1 - charging)
+    let headroom_tb2 = 1e3*(v(xdut.tbs2) - v(xdut.f2) - abs(@m.xdut.xp_tb2.msky130_fd_pr__pfet_01v8_lvt[vdsat])) + 1e4*(1 - charging)
+    meas tran hta1 min headroom_ta1 from=$&tr1 to=$&tr2
+    meas tran hta2 min headroom_ta2 from=$&tr1 to=$&tr2
+    meas tran htb1 min headroom_tb1 from=$&tr1 to=$&tr2
+    meas tran htb2 min headroom_tb2 from=$&tr1 to=$&tr2
+    let headroom_mv = min(min(hta1, hta2), min(htb1, htb2))
+    echo "tsource_margin_{$tag}_mv = $&headroom_mv"
   end
 
   if case = 0

@@ -10,15 +10,17 @@ import rows
 ROOT = Path(__file__).resolve().parent.parent
 
 # PLACEMENT
-# Rows from the bottom up, as in the core. The OTA's input pair, sinks, loads and cascodes are each
+# Rows from the bottom up, as in the core. Every device is drawn in fingers as wide as the schematic's
+# device or its copies in other cells, because the kit's models are binned by width. The bias diodes
+# drawn as two W=1 halves moved NB and PB enough to slow the low trip by 30 ns at slow_cold. The OTA's input pair, sinks, loads and cascodes are each
 # ABBA, and the pair's two rows mirror each other, so the pair is common centroid in both axes with
 # the tail and the PMOS sink reference at its centre. The NMOS sink reference shares the short
 # cascode row, which keeps the long sink rows no wider than the pair's. The mirror's input and copy
 # are ABBA over two rows with the cascodes at the outer ends.
 PLANS = {
     "gosmet_bias": ("bias.spice", [
-        ("n", 2.0, ["xn_pbc", "xn_ref/2", "xn_pb", "xn_ref/2", "xn_pc", "xn_nc"]),
-        ("p", 2.0, ["xp_ref/2", "xp_nc", "xp_ref/2", "xp_pc"]),
+        ("n", 8.0, ["xn_pbc", "xn_pb", "xn_ref", "xn_pc", "xn_nc"]),
+        ("p", 2.0, ["xp_nc", "xp_ref", "xp_pc"]),
     ]),
     "gosmet_ota": ("ota.spice", [
         ("n", 10.0, ["xn_sinka_low/2", "xn_sinkb_low/2", "xn_sinkb_low/2", "xn_sinka_low/2"]),
