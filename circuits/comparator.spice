@@ -49,10 +49,12 @@ xn_link y1 vg x VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.
 
 * SENSE
 * X is compared with Y1. The X side is 1.25 times wider, which trips the sense a few mV of X early, a fraction
-* of a millivolt at the input. VH holds the drain of the X side near 0.45 V so that its current does not follow VDD.
+* of a millivolt at the input. VH holds the drain of the X side through a cascode so that its current does not
+* follow VDD. That cascode also caps the pair's common source once X is high. A W=2 L=0.15 cascode held it
+* near 0.3 V, where the Y1 device stayed on and took part of the tail, so TN rose slowly on some mismatch samples.
 xn_stail scom NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 0.5 uA
 xn_sx  sdx x scom VSS sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.3 ad=0.609 as=0.609 pd=4.78 ps=4.78  $ 0.6 um2 a side, the sense offset reaches the input through the link
-xn_sxc sd VH sdx VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn_sxc sd VH sdx VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ wide, so Y1's side turns off
 xn_sy  tn y1 scom VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.3 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xp_sd  sd sd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp_so  soc sd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

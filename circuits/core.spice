@@ -33,13 +33,12 @@ xn_clamp VCAP VINIT VL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 
 * TIMING CAPACITOR
 * The comparator sees VCAP, which leads the capacitor's own voltage by I Rc, so each crossing comes Rc C
-* early. The comparator is slowest at ss and cold, and 4 Rc C is set between the delay terms of the corners,
-* so the net term is about 2% of the full-scale period at slow_cold and -2% at tt and fast_hot.
+* early. 4 Rc C takes back most of the 2 (tdH + tdL) delay term of the extracted core at every corner.
 * Rc is high_po, whose model is linear. The kit's xhigh_po body has a voltage term that turns its resistance
 * negative some tens of volts across it; a Newton step at a trip landed there on a mismatch sample and VTOP ran
 * to hundreds of volts. Rc no longer shares R's poly; a 5% shift of Rc against R moves the trim's slope
 * ratio by about 0.13%, estimated from T = R C (VH - VL) / VIN - 4 Rc C at C(64), not simulated.
-xrc VCAP VTOP VSS sky130_fd_pr__res_high_po w=0.35 l=20.4      ; 21.3 kohm, Rc C of about 85 ns at C(64)
+xrc VCAP VTOP VSS sky130_fd_pr__res_high_po w=0.35 l=16.6      ; 17.5 kohm, Rc C of about 70 ns at C(64)
 xcap VDD VSS VTOP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 gosmet_trimcap
 
 * WINDOW COMPARATOR

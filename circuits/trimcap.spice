@@ -40,13 +40,13 @@ x1 TOP BOTTOM gosmet_trimcap_x32
 .subckt gosmet_trimcap_array VCAP VSS PLATE0 PLATE1 PLATE2 PLATE3 PLATE4 PLATE5 PLATE6 PLATE7
 
 * BASE
-* 62 units. The count sets code 64 to 500 kHz at tt on the extracted core, once the comparator
+* 59 units. The count sets code 64 to 500 kHz at tt on the extracted core, once the comparator
 * delay, the series resistor and the rest of the VCAP capacitance are counted.
 xbase32 VCAP VSS gosmet_trimcap_x32
 xbase16 VCAP VSS gosmet_trimcap_x16
 xbase8 VCAP VSS gosmet_trimcap_x8
-xbase4 VCAP VSS gosmet_trimcap_x4
 xbase2 VCAP VSS gosmet_trimcap_x2
+xbase1 VCAP VSS gosmet_trimcap_unit
 
 * FINE BITS
 xbit0 VCAP PLATE0 gosmet_trimcap_unit
