@@ -7,7 +7,9 @@ CORNER ?= tt
 JOBS ?= 8
 
 CROSSING_CORNERS := slow_cold,fast_hot,ss_cold_1v98,ff_hot_1v62,ss_lowpass,ff_highpass,sf_cold_1v62,fs_hot_1v62,sf_hot_1v98,fs_cold_1v98
-BLOCK_BENCHES := bias vtoi stability comparator trimcap
+BLOCK_BENCHES := stability comparator trimcap
+# these read device operating points by name, which the extracted blocks renumber
+SCHEMATIC_BENCHES := bias vtoi
 
 .PHONY: main test unit layout picture signoff bench trim-constants split crossings mismatch records clean
 
@@ -43,7 +45,7 @@ signoff:
 
 # one bench at one corner: make bench BENCH=comparator CORNER=tt
 bench:
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(if $(filter $(BENCH),$(SCHEMATIC_BENCHES)),--schematic)
 
 # trim constants from the typical part, copied from the characterization run
 trim-constants:
@@ -59,13 +61,15 @@ split:
 
 crossings:
 	signoff sim $(CROSSINGS) $(BLOCK_BENCHES) --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/crossings
-	$(PYTHON) -m gosmet.records crossings build/crossings > doc/crossings.md
+	signoff sim $(CROSSINGS) $(SCHEMATIC_BENCHES) --schematic --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/crossings_schematic
+	$(PYTHON) -m gosmet.records crossings build/crossings build/crossings_schematic > doc/crossings.md
 
 mismatch: layout
 	signoff sim $(CONFIG) function --corner tt --samples 30 -j $(JOBS) --out build/mm/function
 	signoff sim $(CONFIG) linearity --corner tt --samples 30 -j $(JOBS) --out build/mm/linearity
-	signoff sim $(CONFIG) vtoi comparator --corner tt --samples 30 -j $(JOBS) --out build/mm/blocks
-	$(PYTHON) -m gosmet.records mismatch build/mm/function build/mm/linearity build/mm/blocks > doc/mismatch.md
+	signoff sim $(CONFIG) comparator --corner tt --samples 30 -j $(JOBS) --out build/mm/blocks
+	signoff sim $(CONFIG) vtoi --schematic --corner tt --samples 30 -j $(JOBS) --out build/mm/vtoi
+	$(PYTHON) -m gosmet.records mismatch build/mm/function build/mm/linearity build/mm/blocks build/mm/vtoi > doc/mismatch.md
 
 clean:
 	rm -rf build tests/cases/*.raw

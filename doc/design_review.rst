@@ -20,8 +20,9 @@ failing case, its severity, the fix taken, and the run or test that covers it. R
      - Delay budget of 40 ns at tt and 50 ns at slow_cold at full-scale slope, a regenerating
        last stage, and the correct period equation in the trim procedure.
      - comparator bench (tdH, tdL at three slopes and both supply ends); function and linearity
-       rows at every corner in signoff run (span 10.82 at worst, linearity 0.98% FS at worst);
-       the model comparison is not built yet. tdL is 43.9 ns at tt, over its 40 ns budget.
+       rows at every corner (span 11.91 at worst, linearity 0.16% FS at worst, build/rows);
+       the model comparison is not built yet. tdH and tdL are 25.1 and 27.7 ns at tt and 29.7
+       and 33.6 ns at slow_cold.
    * - The nominal code was centred on the ideal equation, so code 64 missed 475 kHz at tt and
        the slow corner needed a code below 0.
      - serious
@@ -49,8 +50,9 @@ failing case, its severity, the fix taken, and the run or test that covers it. R
      - serious
      - Delay within 8% from 1.62 to 1.98 V, regenerating last stage, self-cascoded copy for the
        sink reference.
-     - comparator bench at 1.62 and 1.98 V (tdL moves 9 to 11%, over the 8% budget); supply row
-       at every corner in signoff run (0.87% at worst).
+     - comparator bench at 1.62 and 1.98 V (tdL moves 7.0 to 7.9% at the three corners and
+       11.4% at the fs_hot_1v62 crossing, listed in signoff/pending); supply row at every corner
+       (0.50% at worst, build/rows).
    * - The OTA input pair leaves saturation at fast_hot with 0.05 V in when its n-well is on its
        source.
      - serious
@@ -78,18 +80,17 @@ failing case, its severity, the fix taken, and the run or test that covers it. R
        supply shift at 0.6 V (half a step plus the shift can pass 1%).
      - serious
      - The trim bench finds the code at 1.8 V, holds it, and prints the error at the row's supply.
-     - trim row at 1.62, 1.8 and 1.98 V in signoff run (worst -0.87% at the slow corner and 1.62 V,
-       with the code found at 1.8 V). A step is 0.64% at tt and 0.88% at the slow corner's low
-       code, so half a step and the 0.4 to 0.7% supply shift fit in 1% with little margin there.
-       A smaller unit with one more bit would widen it.
+     - trim row at 1.62, 1.8 and 1.98 V (worst 0.33% at the slow corner and 1.8 V, with the code
+       found at 1.8 V, build/rows). A step is 0.63% at tt and about 0.88% at the slow corner's
+       low code, so half a step takes 0.44% of the 1% there.
 
 Review of the as-built circuit
 ------------------------------
 
 A second review ran the schematic against mismatch samples and against crossings of the
 specification's ranges that the locked corners do not hold (R1 to R9). The figures below come
-from ``signoff sim`` runs of 2026-12-23 on the drawn and extracted core unless the schematic is
-named, and the records in doc/crossings.md and doc/mismatch.md.
+from ``signoff sim`` runs of 2026-12-24 on the drawn and extracted cells (build/rows) unless the
+schematic is named, and the records in doc/crossings.md and doc/mismatch.md.
 
 .. list-table::
    :header-rows: 1
@@ -105,43 +106,47 @@ named, and the records in doc/crossings.md and doc/mismatch.md.
      - Input pair W=140 L=4, folding sinks two L=20 devices on their own PMOS-derived rail,
        L=16 loads, long self-cascoded mirror stacks in strong inversion, one-strip input
        resistor. The compensation was raised with the larger pair.
-     - function_mismatch (10 samples, extracted core): span 11.46 to 12.18 at tt, 10.83 to 12.12
-       at slow_cold, 11.47 to 12.10 at fast_hot. Stability 71.5 deg at worst over the corners and
-       the crossings. The 30-sample record of function,
-       linearity, vtoi and comparator is doc/mismatch.md.
+     - function_mismatch (10 samples, extracted cells): span 11.63 to 12.36 at tt, 11.57 to 12.40
+       at slow_cold, 11.59 to 12.20 at fast_hot. Stability 68.7 deg at worst over the corners
+       (build/rows). The 30-sample record of function, linearity, vtoi and comparator is
+       doc/mismatch.md.
    * - R2. The delay term was 6.6% of the full-scale period, and the span had 0.02 of margin at
        fast_hot.
      - serious
-     - A 16.5 kohm resistor in series with the timing capacitor takes 4 Rc C off each period. It
+     - A 17.5 kohm resistor in series with the timing capacitor takes 4 Rc C off each period. It
        is res_high_po, since the kit's res_xhigh_po model gave a false solution on a mismatch
-       sample. The base array was re-sized to 55 units on the extracted core.
-     - function bench on the extracted core: net delay term from f(0.6 V) and f(0.05 V) 1.25%
-       at tt, 4.7% at slow_cold and 1.4% at fast_hot; the 3% aim is missed at slow_cold since
-       the T sources were raised (R4). Span 11.48 to 11.86 at the three corners.
+       sample. The sense cascode was widened, because at slow_cold it left the sense pair
+       unable to switch fully and mismatch samples slowed by up to 10% of the period. The base
+       array was re-sized to 59 units on the extracted core.
+     - function bench on the extracted cells: net delay term from f(0.6 V) and f(0.05 V) 0.04%
+       at tt, 0.23% at slow_cold and 0.82% at fast_hot, within the 3% aim. Span 11.91 to 11.99
+       at the three corners (build/rows).
    * - R3. A race at the hand-over let the low side's set path act while its pair settled,
        which gave a runt at 0.17 V in at a crossing.
      - serious
      - Each side's arm node charges only once TN, judged by an NMOS like the trip devices, has
        fallen, so the order is set by the sense and not by two delays. A 12 nA fallback arms a
        path that never saw TN fall.
-     - comparator bench (schematic): hand-over margin 47 to 90 ns and TN at most 0.21 V at the
+     - comparator bench (schematic): hand-over margin 50 to 93 ns and TN at most 0.22 V at the
        unblock, over the three corners and the eight crossings, no runt over four periods at
-       0.17 V in. Function and linearity with 30 mismatch samples in doc/mismatch.md.
+       0.17 V in (crossings record). Function and linearity with 30 mismatch samples in
+       doc/mismatch.md.
    * - R4. Trim margin was 0.13% at the slow corner and 1.62 V.
      - serious
      - Supply shift of the currents and tdL cut (PB cascoded, comparator tail and T sources on
        their own rails). On the drawn core the T sources now carry 1.5 times the high pair's
        tail at every skew, so F2 no longer sinks during the ramp, and the verify walks to
-       within half a step.
-     - trim row on the extracted core: -0.81% at worst (slow corner, 1.62 V), and -0.98% at
-       worst over the mismatch samples at the three corners. The 0.6% aim is not reached
-       (signoff/pending).
+       within half a step. The wide sense cascode (R2) took out most of the supply shift of
+       tdL that remained.
+     - trim row on the extracted cells: 0.33% at worst (slow corner, 1.8 V), and -0.48% at
+       worst over the mismatch samples at the three corners, within the 0.6% aim
+       (build/rows).
    * - R5. Plate wiring out of proportion to the bit weights would move the carries by a step.
      - serious
      - Each fine trunk balanced with VCAP lines and strips, separators between trunks, the
        array in common centroid inside a ring of dummies.
      - trimcap bench: carries at both passive corners with kit-rule estimates, and the core bench
-       on the extracted core at tt (carries 0.96 to 1.02 steps).
+       on the extracted core (carries 0.96 to 1.02 steps at tt, 0.91 to 1.00 at fast_hot).
    * - R6. No bench measured the whole capacitance on VCAP, so a model would read about 2.6% high.
      - serious
      - The core bench measures the VCAP capacitance in both ramp directions, on the schematic
@@ -152,13 +157,13 @@ named, and the records in doc/crossings.md and doc/mismatch.md.
      - minor
      - Traced by branch in the comparator bench. The shoot-through stage is gone with the second
        comparator.
-     - comparator bench: 3.87 uA at fast_hot and 3.88 uA at worst over the crossings, split into
+     - comparator bench: 3.86 uA at fast_hot and 3.88 uA at worst over the crossings, split into
        the folding stage, the pair tails, the bias, the sense, the latch and the inverters.
    * - R8. Inner nodes swung beyond the rails (2.05 V and -0.15 V at tt).
      - minor
      - The kick capacitor is gone, and the early inputs of the NAND stacks sit next to VSS.
      - comparator bench prints every node's extremes. Three nodes pass 0.1 V under VSS by up to
-       16 mV at fast_hot and ff_highpass (AHL 116 mV, AHD 107 mV, SNA 104 mV); listed in
+       10 mV at fast_hot and ff_highpass (AHL 110 mV, AHD 107 mV, SNA 104 mV); listed in
        signoff/pending.
    * - R9. Codes and inputs changed while the part runs upset VCAP and the ten-period mean.
      - minor

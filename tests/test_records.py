@@ -39,3 +39,13 @@ def test_a_run_that_printed_then_failed_is_listed(tmp_path):
 def test_not_an_output_folder_fails(tmp_path):
     with pytest.raises(SystemExit):
         mismatch(tmp_path, io.StringIO())
+
+
+def test_crossings_from_two_runs(tmp_path):
+    write_run(tmp_path / "extracted" / "spec" / "comparator" / "hot", "tdh_fs_ns = 21\n")
+    write_run(tmp_path / "schematic" / "spec" / "vtoi" / "hot", "offset_mv_50 = 0.3\n")
+    out = io.StringIO()
+    crossings([tmp_path / "extracted", tmp_path / "schematic"], out)
+    text = out.getvalue()
+    assert "## comparator" in text and "## vtoi" in text
+    assert "| offset_mv_50 | 0.3 |" in text

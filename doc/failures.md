@@ -42,10 +42,11 @@ Each failure met while building Gosmet, with its cause and the fix. Figures come
 - **Arm delay too slow once drawn.** The extracted core carried 11 to 13 fF of wiring on each arm node on top of the 18 fF capacitor, and at slow_cold the arm device reached its threshold about 1.2 us after the enable, later than the ramp. The high trip came about 190 ns late and the span fell to 9.3 (function bench on the extracted core). A 1.5 times larger arm current cured slow_cold but left the schematic at fast_hot with a negative hand-over margin (the sense node still high when the low arm node crossed 0.35 V), and 1.2 times left both ends short. A delay that must cover both the schematic at fast_hot and the drawn core at slow_cold has a spread of about seven, while the window between the settling time and the ramp is about eight.
 - **Arm gated by TN through a PMOS.** The first sense-ordered arm switched the arm current with a PMOS on TN. It turns on as soon as TN falls below VDD less its threshold, about 1.2 V at tt, while the trip stack still conducts down to about 0.5 V, so the arm node rose with TN still high (0.79 V at tt and 1.64 V at fast_hot at the unblock level, comparator bench). TN is now judged by an NMOS of the trip devices' size into the same 0.1 uA load and inverted (TJB).
 - **Charge sharing from the arm source.** With the arm switch between the source and the arm node, the source's drain was pulled to VDD while the switch was open. Once drawn, with the sources in another row, that node carried about 20 fF, and closing the switch dumped it onto the arm node, which armed the set path at once while the reset path was still active. Q and QB both stayed high and VCAP ran to VDD (characterize bench on the extracted core at tt). The switch now sits between VDD and the sources, and the sources sit beside the switches.
-- **Supply shift of tdL.** tdL moved 10.7% at slow_cold and 8.2% at fast_hot from 1.62 to 1.98 V against the 8% budget (comparator bench), and 5.4% at tt. With the T sources raised it moves 12.8%, 11.0% and 9.2% (comparator bench, build/rows). A cascoded low-side mirror, a cascoded tail and a separate PMOS rail for the T sources each took part of it out. The rest comes from the VDD-referred PMOS pair's tail switch and the sense stage's loads, and the supply row holds with margin.
+- **Supply shift of tdL.** tdL moved 10.7% at slow_cold and 8.2% at fast_hot from 1.62 to 1.98 V against the 8% budget (comparator bench), and 5.4% at tt. With the T sources raised it moved 12.8%, 11.0% and 9.2% (comparator bench). A cascoded low-side mirror, a cascoded tail and a separate PMOS rail for the T sources each took part of it out, and the wide sense cascode (below) brought it to 7.0% at slow_cold, 7.8% at tt and 7.9% at fast_hot (comparator bench, build/rows). It still moves 11.4% at the fs_hot_1v62 crossing (crossings record), which stands in signoff/pending.
 - **T sources short of the high pair's tail at the slow skews.** The quarter-unit NMOS that feeds the T sources' diode was W=0.5 L=2, and its narrow channel gave 0.84 to 1.28 of a quarter over the process skews. At ss each T side then carried 1.10 uA against the high pair's 1.17 uA tail (device currents in a transient of the macro). While VCAP was far under VH, F2 sank to about 0.3 V, and each high trip waited for F2 to climb back. On the drawn core, with 40 fF on F2, that wait depended on the supply: the high trip came 26 ns earlier at 1.62 V than at 1.8 V, and a part trimmed at 1.8 V read +2.05% at 1.62 V (trim bench, slow corner). Moving the TB switches away from F1 (first attempt) took 8.5 fF of coupling off F1 and left +2.29%. The quarter unit is now W=1 L=4 (0.98 to 1.17 of a quarter over the skews and temperatures) and TB carries 1.2 uA, so each side carries 1.8 uA, 1.5 times the tail. F2 holds at 1.25 V through the ramp, and the error at 1.62 V is -0.81% (second attempt).
-- **Delay that still follows the supply at the slow corner.** On the extracted core at ss, the low trip takes about 6 ns and the high trip about 4 ns longer at 1.62 V than at 1.8 V: X must rise about 0.3 V above Y1 before TN reaches the level at which the trip stack overcomes its 0.1 uA load, and X rises at about 7 mV/ns after the crossing, set by the pair's transconductance times the ramp's slope. Three times the sense tail (1.5 uA, third attempt) cut both delays by about 17 ns but the supply shift only from -0.78% to -0.64% of the period, and would have needed Rc and the base array re-sized, so it was not kept. The trim row holds with -0.81% at worst, and the mismatch samples at the slow corner reach -0.98%.
-- **Delay term at slow_cold after the T-source change.** With the T sources at 1.5 times the tail, the net delay term at slow_cold rose from 1.3% to 4.7% of the full-scale period, and the span there from 11.86 to 11.48 (function bench on the extracted core). The cause is not traced yet; it stands in signoff/pending.
+- **Delay that still follows the supply at the slow corner.** On the extracted core at ss, the low trip took about 6 ns and the high trip about 4 ns longer at 1.62 V than at 1.8 V, and a part trimmed at 1.8 V read -0.81% at 1.62 V (trim bench). Three times the sense tail (1.5 uA, third attempt) cut both delays by about 17 ns but the supply shift of the period only from -0.78% to -0.64%, so it was not kept. With the wide sense cascode (Sense pair clamped by its cascode, below) every trim figure is within 0.33% at the three corners and within 0.48% over their mismatch samples (trim bench, build/rows).
+- **Delay term at slow_cold after the T-source change.** With the T sources at 1.5 times the tail, the net delay term at slow_cold rose from 1.3% to 4.7% of the full-scale period, and the span there from 11.86 to 11.48 (function bench on the extracted core). In transients of the macro at full scale, the loop's delays from the VCAP crossing to CHG were 89 ns (high) and 121 ns (low) at slow_cold against 59 and 69 ns at tt, and the sense output TN took about 70 ns to reach the trip stack's level against 45 ns at tt. A first attempt put 4 Rc C between the corners' delay terms (Rc 21.3 kohm, base array 62 units), which gave 1.9%, -1.9% and -2.0% at slow_cold, tt and fast_hot. Its mismatch samples at slow_cold still reached a delay term of 9.9% and a span of 10.91 (sample 4), because there TN crawled for 200 ns with X far above Y1.
+- **Sense pair clamped by its cascode.** The X side's cascode (gate VH, W=2 L=0.15) held the sense pair's common source near 0.3 V once X rose above about 0.85 V. Y1's device then still saw about 0.55 V of gate drive and kept part of the 0.5 uA tail, so TN's charging current was the difference of two currents that mismatch moves, and on sample 4 at slow_cold the low trip came 245 ns after the crossing against 122 ns nominally (transients of the macro). The cascode is now W=10 L=0.5, which lets the common source rise, and Y1's side turns off. Rc went back to 17.5 kohm and the base array to 59 units. The net delay term is 0.04% at tt, 0.23% at slow_cold and 0.82% at fast_hot (function bench, build/rows), and the span over the mismatch samples of the three corners runs from 11.57 to 12.40.
 
 ## Simulation
 
@@ -63,11 +64,12 @@ Each failure met while building Gosmet, with its cause and the fix. Figures come
 
 - **Full-scale frequency 11% high at code 64.** With 68 base units the first whole-macro runs gave 557 kHz at 0.6 V (function bench), because the comparator delay (about 20 ns a decision) is half the budget the architecture allowed for. The base array was enlarged to 84 units, computed from the measured delay term (80 ns at 0.6 V, characterize bench) and the VCAP capacitance outside the array (about 7 units). After the comparator changes the delay term grew to about 125 ns and the base array went back to 80 units, which gives 499.5 kHz in the signoff run.
 
-- **Delay term of the drawn core.** The extracted comparator was slower than the schematic (the sense nodes X and TN cost about 1 ns a femtofarad, and they carry 10 and 9 fF of wiring). A 6.25 kohm res_xhigh_po in series with the capacitor took back too little, 13.7 kohm left 3.8% at fast_hot, and 16.5 kohm brings the net delay term to 2.4% at fast_hot, 0.9% at tt and -0.2% at slow_cold of the full-scale period (function bench on the extracted core). The base array went from 80 to 55 units, because the extracted VCAP adds about 285 fF, and code 64 gives 503 kHz at tt before the last unit was added.
+- **Delay term of the drawn core.** The extracted comparator was slower than the schematic (the sense nodes X and TN cost about 1 ns a femtofarad, and they carry 10 and 9 fF of wiring). A 6.25 kohm res_xhigh_po in series with the capacitor took back too little, 13.7 kohm left 3.8% at fast_hot, and 16.5 kohm brings the net delay term to 2.4% at fast_hot, 0.9% at tt and -0.2% at slow_cold of the full-scale period (function bench on the extracted core). The base array went from 80 to 55 units, because the extracted VCAP adds about 285 fF, and code 64 gives 503 kHz at tt before the last unit was added. The series resistor and the base array were set again after the sense cascode change (Comparator).
 
 ## Layout
 
 - **Sense nodes spread over the rows.** The first placement put X and TN on devices at both ends of the logic rows, and the extracted tdH and tdL rose by tens of nanoseconds. Every device on X and TN now sits at the left end of the two logic rows, next to the arm capacitors.
+- **Bias diodes drawn in halves.** The first drawing of the bias split the NB and PB diodes (W=2) into two W=1 fingers around the devices that they feed. The kit's models are binned by width, so the extracted diodes set NB and PB away from the schematic's levels, every copy in the comparator carried another current, and the net delay term at slow_cold read 4.0% against 1.7% with the schematic bias (function bench, hand runs on the extracted blocks, Rc of 21.3 kohm). Each diode is now one finger as wide as the schematic's device, which gave 1.9%. The mirror's stacks are drawn in the same finger widths as their copies in the core.
 - **Unit on the wrong plate.** The planted layout fault wires one fine cell to another bit's plate, and LVS catches it (signoff/gosmet_core.toml, fault lvs).
 
 ## Trim capacitor
