@@ -11,7 +11,7 @@
 
 * MIRROR INPUT
 * W/L of 2.4 keeps the stack at 0.18 V or more at 83 nA and fs_hot_1v62. At W/L of 24 the charge ratio moved 5% over the range at fast_hot.
-xp_in PIN IN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=20 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xp_in PIN IN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=20 ad=13.92 as=13.92 pd=96.58 ps=96.58    ; W/L of 2.4 over 960 um2, long for a ratio that holds over the range
 xp_incas IN IN PIN VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58    ; ten times the W/L, small drain on VCAP in the core
 
 * UNIT COPY
@@ -22,6 +22,6 @@ xp_copycas NGATE IN PCOPY VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=
 * W/L of 1, so gm over I at 83 nA, which sets the jitter, is only about 5% above the first cut's.
 * A W=64 cascode kept xn_ref saturated but put 0.36 pF more on VCAP while discharging (core bench), so xn_ref
 * runs at about its saturation voltage under a narrow cascode instead.
-xn_ref NMID NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xn_ref NMID NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58    ; W/L of 1 over 400 um2
 xn_refcas NGATE NGATE NMID VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58    ; 16 times the W/L
 .ends gosmet_mirror

@@ -8,28 +8,28 @@ xp_tail TAIL PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4
 * INPUT PAIR
 * The n-well is on VDD, not on TAIL. With the well on the source the pair sits too low at fast_hot and 0.05 V in.
 * The pair sets most of the offset, 0.65 mV sigma by the kit's coefficient over 560 um2 (estimate).
-xp_inp FOLDA INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=140 l=4 ad=40.6 as=40.6 pd=280.58 ps=280.58
-xp_inn FOLDB INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=140 l=4 ad=40.6 as=40.6 pd=280.58 ps=280.58
+xp_inp FOLDA INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=140 l=4 ad=40.6 as=40.6 pd=280.58 ps=280.58    ; 560 um2, about 0.65 mV sigma
+xp_inn FOLDB INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=140 l=4 ad=40.6 as=40.6 pd=280.58 ps=280.58    ; matched to xp_inp
 
 * FOLDING SINK RAIL
 * The sinks mirror a PB copy, as the tail does, so the folded current (sink less half the tail) tracks
 * over the corners. Sinks copied from NB carried less than the pair at fast_hot and starved the cascodes.
 xp_sref SREF PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; quarter PB unit
 xn_sref SREF SREF SREFX VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58         ; the sinks' stack at 0.8 of their W
-xn_sref_low SREFX SREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn_sref_low SREFX SREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58    ; matched to xn_sref
 
 * FOLDING SINKS
 * Each sink is two L=20 devices in series, the longest the models bin, for 400 um2 at 1.25 times the rail.
-xn_sinka FOLDA SREF SINKA VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xn_sinka_low SINKA SREF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xn_sinkb FOLDB SREF SINKB VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xn_sinkb_low SINKB SREF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xn_sinka FOLDA SREF SINKA VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58    ; upper half of a 400 um2 sink
+xn_sinka_low SINKA SREF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58    ; lower half
+xn_sinkb FOLDB SREF SINKB VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58    ; matched to xn_sinka
+xn_sinkb_low SINKB SREF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58    ; matched to xn_sinka_low
 
 * NMOS CASCODES
 * lvt cascodes on SREF hold the folding nodes near 0.2 V at every corner. With NC as their gate the
 * output cascode kept only 31 mV at fast_hot and 0.05 V in, so NC is not used here.
-xn_casa MIRA SREF FOLDA VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xn_casb OUT SREF FOLDB VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xn_casa MIRA SREF FOLDA VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58    ; lvt on SREF, keeps FOLDA near 0.2 V
+xn_casb OUT SREF FOLDB VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58    ; matched to xn_casa
 
 * PMOS CASCODE GATE
 * The PMOS cascodes get their own gate here instead of PC. PC has about 0.5 V of overdrive at fast_hot and puts the diode-side cascode in triode.
@@ -38,11 +38,11 @@ xp_pcas PCAS PCAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12
 
 * PMOS LOAD MIRROR
 * long and in strong inversion at about 0.1 uA, so their gm is a sixth of the pair's
-xp_loada TOPA MIRA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=16 ad=0.73 as=0.73 pd=5.58 ps=5.58
-xp_loadb TOPB MIRA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=16 ad=0.73 as=0.73 pd=5.58 ps=5.58
+xp_loada TOPA MIRA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=16 ad=0.73 as=0.73 pd=5.58 ps=5.58    ; L=16 in strong inversion, gm a sixth of the pair
+xp_loadb TOPB MIRA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=16 ad=0.73 as=0.73 pd=5.58 ps=5.58    ; matched to xp_loada
 * wide and in weak inversion, so OUT swings to within 0.3 V of VDD
-xp_pcasa MIRA PCAS TOPA VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xp_pcasb OUT PCAS TOPB VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp_pcasa MIRA PCAS TOPA VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58    ; wide, weak inversion for output swing
+xp_pcasb OUT PCAS TOPB VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58    ; matched to xp_pcasa
 
 * COMPENSATION
 * about 4 pF by area against the pair's 0.8 pF on the follower source, loop unity gain 90 to 180 kHz

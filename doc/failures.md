@@ -51,6 +51,7 @@ Each failure met while building Gosmet, with its cause and the fix. Figures come
 ## Simulation
 
 - **VTOP ran away on a mismatch sample.** Sample 27 of the 30-sample function run at tt stopped after two periods at 0.05 V in. At a low trip a Newton step put about 28 V across the series resistor Rc, where the voltage term of the kit's res_xhigh_po body makes its resistance negative, and VTOP then ran to 220 V while VCAP sat at -1.05 V. Rc is now res_high_po, whose model is linear, and the same sample runs on.
+- **Block benches on extracted blocks.** Once the bias and OTA were drawn, the bias and vtoi benches stopped with 'no such device' errors (build/rows), because they read device operating points by instance name and the extracted netlists renumber the devices. They now run with --schematic in make bench, make crossings and make mismatch. No row uses them.
 - **Decks run outside signoff lacked its start-up file.** A deck copied out of a run folder and run by hand gave a 3% different period, because signoff's .spiceinit sets `ngbehavior=hsa` for the kit. Hand runs now point SPICE_USERINIT_DIR at a copy of that file.
 - **Operating point overflow.** On some mismatch samples the kit's behavioural res_xhigh_po overflowed during dynamic gmin stepping (`out of range for ^` in the trim readings). A 1 Tohm shunt on every node (`rshunt=1e12` in the [spice] options) lets the operating point converge and moves the smallest ramp current by about 1e-5.
 - **Latch trip stepped over.** With a 12 ns step limit at 0.05 V in, one VH trip at fast_hot produced a 2 ns runt that a 2 ns step limit did not show (function bench). Long transients now step at most 4 ns.
