@@ -65,8 +65,11 @@ class TrimResult:
 def trim(read, constants):
     """Trim one part. read(code, vin) returns the measured frequency in Hz.
 
-    The reader writes each code with VINIT asserted and reads only after one settling period,
-    because a code written while the part runs dumps an open plate's charge onto VCAP.
+    The reader writes each code with VINIT asserted, because a code written while the part runs dumps
+    an open plate's charge onto VCAP (up to about 0.2 V for TRIM7). After each change of VIN it waits
+    for the input to settle before it releases VINIT (a step from 0.5 to 0.6 V needs about 2.5 us), and
+    it reads only after one settling period. The transistor reader starts every reading from an
+    operating point with VINIT high, and the model reader has no transient, so both meet this.
     """
     readings = []
 
