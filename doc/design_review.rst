@@ -74,8 +74,11 @@ failing case, its severity, the fix taken, and the run or test that covers it. R
    * - ngspice drops the resistor's temperature coefficient and makes it noiseless, so drift and
        jitter would read false passes.
      - minor
-     - The drift bench must apply the kit's tc1 and tc2, and the model must add 4kT/R.
-     - not built yet; listed in signoff/pending (drift bench, model).
+     - The drift bench applies the kit's tc1 and tc2 to the input resistor and says so, and the
+       model must add 4kT/R.
+     - drift bench, whose .op checks the resistor against the kit's coefficients at 0, 27 and
+       85 C (the row reads 22 to 24%, unmet); the model is not built yet and stands in
+       signoff/pending.
    * - A shipped part is trimmed once, but a trim bench that retrims at each supply hides the
        supply shift at 0.6 V (half a step plus the shift can pass 1%).
      - serious

@@ -36,12 +36,29 @@ def parents(netlist):
             if not {name.lower() for name in subcircuits(ROOT / parent)} & held]
 
 
-def reading_deck(header, netlist, code, vin, vdd, periods, extra_saves=()):
-    """A transient of the whole macro at one code, input and supply."""
+def included_parents(netlist, replacements=None):
+    """The parent files to include, each one replaced where replacements names it (by its PARENTS entry)."""
+    replacements = dict(replacements or {})
+    files = []
+    for parent in parents(netlist):
+        key = str(parent.relative_to(ROOT))
+        files.append(Path(replacements.pop(key, parent)))
+    if replacements:
+        raise SimulationError(f"no parent {', '.join(replacements)} to replace, since the netlist holds its cells")
+    return files
+
+
+def reading_deck(header, netlist, code, vin, vdd, periods, extra_saves=(), temperature=None, replacements=None):
+    """A transient of the whole macro at one code, input and supply.
+
+    With a temperature, the deck sets its own in place of the header's.
+    """
     period = nominal_period(vin)
     stop = RELEASE + (periods + 2.5) * 1.3 * period
     saves = " ".join(("v(out)", "v(vin_source)", "v(vdd)", *extra_saves))
-    includes = "\n".join(f".include {parent}" for parent in parents(netlist))
+    includes = "\n".join(f".include {parent}" for parent in included_parents(netlist, replacements))
+    # reset reloads the circuit with the header's .temp, so the option must follow it
+    temperature_option = "" if temperature is None else f"option temp = {temperature}\n"
     return f"""* gosmet reading at code {code}, {vin} V in, {vdd} V supply
 .include {header}
 .include {netlist}
@@ -52,7 +69,7 @@ def reading_deck(header, netlist, code, vin, vdd, periods, extra_saves=()):
 .control
 alterparam vdd = {vdd}
 reset
-save {saves}
+{temperature_option}save {saves}
 tran {min(stop / 12000, 4e-9):.4g} {stop:.4g}
 write reading.raw {saves}
 .endc
@@ -60,7 +77,12 @@ write reading.raw {saves}
 """
 
 
-def run_deck(folder, name, text):
+def analysis_temperatures(output):
+    return [float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", output)]
+
+
+def run_deck(folder, name, text, temperature=None):
+    """Run one deck in folder. With a temperature, every analysis in the log must have run at it."""
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(text)
@@ -73,16 +95,21 @@ def run_deck(folder, name, text):
         raise SimulationError(f"ngspice failed on {deck}, see {log}")
     if "transient op" in output.lower():
         raise SimulationError(f"operating point failed in {deck}, see {log}")
+    if temperature is not None:
+        seen = analysis_temperatures(output)
+        if not seen or any(abs(value - temperature) > 1e-6 for value in seen):
+            raise SimulationError(f"{deck} ran at {seen or 'no reported'} C, not {temperature} C, see {log}")
     target = folder / f"{name}.raw"
     raw.rename(target)
     return target
 
 
-def reading(code, vin, vdd, periods=10, tag=""):
+def reading(code, vin, vdd, periods=10, tag="", temperature=None, replacements=None):
     """Mean frequency of ten periods after the first one, as the tester reads it."""
     folder, header, netlist = environment()
     name = f"reading{tag}_n{code}_v{vin * 1000:.0f}_s{vdd * 100:.0f}"
-    raw = run_deck(folder, name, reading_deck(header, netlist, code, vin, vdd, periods))
+    deck = reading_deck(header, netlist, code, vin, vdd, periods, temperature=temperature, replacements=replacements)
+    raw = run_deck(folder, name, deck, temperature)
     plot = read_plot(raw)
     start = RELEASE + 0.5 * nominal_period(vin)
     return measure_wave(plot["time"], plot["v(out)"], vdd, start=start, periods=periods).frequency

@@ -49,11 +49,30 @@ The row figures are on the drawn and extracted cells (gosmet_core, gosmet_bias, 
 | trim_population | model, 2 ms gate, 30 samples | -1 to 1% | not built | | |
 | model_agreement | model against transistors at 0.3 V | -2 to 2% | not built | | |
 | jitter (stretch) | model estimate at 0.05 V | 0.1% | not built | | |
-| drift (stretch) | gain change 0 to 85 C after a 27 C trim | -2 to 2% | not built | | |
+| drift (stretch) | gain change 0 to 85 C after a 27 C trim | -2 to 2% | 22.98% (code 65), not met | 23.68% (code 24), not met | 22.36% (code 131), not met |
 
 The slow_cold and fast_hot frequencies in parentheses are untrimmed and are not judged, because function_typical holds at tt only, as power does. The duty cycle at 0.6 V is 49.0% at tt (49.4% and 48.6% at the two extremes). The trim rows run the corners' process, resistor and capacitor models at 27 C.
 
 Every trim figure is within the 0.6% aim, at every corner, supply and sample, with least margin on sample 3 at slow_cold (-0.48%). The delay term, net of the series resistor, is 0.04% of the full-scale period at tt, 0.23% at slow_cold and 0.82% at fast_hot, computed from the function bench's two frequencies (aim 3%).
+
+### Drift
+
+The gain rises by 22 to 24% from 0 to 85 C after a trim at 27 C, at every corner, so the drift stretch row is not met. Almost all of it comes from the input resistor, whose res_xhigh_po body has a temperature coefficient of about -2.5e-3/K. The gain follows 1/R, so R alone gives 21.9% at tt, 23.5% at slow_cold and 20.4% at fast_hot, and the rest of the circuit, Rc's own coefficient among it, adds 0.2 to 2% (split computed from the printed figures, not simulated apart). The row stays unmet until the resistor is compensated.
+
+The drift bench (`gosmet/drift_bench.py`) trims the part at 27 C and the corner's supply with the production trim, then reads f(0.6 V) at the trimmed code at 0 and 85 C. The gain at 27 C is the trim's own verify reading.
+
+- Every deck sets its own temperature after signoff's header, which sets 27 C or the corner's. Every analysis in each log must report the deck's temperature, and an .op checks that the nfet_01v8 threshold moves with it.
+- ngspice drops the coefficient of the res_xhigh_po body, which is a behavioural resistor in the PDK. The bench includes a copy of vtoi in which xr is drawn at the length that scales its body by the PDK's tc1 (-1.47e-3 - 5e-7 rs, so -2.47e-3/K at the typical sheet resistance) and tc2 (2.7e-6/K2) about 25 C. The heads keep the PDK's own coefficients, which ngspice applies. An .op at each temperature checks the scaled body and the heads against those coefficients, and the product netlists are unchanged.
+- ngspice applies the coefficients of res_high_po (Rc), and cap_mim_m3_1 has none in the PDK. The same .op and a short .ac check both, so the bench adds nothing for them.
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| gain at 0 / 27 / 85 C | 778.8 / 833.6 / 970.4 kHz/V | 774.7 / 832.9 / 971.9 kHz/V | 778.0 / 832.0 / 964.0 kHz/V |
+| R as applied at 0 / 27 / 85 C | 638.0 / 597.0 / 516.9 kohm | 736.3 / 686.4 / 588.3 kohm | 540.4 / 507.6 / 444.0 kohm |
+| trim code and error at 27 C | 65, 0.03% | 24, -0.05% | 131, -0.16% |
+| drift | 22.98% | 23.68% | 22.36% |
+
+These come from `signoff sim signoff/gosmet.toml drift --corner tt --samples 0 --out build/drift` and the same command with `--corner slow_cold,fast_hot -j 2 --out build/drift_ends`, on the circuits of commit b4eec5f. A corner takes about 3 minutes of one core (five or six transients).
 
 ### Block benches
 
@@ -153,4 +172,4 @@ The constants n0 and the delay ratio come from the typical part alone (`make tri
 
 ## Not built yet
 
-The Python model with its model, model_trim and drift benches, the jitter estimate, the model's planted fault and the datasheet are not built. Each stands in `signoff/pending`, with the open design items.
+The Python model with its model and model_trim benches, the jitter estimate, the model's planted fault and the datasheet are not built. Each stands in `signoff/pending`, with the open design items.
