@@ -60,11 +60,12 @@ write reading.raw {saves}
 """
 
 
-def run_deck(folder, name, text):
+def run_deck(folder, name, text, raw_name="reading.raw"):
+    """Run a deck in batch mode. The raw file that it writes as raw_name becomes NAME.raw."""
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(text)
-    raw = folder / "reading.raw"
+    raw = folder / raw_name
     raw.unlink(missing_ok=True)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=open(log, "w"),
                           stderr=subprocess.STDOUT)

@@ -53,6 +53,59 @@ def write_raw(path, columns, binary=True):
                     handle.write(f"\t{value:.15e}\n".encode())
 
 
+def write_plots(path, plots):
+    """Several plots in one binary raw file, as ngspice appends them. A plot is a name and its columns."""
+    with open(path, "wb") as handle:
+        for name, columns in plots:
+            names = list(columns)
+            points = len(np.atleast_1d(columns[names[0]]))
+            complex_values = any(np.iscomplexobj(columns[column]) for column in names)
+            header = ["Title: gosmet noise case", "Date: none", f"Plotname: {name}",
+                      f"Flags: {'complex' if complex_values else 'real'}", f"No. Variables: {len(names)}",
+                      f"No. Points: {points}", "Variables:"]
+            header += [f"\t{index}\t{column}\tvoltage" for index, column in enumerate(names)]
+            data = np.column_stack([np.atleast_1d(np.asarray(columns[column], dtype=complex)) for column in names])
+            if complex_values:
+                data = np.stack([data.real, data.imag], axis=-1)
+            else:
+                data = data.real
+            handle.write(("\n".join(header + ["Binary:"]) + "\n").encode())
+            handle.write(np.ascontiguousarray(data, dtype="<f8").tobytes())
+
+
+# RAMP NOISE CASE
+# 83 nA through 602 kohm, charging and net discharge currents of 2 Iin, flat spectra
+RAMP_FREQUENCY = np.geomspace(10.0, 1e9, 161)
+RAMP_CHARGE_PSD = 1e-25         # A^2/Hz at the charging output, without the resistor
+RAMP_DISCHARGE_PSD = 4e-25      # A^2/Hz at the net discharge output
+RAMP_GATE_PSD = 1e-14           # V^2/Hz at the mirror gate
+RAMP_TRANSFER = 2.0             # A/A from the resistor to either output
+RAMP_GATE_TRANSFER = 1e6        # V/A from the resistor to the mirror gate
+
+
+def ramp_noise(path, body_noise=False):
+    flat = np.ones_like(RAMP_FREQUENCY)
+    sources = ["m.xmirror.xp_in.msky130_fd_pr__pfet_01v8_lvt", "r.xvtoi.xr.rend1"]
+    if body_noise:
+        sources.append("r.xvtoi.xr.rbody")
+    totals = {"v(onoise_total)": 1e-9}
+    totals.update({f"v(onoise_total.{name})" if name.startswith("m.") else f"v(onoise_total_{name})": 1e-10
+                   for name in sources})
+    write_plots(path, [
+        ("Operating Point", {"v(top)": 0.05, "v(pgate)": 1.3, "v(ngate)": 0.5, "i(viin)": 83e-9,
+                             "i(vcharge)": 166e-9, "i(vsink)": 332e-9}),
+        ("AC Analysis", {"frequency": RAMP_FREQUENCY + 0j, "v(ocharge)": RAMP_TRANSFER * flat + 0j,
+                         "v(onet)": RAMP_TRANSFER * flat + 0j, "v(pgate)": RAMP_GATE_TRANSFER * flat + 0j}),
+        ("Integrated Noise", totals),
+        ("Noise Spectral Density Curves", {"frequency": RAMP_FREQUENCY,
+                                           "charge_density": np.sqrt(RAMP_CHARGE_PSD) * flat}),
+        ("Noise Spectral Density Curves", {"frequency": RAMP_FREQUENCY,
+                                           "discharge_density": np.sqrt(RAMP_DISCHARGE_PSD) * flat}),
+        ("Noise Spectral Density Curves", {"frequency": RAMP_FREQUENCY,
+                                           "gate_density": np.sqrt(RAMP_GATE_PSD) * flat}),
+    ])
+
+
 def generate(folder=HERE):
     folder = Path(folder)
 
@@ -83,6 +136,10 @@ def generate(folder=HERE):
     wave = add_pulse(time, np.where(time < 1.1e-6, 0.0, wave), 1.02e-6, 5e-9, VDD)
     write_raw(folder / "startup_runt.raw", {"time": time, "v(out)": wave})
 
+    # ramp noise, with and without a noise source on the resistor's body
+    ramp_noise(folder / "ramp_noise.raw")
+    ramp_noise(folder / "ramp_noise_body.raw", body_noise=True)
+
     # damaged files
     good = (folder / "square_2us.raw").read_bytes()
     (folder / "truncated.raw").write_bytes(good[:len(good) * 2 // 3])
@@ -90,6 +147,8 @@ def generate(folder=HERE):
     head = garbled.index(b"No. Points")
     garbled[head:head + 10] = b"No. P\xffnts"
     (folder / "garbled.raw").write_bytes(bytes(garbled))
+    good = (folder / "ramp_noise.raw").read_bytes()
+    (folder / "ramp_noise_truncated.raw").write_bytes(good[:len(good) * 2 // 3])
     text = (folder / "square_2us_ascii.raw").read_text().splitlines()
     text[40] = text[40].replace("e", "x", 1)
     (folder / "garbled_ascii.raw").write_text("\n".join(text) + "\n")

@@ -75,6 +75,29 @@ The comparator's VCAP input capacitance includes the mirror output and sink that
 
 The T sources' headroom is the least source-drain voltage over one full-scale period less the model's saturation voltage. By that measure they run 50 to 75 mV into the transition region at every corner (signoff/pending).
 
+### Jitter estimate
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the period jitter is an estimate from .noise, made by `gosmet/noise.py` (bench noise, which no row uses). The jitter row stays with the model, which will call its `period_jitter`. The figures below come from `signoff sim signoff/gosmet.toml noise --corner tt --samples 0 --out build/noise` and `signoff sim signoff/gosmet.toml noise --corner slow_cold,fast_hot --samples 0 -j 2 --out build/noise_corners`, runs of 2026-12-24 on the circuits of commit b4eec5f.
+
+- The ramp currents are sensed at 0.05 V in on copies of the core's charging and sink output devices, with their drains held at mid-ramp. Bias, OTA and mirror are the extracted cells, and vtoi's follower and resistor come from its schematic.
+- The body of res_xhigh_po is a behavioural resistor and makes no noise in ngspice (its heads, the MOS devices and the bench resistors do). The estimate adds 4kT/R through the transfer of a unit current across the resistor, which is about a third of the charging current's noise at 1 kHz.
+- Each ramp's charge error is the integral of S(f) (sin(pi f Tr) / (pi f))^2 from 500 Hz, the counter's 2 ms gate, since flicker noise grows without bound below it.
+- The comparator runs on its schematic, because the extracted core is flat. Its input-referred noise is the whole noise at TN over the DC gain from VCAP, at the point 5 mV of X before the trip.
+- The parts are combined as an upper bound, as the docstring of `period_jitter` states. The noise that reaches both ramps through the mirror gate adds linearly, and a late trip lengthens both ramps next to it.
+
+| Figure (C = 3.88 pF, 0.5 V window) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| charging current noise at 1 / 100 kHz (1e-26 A^2/Hz) | 35.3 / 4.57 | 26.8 / 3.44 | 51.7 / 6.46 |
+| net discharge current noise at 1 / 100 kHz (1e-26 A^2/Hz) | 146 / 22.5 | 119 / 17.6 | 192 / 29.8 |
+| rise / fall ramp sigma | 6.0 / 12.4 ns | 6.6 / 13.9 ns | 5.5 / 10.8 ns |
+| comparator input noise at VH / VL | 294 / 328 uV | 132 / 127 uV | 885 / 768 uV |
+| X - Y1 at the trip | -9.1 mV | -0.2 mV | -29.3 mV |
+| thresholds' share of the period sigma | 17.1 ns | 8.5 ns | 40.2 ns |
+| period sigma over the period | 23.4 ns / 22.8 us | 19.6 ns / 26.0 us | 42.6 ns / 19.3 us |
+| jitter | 0.103% | 0.075% | 0.220% |
+
+The estimate misses the stretch row's 0.1% at tt and fast_hot. The comparator sets most of it: at fast_hot the sense trips while X is still 29 mV under Y1, where the link loads X and the gain from VCAP to TN is low. Of the ramps, the net discharge current is the larger part, and about a fifth of its noise comes through the mirror gate.
+
 ### Drawn cells
 
 layout/core.py draws gosmet_core, and layout/blocks.py draws gosmet_bias, gosmet_ota and gosmet_mirror, with klayout.db into build/layout/ (`make layout`, never committed). Each cell passes KLayout and Magic DRC with no errors and matches its schematic in Netgen LVS (`signoff run signoff/gosmet_core.toml`).
@@ -153,4 +176,4 @@ The constants n0 and the delay ratio come from the typical part alone (`make tri
 
 ## Not built yet
 
-The Python model with its model, model_trim and drift benches, the jitter estimate, the model's planted fault and the datasheet are not built. Each stands in `signoff/pending`, with the open design items.
+The Python model with its model, model_trim and drift benches, the model's planted fault and the datasheet are not built. The jitter estimate is built as the noise bench, and the model does not call it yet. Each stands in `signoff/pending`, with the open design items.
