@@ -81,12 +81,15 @@ def analysis_temperatures(output):
     return [float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", output)]
 
 
-def run_deck(folder, name, text, temperature=None):
-    """Run one deck in folder. With a temperature, every analysis in the log must have run at it."""
+def run_deck(folder, name, text, temperature=None, raw_name="reading.raw"):
+    """Run a deck in batch mode; the raw file that it writes as raw_name becomes NAME.raw.
+
+    With a temperature, every analysis in the log must have run at it.
+    """
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(text)
-    raw = folder / "reading.raw"
+    raw = folder / raw_name
     raw.unlink(missing_ok=True)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=open(log, "w"),
                           stderr=subprocess.STDOUT)
