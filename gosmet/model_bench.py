@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from . import blocks, model
+from . import blocks, model, noise
 from .measure import MeasurementError
 from .rawfile import RawFileError
 from .spice import SimulationError, environment, reading
@@ -20,7 +20,8 @@ JITTER_VIN = 0.05
 GATE = 2e-3                             # the tester's counting gate, s
 CORNER_CURRENTS = (83e-9, 250e-9, 500e-9)
 SAMPLE_CURRENTS = (500e-9,)             # the trim reads only 0.5 and 0.6 V
-FAILURES = (SimulationError, MeasurementError, RawFileError, TrimError, model.ModelError, blocks.BlockError)
+FAILURES = (SimulationError, MeasurementError, RawFileError, TrimError, model.ModelError, blocks.BlockError,
+            noise.NoiseError)
 
 
 def emit(name, value):
@@ -83,6 +84,25 @@ def agreement():
     emit("f_model_fs_khz", model.frequency(parameters, FULL_SCALE_VIN, NOMINAL_CODE) / 1e3)
     emit("f_model_low_khz", model.frequency(parameters, JITTER_VIN, NOMINAL_CODE) / 1e3)
     emit("error_pct", 100.0 * (predicted / measured - 1.0))
+
+    # JITTER
+    # An estimate from .noise at fixed operating points, with 4kT/R added for the input resistor's body,
+    # which ngspice leaves silent; the comparator part runs on its schematic.
+    ramp = noise.ramp_noise(JITTER_VIN)
+    high, low = noise.comparator_noise()
+    at_low = model.ramps(parameters, JITTER_VIN, NOMINAL_CODE)
+    jitter = noise.period_jitter(noise.noise_spectra(ramp, high, low), at_low.charge_current,
+                                 at_low.discharge_current, at_low.rise_time, at_low.fall_time,
+                                 at_low.rise_slope, at_low.fall_slope, GATE)
+    emit("jitter_ramps_ns", float(np.sqrt((jitter.rise_common + jitter.fall_common) ** 2
+                                          + jitter.rise ** 2 - jitter.rise_common ** 2
+                                          + jitter.fall ** 2 - jitter.fall_common ** 2)) * 1e9)
+    emit("jitter_thresholds_ns", jitter.thresholds * 1e9)
+    emit("comparator_noise_high_uv", jitter.comparator_high * 1e6)
+    emit("comparator_noise_low_uv", jitter.comparator_low * 1e6)
+    emit("resistor_noise_added", int(ramp.resistor_added))
+    emit("period_sigma_ns", jitter.sigma * 1e9)
+    emit("jitter_pct", 100.0 * jitter.fraction)
 
 
 def population():
