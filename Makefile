@@ -11,7 +11,7 @@ BLOCK_BENCHES := stability comparator trimcap
 # these read device operating points by name, which the extracted blocks renumber
 SCHEMATIC_BENCHES := bias vtoi
 
-.PHONY: main test unit layout picture signoff bench trim-constants split crossings mismatch records clean
+.PHONY: main test unit layout picture plots signoff bench trim-constants split crossings mismatch records clean
 
 # frequency against VIN at typical, on transistors
 main:
@@ -36,6 +36,11 @@ $(BLOCKS:%=build/layout/gosmet_%.gds): build/layout/gosmet_%.gds: layout/*.py ci
 # the committed picture of the drawn core
 picture: layout
 	$(LAYOUT_PYTHON) layout/picture.py build/layout/gosmet_core.gds doc/layout.png 900
+
+# the datasheet's plots from the run that made its figures
+RUN ?= build/rows_model
+plots:
+	$(PYTHON) -m gosmet.plots $(RUN)/spec doc
 
 # the open items first, then every configuration whole; only SIGNOFF PASS on a last line is signed off
 signoff:

@@ -21,8 +21,8 @@ failing case, its severity, the fix taken, and the run or test that covers it. R
        last stage, and the correct period equation in the trim procedure.
      - comparator bench (tdH, tdL at three slopes and both supply ends); function and linearity
        rows at every corner (span 11.91 at worst, linearity 0.16% FS at worst, build/rows);
-       the model comparison is not built yet. tdH and tdL are 25.1 and 27.7 ns at tt and 29.7
-       and 33.6 ns at slow_cold.
+       model_agreement at every corner (-0.03 to 0.10%, model bench, build/rows_model). tdH and
+       tdL are 25.1 and 27.7 ns at tt and 29.7 and 33.6 ns at slow_cold.
    * - The nominal code was centred on the ideal equation, so code 64 missed 475 kHz at tt and
        the slow corner needed a code below 0.
      - serious
@@ -77,8 +77,8 @@ failing case, its severity, the fix taken, and the run or test that covers it. R
      - The drift bench applies the kit's tc1 and tc2 to the input resistor and says so, and the
        model must add 4kT/R.
      - drift bench, whose .op checks the resistor against the kit's coefficients at 0, 27 and
-       85 C (the row reads 22 to 24%, unmet); the model is not built yet and stands in
-       signoff/pending.
+       85 C (the row reads 22 to 24%, unmet); the model bench's jitter estimate adds 4kT/R for
+       the resistor's silent body (0.075 to 0.217%, unmet at tt and fast_hot, build/rows_model).
    * - A shipped part is trimmed once, but a trim bench that retrims at each supply hides the
        supply shift at 0.6 V (half a step plus the shift can pass 1%).
      - serious
@@ -154,8 +154,9 @@ schematic is named, and the records in doc/crossings.md and doc/mismatch.md.
      - serious
      - The core bench measures the VCAP capacitance in both ramp directions, on the schematic
        and on the extracted core.
-     - core bench. model_agreement waits for the model (signoff/pending), which must take its
-       capacitance and delay law from these runs.
+     - core bench; the model takes C(n) in both directions, Rc, the 0.44 pF on VCAP's side of
+       Rc and its delay laws from ramps of the extracted core, and model_agreement holds at every
+       corner (-0.03 to 0.10%, model bench, build/rows_model).
    * - R7. The comparator drew 5.4 uA at fast_hot, untraced.
      - minor
      - Traced by branch in the comparator bench. The shoot-through stage is gone with the second
@@ -172,4 +173,4 @@ schematic is named, and the records in doc/crossings.md and doc/mismatch.md.
      - minor
      - None in the circuit. The trim procedure writes codes under VINIT and waits after each VIN
        change.
-     - gosmet/trim.py. The datasheet, with the same rule, is not written yet.
+     - gosmet/trim.py and the trim procedure in doc/datasheet.md.

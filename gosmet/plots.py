@@ -10,6 +10,8 @@ from pathlib import Path
 import numpy as np
 from scipy import stats
 
+from .post import LINEARITY_INPUTS
+
 CORNERS = ("tt", "slow_cold", "fast_hot")
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
@@ -35,11 +37,12 @@ def figures(path):
 def transfer(spec, corner):
     """VIN in volts and f in kHz of the linearity bench at one corner."""
     values = figures(Path(spec) / "linearity" / corner / "post.log")
-    points = sorted((int(match.group(1)) / 1000, value) for name, value in values.items()
+    points = sorted((int(match.group(1)), value) for name, value in values.items()
                     if (match := re.fullmatch(r"f_(\d+)mv_khz", name)))
-    if len(points) != 10:
-        raise PlotError(f"{len(points)} linearity points at {corner}, ten expected")
-    return np.array(points).T
+    # the names carry whole millivolts, so the inputs are the bench's own
+    if not np.allclose([millivolts for millivolts, _ in points], LINEARITY_INPUTS * 1000, atol=0.51):
+        raise PlotError(f"linearity inputs at {corner} are not the ten of the bench")
+    return LINEARITY_INPUTS, np.array([value for _, value in points])
 
 
 def population(spec):

@@ -31,29 +31,48 @@ The comparator's two pairs share one folded summing stage and one sense path (X 
 
 ## Results
 
-The row figures are on the drawn and extracted cells (gosmet_core, gosmet_bias, gosmet_ota and gosmet_mirror, drawn by layout/core.py and layout/blocks.py and extracted by the sign-off flow). vtoi's follower, input resistor and clamp come from its schematic, and the macro keeps its estimated wire loads outside the core. Each figure comes from one run of 2026-12-24 on the circuits of commit a7f3bd6, `signoff sim signoff/gosmet.toml bias comparator core function linearity power stability startup supply trim trimcap vtoi --corner tt,slow_cold,fast_hot -j 6 --out build/rows`, which also ran the ten fixed-seed samples of the mismatch rows at each corner. trim_extracted comes from `signoff sim signoff/gosmet_core.toml trim --corner tt --out build/rows_core` of the same day and commit. `.ci/run` runs the whole sign-off of both configurations, and only a last line of SIGNOFF PASS is a sign-off. The rows that are not met or not built stand in `signoff/pending`, which CI prints.
+The datasheet, with every figure's least, typical and greatest value and its source, is [doc/datasheet.md](doc/datasheet.md).
 
-| Row | Figure | Limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|---|
-| function_typical | f at 0.6 V, code 64 | 475 to 525 kHz | 500.3 kHz | (382.3 kHz) | (670.5 kHz) |
-| function | f(0.6 V) / f(0.05 V), code 64 | 10.8 to 13.2 | 11.99 | 11.97 | 11.91 |
-| function_mismatch | the same, ten fixed-seed samples | 10.8 to 13.2 | 11.63 to 12.36 | 11.57 to 12.40 | 11.59 to 12.20 |
-| trim | error at 0.6 V at 1.62 / 1.8 / 1.98 V, trimmed once at 1.8 V and 27 C | -1 to 1% | 0.09 / 0.09 / 0.01% (code 64) | 0.16 / 0.33 / 0.29% (code 23) | -0.22 / -0.15 / -0.25% (code 130) |
-| trim_mismatch | the same at the corner's supply, ten fixed-seed samples | -1 to 1% | -0.28 to 0.19% | -0.48 to 0.02% | -0.27 to 0.05% |
-| linearity | deviation from the best-fit line, ten inputs | 2% FS | 0.12% | 0.15% | 0.16% |
-| power | at 0.6 V, 1.8 V, 27 C | 30 uW | 24.2 uW | | |
-| supply | f change at 0.3 V, 1.62 to 1.98 V | 1.5% | 0.46% | 0.33% | 0.50% |
-| stability | phase margin at 0.05 / 0.6 V | 55 deg | 70.8 / 71.0 deg | 70.7 / 72.1 deg | 70.2 / 68.7 deg |
-| startup | end of first period after release, at 0.05 / 0.6 V | 2 nominal periods | 1.00 / 1.02 | 1.30 / 1.33 | 0.74 / 0.76 |
-| trim_extracted | trim at tt in signoff/gosmet_core.toml, at 1.62 / 1.8 / 1.98 V | -1 to 1% | 0.07 / 0.10 / 0.01% (code 64), met on extracted netlists | | |
-| trim_population | model, 2 ms gate, 30 samples | -1 to 1% | not built | | |
-| model_agreement | model against transistors at 0.3 V | -2 to 2% | not built | | |
-| jitter (stretch) | model estimate at 0.05 V | 0.1% | not built | | |
-| drift (stretch) | gain change 0 to 85 C after a 27 C trim | -2 to 2% | 22.98% (code 65), not met | 23.68% (code 24), not met | 22.36% (code 131), not met |
+The row figures are on the drawn and extracted cells (gosmet_core, gosmet_bias, gosmet_ota and gosmet_mirror, drawn by layout/core.py and layout/blocks.py and extracted by the sign-off flow). vtoi's follower, input resistor and clamp come from its schematic, and the macro keeps its estimated wire loads outside the core. Each figure comes from one of three runs of 2026-12-24, all on the same circuits:
 
-The slow_cold and fast_hot frequencies in parentheses are untrimmed and are not judged, because function_typical holds at tt only, as power does. The duty cycle at 0.6 V is 49.0% at tt (49.4% and 48.6% at the two extremes). The trim rows run the corners' process, resistor and capacitor models at 27 C.
+- Run A, on commit a7f3bd6: `signoff sim signoff/gosmet.toml bias comparator core function linearity power stability startup supply trim trimcap vtoi --corner tt,slow_cold,fast_hot -j 6 --out build/rows`, which also ran the ten fixed-seed samples of the mismatch rows at each corner.
+- Run B, on commit 6c98009: `signoff sim signoff/gosmet.toml model model_trim drift linearity noise --corner tt,slow_cold,fast_hot -j 6 --out build/rows_model`, which ran the 30 samples of model_trim at each corner.
+- Run C, on commit a7f3bd6: `signoff sim signoff/gosmet_core.toml trim --corner tt --out build/rows_core`.
+
+`.ci/run` runs the whole sign-off of both configurations, and only a last line of SIGNOFF PASS is a sign-off. The rows that are not met or not built stand in `signoff/pending`, which CI prints.
+
+| Row | Figure | Limit | tt | slow_cold | fast_hot | Run |
+|---|---|---|---|---|---|---|
+| function_typical | f at 0.6 V, code 64 | 475 to 525 kHz | 500.3 kHz | (382.3 kHz) | (670.5 kHz) | A |
+| function | f(0.6 V) / f(0.05 V), code 64 | 10.8 to 13.2 | 11.99 | 11.97 | 11.91 | A |
+| function_mismatch | the same, ten fixed-seed samples | 10.8 to 13.2 | 11.63 to 12.36 | 11.57 to 12.40 | 11.59 to 12.20 | A |
+| trim | error at 0.6 V at 1.62 / 1.8 / 1.98 V, trimmed once at 1.8 V and 27 C | -1 to 1% | 0.09 / 0.09 / 0.01% (code 64) | 0.16 / 0.33 / 0.29% (code 23) | -0.22 / -0.15 / -0.25% (code 130) | A |
+| trim_mismatch | the same at the corner's supply, ten fixed-seed samples | -1 to 1% | -0.28 to 0.19% | -0.48 to 0.02% | -0.27 to 0.05% | A |
+| linearity | deviation from the best-fit line, ten inputs | 2% FS | 0.12% | 0.15% | 0.16% | B |
+| power | at 0.6 V, 1.8 V, 27 C | 30 uW | 24.2 uW | | | A |
+| supply | f change at 0.3 V, 1.62 to 1.98 V | 1.5% | 0.46% | 0.33% | 0.50% | A |
+| stability | phase margin at 0.05 / 0.6 V | 55 deg | 70.8 / 71.0 deg | 70.7 / 72.1 deg | 70.2 / 68.7 deg | A |
+| startup | end of first period after release, at 0.05 / 0.6 V | 2 nominal periods | 1.00 / 1.02 | 1.30 / 1.33 | 0.74 / 0.76 | A |
+| trim_extracted | trim at tt in signoff/gosmet_core.toml, at 1.62 / 1.8 / 1.98 V | -1 to 1% | 0.07 / 0.10 / 0.01% (code 64), met on extracted netlists | | | C |
+| trim_population | model, 2 ms gate, 30 fixed-seed samples | -1 to 1% | -0.25 to 0.33% (codes 57 to 70) | (-0.31 to 0.76%) | (-0.21 to 0.25%) | B |
+| model_agreement | model against transistors at 0.3 V, code 64 | -2 to 2% | -0.03% | -0.07% | 0.10% | B |
+| jitter (stretch) | model estimate at 0.05 V, code 64 | 0.1% | 0.103%, not met | 0.075% | 0.217%, not met | B |
+| drift (stretch) | gain change 0 to 85 C after a 27 C trim | -2 to 2% | 22.98% (code 65), not met | 23.68% (code 24), not met | 22.36% (code 131), not met | B |
+
+The slow_cold and fast_hot frequencies in parentheses are untrimmed and are not judged, because function_typical holds at tt only, as power does. trim_population runs its samples at tt in CI. The figures in parentheses are the same 30 samples at the slow and fast processes at 27 C, which run B ran too and no row judges. The duty cycle at 0.6 V is 49.0% at tt (49.4% and 48.6% at the two extremes). The trim rows run the corners' process, resistor and capacitor models at 27 C.
 
 Every trim figure is within the 0.6% aim, at every corner, supply and sample, with least margin on sample 3 at slow_cold (-0.48%). The delay term, net of the series resistor, is 0.04% of the full-scale period at tt, 0.23% at slow_cold and 0.82% at fast_hot, computed from the function bench's two frequencies (aim 3%).
+
+### Model
+
+`gosmet/model.py` computes the period as T = (top - bottom) (1/Sr + 1/Sf). Each slope is a ramp current over the whole VCAP capacitance at the code, in its own direction. Each turn is the threshold, less the drop across Rc, plus the slope times the delay. Its parameters come from block runs at the same corner and sample, through signoff's header and netlist (`gosmet/blocks.py`):
+
+- an .op sweep of the V-to-I chain with the mirror as load, from 0.05 to 0.6 V, which gives R and the input offset by a line fit;
+- ramps of the extracted core fed from the mirror at 1 uA at every bit's word, and at code 64 at 83, 250 and 500 nA (500 nA only for the model_trim samples). From these come the charging and net discharge ratios at each current (from the clamp currents during reset and the slopes), C(n) bit by bit in both directions, and Rc with the 0.44 pF of C that sits on VCAP's side of it (from the drop across Rc against current and slope). They also give the high and low delays, fitted to td(S) = a + b S0/S + c ln(S/S0) over every run's slope.
+
+The model's period matches each of those core runs within 0.31% (fit_residual_max_pct). The model bench then reads the whole macro at 0.3 V on transistors. model_trim runs the production trim on each sample's model, each reading a count over a 2 ms gate that starts at a seeded random phase. Each block run draws its own mismatch, so a sample's parameters are one draw of each block, not the devices of one macro run.
+
+The planted circuit fault for the model (tests/faults/resistor_digits_swapped.patch) writes the input resistor 109.2 um long in place of 190.2 um. R falls to about 345 kohm, no code brings a part back to 500 kHz, and trim_population misses by 19 to 22% (two samples, a run outside CI). The other two faults are the OTA's compensation at a tenth of its area (stability) and a trim unit on the wrong plate (LVS of the drawn core).
 
 ### Drift
 
@@ -72,7 +91,7 @@ The drift bench (`gosmet/drift_bench.py`) trims the part at 27 C and the corner'
 | trim code and error at 27 C | 65, 0.03% | 24, -0.05% | 131, -0.16% |
 | drift | 22.98% | 23.68% | 22.36% |
 
-These come from `signoff sim signoff/gosmet.toml drift --corner tt --samples 0 --out build/drift` and the same command with `--corner slow_cold,fast_hot -j 2 --out build/drift_ends`, on the circuits of commit b4eec5f. A corner takes about 3 minutes of one core (five or six transients).
+These come from run B. A corner takes about 3 minutes of one core (five or six transients).
 
 ### Block benches
 
@@ -96,7 +115,7 @@ The T sources' headroom is the least source-drain voltage over one full-scale pe
 
 ### Jitter estimate
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the period jitter is an estimate from .noise, made by `gosmet/noise.py` (bench noise, which no row uses). The jitter row stays with the model, which will call its `period_jitter`. The figures below come from `signoff sim signoff/gosmet.toml noise --corner tt --samples 0 --out build/noise` and `signoff sim signoff/gosmet.toml noise --corner slow_cold,fast_hot --samples 0 -j 2 --out build/noise_corners`, runs of 2026-12-24 on the circuits of commit b4eec5f.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the period jitter is an estimate from .noise, made by `gosmet/noise.py`. The model bench calls it at 0.05 V with the model's own ramps, and the noise bench, which no row uses, prints its parts at C = 3.88 pF. The figures below are the noise bench's from run B, and the last row is the model's jitter row.
 
 - The ramp currents are sensed at 0.05 V in on copies of the core's charging and sink output devices, with their drains held at mid-ramp. Bias, OTA and mirror are the extracted cells, and vtoi's follower and resistor come from its schematic.
 - The body of res_xhigh_po is a behavioural resistor and makes no noise in ngspice (its heads, the MOS devices and the bench resistors do). The estimate adds 4kT/R through the transfer of a unit current across the resistor, which is about a third of the charging current's noise at 1 kHz.
@@ -113,7 +132,8 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 | X - Y1 at the trip | -9.1 mV | -0.2 mV | -29.3 mV |
 | thresholds' share of the period sigma | 17.1 ns | 8.5 ns | 40.2 ns |
 | period sigma over the period | 23.4 ns / 22.8 us | 19.6 ns / 26.0 us | 42.6 ns / 19.3 us |
-| jitter | 0.103% | 0.075% | 0.220% |
+| jitter, noise bench | 0.103% | 0.075% | 0.220% |
+| jitter, model bench (its own ramps at code 64) | 0.103% | 0.075% | 0.217% |
 
 The estimate misses the stretch row's 0.1% at tt and fast_hot. The comparator sets most of it: at fast_hot the sense trips while X is still 29 mV under Y1, where the link loads X and the gain from VCAP to TN is low. Of the ramps, the net discharge current is the larger part, and about a fifth of its noise comes through the mirror gate.
 
@@ -142,14 +162,14 @@ The project needs these tools on the machine:
 
 - `signoff`, the sign-off command, which runs the benches at the corners and mismatch samples of `signoff/gosmet.limits.toml` and judges each figure. Only SIGNOFF PASS on its last line is signed off.
 - ngspice 45 and the SKY130 PDK (`$PDK_ROOT/sky130A`, models from `libs.tech/combined`).
-- Python 3 with numpy, scipy, pytest and the klayout module (`requirements.txt`), and Magic, Netgen and KLayout for the sign-off of the drawn cells.
+- Python 3 with numpy, scipy, pytest, matplotlib and the klayout module (`requirements.txt`), and Magic, Netgen and KLayout for the sign-off of the drawn cells.
 
 Two commands do all the work:
 
     make main    # the converter at typical: frequency against VIN at ten inputs
     make test    # the measurement tests, the drawn core, then signoff run of both configurations
 
-`.ci/run` installs what they use and calls `make test`. `make bench BENCH=comparator CORNER=tt` runs one bench, and `make trim-constants` characterises the typical part and rewrites `gosmet/trim_constants.json`.
+`.ci/run` installs what they use and calls `make test`. `make bench BENCH=comparator CORNER=tt` runs one bench, `make trim-constants` characterises the typical part and rewrites `gosmet/trim_constants.json`, and `make plots` draws the datasheet's plots from run B.
 
 ## Pins
 
@@ -187,12 +207,14 @@ The trim code n runs from 0 to 159. The array switches 59 + n units onto VCAP. T
 3. Compute the code for 500 kHz at 0.6 V, with the delay term scaled by the typical ratio b(0.6 V)/b(0.5 V).
 4. Write the code and verify at 0.6 V. A reading more than half a step off moves the code by the error over the step, at least one code, until a reading lands within half a step or the error changes sign, with at most four more readings, and the best code is kept.
 
+Every code is written with VINIT asserted, because a code written while the part runs dumps an open plate's charge onto VCAP, and after each change of VIN the tester waits for the input to settle before it releases VINIT. The datasheet gives the procedure as a tester runs it.
+
 The constants n0 and the delay ratio come from the typical part alone (`make trim-constants`, which runs the characterize bench). The part is trimmed once at 1.8 V, and the trim bench prints the error at the row's own supply with that code, as a shipped part would see it.
 
 ## Measurement
 
 `gosmet/measure.py` finds the edges of OUT with hysteresis at 0.3 and 0.7 VDD, timed at VDD/2. It fails on a high or low time outside 0.5 to 1.5 times its median, on too few periods, and on a first period after release that lacks one high and one low time of an eighth of the nominal period. `gosmet/rawfile.py` reads ngspice raw files and fails on a truncated or garbled one. The tests in `tests/` generate their input waves into `tests/cases/`.
 
-## Not built yet
+## Open items
 
-The Python model with its model and model_trim benches, the jitter estimate, the model's planted fault and the datasheet are not built. Each stands in `signoff/pending`, with the open design items.
+Everything of the specification is built. The rows and aims that stay unmet stand in `signoff/pending` with their reasons and best figures, and CI prints that list: the drift and jitter stretch rows, the comparator's T sources below saturation, tdL's supply shift at one crossing, three comparator nodes just beyond 0.1 V under VSS, the mirror's input cascode at one crossing, the mirror's references drawn apart from the core's copies, vtoi's undrawn devices, and the V-to-I loop sticking at the low end on one mismatch sample at the slow process.

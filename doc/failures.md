@@ -93,3 +93,8 @@ These were faults of the testbenches, not of the circuit, and each voided a run 
 - The start-up deck computed its stop time in the operating-point plot and then destroyed that plot before the transient. The values are now carried in shell variables.
 - The trim readings first failed on any word "error" in the log, and the operating-point overflow above showed up there. The check stays, and the overflow was removed at its cause.
 - The comparator bench's operating point at 1.98 V, taken after its run at 1.62 V, failed at the crossing sf_hot_1v98 once the T sources carried 1.8 uA, and the run ended with the last two cases unmeasured. More Newton iterations (`itl1` and `itl6`) let it converge. gosmet/records.py now lists a run that printed some figures and then failed, where before only a run that printed nothing was listed.
+
+## Model
+
+- **Rc from the mean drop.** The first fit took Rc as the mean drop across it over the ramp current, 14.5 kohm at tt against about 17.5 kohm drawn. The model's period then missed the core runs' own by up to 0.72%, more at the larger codes. The drop shrinks as the slope rises, because the comparator's inputs, the drains, the clamp and their wiring charge on VCAP's side of Rc and their current does not pass through it. A fit of drop = Rc (I - Cp S) over every run gives 17.4 kohm and 0.44 pF, and the largest residual fell to 0.21% at tt.
+- **Low-current run cut short at slow_cold.** The 83 nA core run was sized for 3.9 pF and ended before the second rise at slow_cold, so the model bench failed there. The runs are now sized for 5 pF.

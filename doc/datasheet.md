@@ -1,0 +1,124 @@
+# Gosmet datasheet
+
+Gosmet is a micropower voltage-to-frequency converter macro for SKY130. It turns a sensor voltage of 0.05 to 0.6 V into a square wave whose frequency is proportional to it, 500 kHz at 0.6 V once trimmed, for a microcontroller or link MAC to count. The gain is trimmed in production to 1% by an 8-bit capacitor code. The macro runs from one supply of 1.62 to 1.98 V over 0 to 85 C and draws about 13 uA at full scale.
+
+An OTA and an nfet_01v8_lvt follower force VIN across R = 600 kohm of res_xhigh_po. A PMOS mirror charges the timing capacitor C(n) with 2 Iin, and a steered NMOS sink of 4 Iin discharges it. An all-MOS window comparator turns the ramp around at VH and VL. A resistor Rc in series with the capacitor lets the comparator see each crossing early, which takes back most of its own delay. To first order
+
+    f = VIN / (R C(n) (VH - VL))
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD | supply | 1.62 to 1.98 V | the only supply |
+| VSS | ground | 0 V | ground and substrate |
+| VIN | input | 0.05 to 0.6 V | sensor voltage, gate input |
+| VH | input | 0.9 V | upper threshold, gate input |
+| VL | input | 0.4 V | lower threshold and the reset level of the timing capacitor |
+| IBIAS | input | 1 uA into the pin | bias current, sunk by an NMOS diode |
+| VINIT | input | 0 or VDD | reset, active high: the capacitor is held at VL and OUT is low |
+| TRIM0 to TRIM7 | input | 0 or VDD | trim code n = fine + 32 TRIM6 + 64 TRIM7, fine on TRIM0 to TRIM5 |
+| OUT | output | 0 to VDD | square wave, high while the capacitor charges |
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Supply | 1.62 to 1.98 V |
+| Temperature | 0 to 85 C |
+| VIN | 0.05 to 0.6 V, from up to 10 kohm |
+| VH, VL | 0.9 V and 0.4 V, each from up to 10 kohm |
+| IBIAS | 1 uA |
+| VINIT and TRIM drive | full-swing logic through up to 1 kohm, 1 ns edges |
+| OUT load | one sky130_fd_sc_hd__inv_2 input and 20 fF of wire |
+
+Every figure below was simulated with these source impedances and this load.
+
+## Characteristics
+
+Each figure gives its least and greatest value over the corners tt (27 C, 1.8 V), slow_cold (ss, high R and C, 0 C, 1.62 V) and fast_hot (ff, low R and C, 85 C, 1.98 V), and its value at tt, unless the row says otherwise. The source column names the view and the run.
+
+- **extracted**: the macro on transistors, with the drawn core, OTA, mirror and bias extracted by the sign-off flow (vtoi's follower, resistor and clamp from the schematic).
+- **model**: the Python model, whose parameters come from block runs on the extracted cells at the same corner and sample.
+- Run A: `signoff sim signoff/gosmet.toml bias comparator core function linearity power stability startup supply trim trimcap vtoi --corner tt,slow_cold,fast_hot -j 6 --out build/rows`, 2026-12-24, circuits of commit a7f3bd6 (the circuits are unchanged since).
+- Run B: `signoff sim signoff/gosmet.toml model model_trim drift linearity noise --corner tt,slow_cold,fast_hot -j 6 --out build/rows_model`, 2026-12-24, commit 6c98009.
+- Run C: `signoff sim signoff/gosmet_core.toml trim --corner tt --out build/rows_core`, 2026-12-24, circuits of commit a7f3bd6.
+- Mismatch record: `make mismatch`, 30 fixed-seed samples at tt, doc/mismatch.md.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| Frequency, untrimmed | 0.6 V, code 64 | 382.3 | 500.3 | 670.5 | kHz | extracted, run A |
+| Span f(0.6 V) / f(0.05 V) | code 64 | 11.91 | 11.99 | 11.99 | | extracted, run A |
+| Span over mismatch | code 64, 30 samples at tt | 11.63 | | 12.44 | | extracted, mismatch record |
+| Duty cycle | 0.6 V, code 64 | 48.6 | 49.0 | 49.4 | % | extracted, run A |
+| Gain error before trim | 0.6 V, code 64, 27 C at tt, corner temperature elsewhere | -23.5 | 0.06 | 34.1 | % | extracted, run A |
+| Gain error before trim, population | 0.6 V, code 64, 30 samples at tt | -1.94 | | 3.27 | % | model, run B |
+| Gain error after trim | 0.6 V, 27 C, trimmed at 1.8 V, read at 1.62, 1.8 and 1.98 V | -0.25 | 0.09 | 0.33 | % | extracted, run A |
+| Gain error after trim, mismatch | 0.6 V, 27 C, 10 samples at each corner | -0.48 | | 0.19 | % | extracted, run A |
+| Gain error after trim, population | 0.6 V, 27 C, 2 ms gate, 30 samples at tt | -0.25 | | 0.33 | % | model, run B |
+| Gain error after trim, drawn core alone | tt, 1.62 / 1.8 / 1.98 V | | 0.07 / 0.10 / 0.01 | | % | extracted, run C |
+| Trim code | 27 C | 23 | 64 | 130 | | extracted, run A |
+| Linearity | largest deviation from the best-fit line, ten inputs, code 64 | 0.12 | 0.12 | 0.16 | % FS | extracted, run B |
+| Supply shift | f at 0.3 V from 1.62 to 1.98 V | 0.33 | 0.46 | 0.50 | % | extracted, run A |
+| Power | 0.6 V, supply and IBIAS | 19.1 | 24.2 | 32.8 | uW | extracted, run A |
+| Energy per cycle | 0.6 V, code 64 | 48.4 | 48.4 | 50.1 | pJ | extracted, run A |
+| Start-up | VINIT release to the end of the first period, 0.05 and 0.6 V | 0.74 | 1.02 | 1.33 | nominal periods | extracted, run A |
+| Phase margin | OTA and follower loop, 0.05 and 0.6 V | 68.7 | 70.8 | 72.1 | deg | extracted, run A |
+| Input offset | V-to-I chain, referred to VIN | 0.09 | 0.15 | 0.30 | mV | model's V-to-I sweep, run B |
+| Input offset over mismatch | 0.05 V, 30 samples at tt | -0.95 | 0.25 | 1.82 | mV | schematic vtoi, mismatch record (sigma 0.58 mV) |
+| Period jitter, estimate | 0.05 V, code 64, 2 ms gate | 0.075 | 0.103 | 0.217 | % of the period | model and .noise, run B |
+| Gain drift | 0 to 85 C after a 27 C trim | 22.4 | 23.0 | 23.7 | % | extracted, run B |
+| Model against transistors | f at 0.3 V, code 64 | -0.07 | -0.03 | 0.10 | % | model and extracted, run B |
+
+The specification holds power at typical only (30 uW); the fast_hot figure is at 1.98 V and 85 C. The gain error before trim at slow_cold and fast_hot is mostly the kit's passive corners, which move R by about 15% and C by about 17% together.
+
+![Frequency against VIN at the three corners, code 64](frequency.png)
+
+![Deviation from the best-fit line at the three corners](deviation.png)
+
+## Trim procedure
+
+The tester trims each part once, at 27 C and 1.8 V, with VH, VL and IBIAS applied. Its constants (the capacitance of the code steps, the delay ratio and the slope ratio in `gosmet/trim_constants.json`) come from the typical part and are the same for every part.
+
+1. Assert VINIT, apply 0.5 V to VIN and write code 64.
+2. Wait for VIN to settle, release VINIT, skip one period, and read the frequency (the mean of ten periods, or a count over a 2 ms gate).
+3. Repeat at code 32.
+4. Fit T(n) = a C(n) + b through the two periods, which separates the part's own delay term b from its RC slope a, and compute the code for 500 kHz at 0.6 V.
+5. Assert VINIT, apply 0.6 V, write the code, wait, release and read. A reading more than half a step off moves the code by the error over the step, at least one code, until a reading lands within half a step or the error changes sign, with at most four more readings. The best code is kept.
+
+Every code is written with VINIT asserted, because a code written while the part runs dumps an open plate's charge onto the capacitor (up to about 0.2 V for TRIM7). After each change of VIN the tester waits for the input to settle before it releases VINIT (a step from 0.5 to 0.6 V takes about 2.5 us by estimate). A step of the code is 0.63% of the period at code 64 and about 0.9% at the low codes of a slow part. A 2 ms gate resolves 0.1% at 500 kHz.
+
+![Gain error at 0.6 V before trim (code 64) and after trim, 30 mismatch samples at tt, model with a 2 ms counting gate](trim_population.png)
+
+## Temperature
+
+The gain follows 1/R of the res_xhigh_po input resistor, whose coefficient is about -2.5e-3/K. A part trimmed at 27 C reads about 7% low at 0 C and about 16% high at 85 C, a drift of 22 to 24% across the range. The trim removes the error at 27 C only, so the drift remains until the resistor is temperature-compensated. ngspice drops the coefficient of that resistor's body, so the drift bench applies the kit's tc1 and tc2 to it and checks them in an operating point at each temperature. Rc (res_high_po) and the MIM capacitors keep their own coefficients in ngspice, and the kit gives the MIM none.
+
+## Noise
+
+ngspice has no periodic noise analysis, so the jitter is an estimate from small-signal .noise runs at fixed operating points. The ramp currents' noise is integrated over each ramp from 500 Hz (the 2 ms gate) upward, and the comparator's input-referred noise at each threshold is taken over the ramp's slope. The body of res_xhigh_po is silent in ngspice, so the estimate adds 4kT/R for it. The parts are combined as an upper bound. At 0.05 V the ramps give about 14 to 21 ns and the thresholds 10 to 36 ns of period sigma, the thresholds most at fast_hot, where the comparator runs at a low gain.
+
+## Model
+
+`gosmet/model.py` computes the period from R and the input offset, the charging and discharging current ratios at the input current, C(n) bit by bit in both ramp directions, Rc and the part of C on the comparator's side of it, and two delay laws td(S) = a + b S0/S + c ln(S/S0) for the high and low turns. The model bench takes every parameter from an .op sweep of the V-to-I chain and from ramps of the extracted core at the same corner and sample, and its period matches each of those core runs within 0.31%. Each block run draws its own mismatch, so a sample's parameters are one draw of each block, not of one macro run.
+
+## Layout
+
+| Cell | Area (um2) |
+|---|---|
+| gosmet_core (comparator, trim array, charging and sink copies, Rc, clamp) | 30,209 |
+| gosmet_ota | 9,433 |
+| gosmet_mirror | 4,185 |
+| gosmet_bias | 577 |
+
+The four drawn cells take 44,404 um2 by their bounding boxes. vtoi's follower, its 190 um input resistor strip and its clamp are not drawn yet.
+
+![The drawn core](layout.png)
+
+## Open items
+
+- Gain drift of 22 to 24% against the 2% stretch aim, from the input resistor's coefficient.
+- Period jitter estimate of 0.10% at tt and 0.22% at fast_hot against the 0.1% stretch aim.
+- The items of `signoff/pending`: among them the comparator's T sources below saturation, tdL's supply shift at one crossing, and vtoi's undrawn devices.
+
+The plots are drawn by `python3 -m gosmet.plots build/rows_model/spec doc` from run B, and doc/layout.png by `make picture`.
