@@ -67,33 +67,25 @@ def draw(spec, output):
     output = Path(output)
     styles = {"tt": "-o", "slow_cold": "--s", "fast_hot": ":^"}
 
-    # FREQUENCY AGAINST VIN
-    figure, axis = plt.subplots(figsize=(5, 3.4), dpi=110)
-    for corner in CORNERS:
-        vin, khz = transfer(spec, corner)
-        axis.plot(vin, khz, styles[corner], markersize=3, label=corner)
-    axis.set_xlabel("VIN (V)")
-    axis.set_ylabel("f (kHz), code 64")
-    axis.grid(alpha=0.3)
-    axis.legend()
-    figure.tight_layout()
-    figure.savefig(output / "frequency.png")
-    plt.close(figure)
+    def corners_plot(name, label, values):
+        figure, axis = plt.subplots(figsize=(5, 3.4), dpi=110)
+        for corner in CORNERS:
+            vin, khz = transfer(spec, corner)
+            axis.plot(vin, values(vin, khz), styles[corner], markersize=3, label=corner)
+        axis.set_xlabel("VIN (V)")
+        axis.set_ylabel(label)
+        axis.grid(alpha=0.3)
+        axis.legend()
+        figure.tight_layout()
+        figure.savefig(output / name)
+        plt.close(figure)
 
-    # DEVIATION FROM THE BEST-FIT LINE
-    figure, axis = plt.subplots(figsize=(5, 3.4), dpi=110)
-    for corner in CORNERS:
-        vin, khz = transfer(spec, corner)
+    def deviation(vin, khz):
         fit = stats.linregress(vin, khz)
-        deviation = 100 * (khz - (fit.slope * vin + fit.intercept)) / khz[np.argmax(vin)]
-        axis.plot(vin, deviation, styles[corner], markersize=3, label=corner)
-    axis.set_xlabel("VIN (V)")
-    axis.set_ylabel("deviation (% of full scale)")
-    axis.grid(alpha=0.3)
-    axis.legend()
-    figure.tight_layout()
-    figure.savefig(output / "deviation.png")
-    plt.close(figure)
+        return 100 * (khz - (fit.slope * vin + fit.intercept)) / khz[np.argmax(vin)]
+
+    corners_plot("frequency.png", "f (kHz), code 64", lambda vin, khz: khz)
+    corners_plot("deviation.png", "deviation from the best-fit line (% FS)", deviation)
 
     # GAIN ERROR BEFORE AND AFTER TRIM
     before, after = population(spec)
