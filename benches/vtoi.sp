@@ -76,17 +76,25 @@ foreach level 0.05 0.1 0.2 0.3 0.45 0.6
 
     * OTA SUPPLY
     let ota_ua = 0
-    foreach device xp_tail xp_sref xp_loada xp_loadb xp_pcas
+    foreach device xp_tail1 xp_tail2 xp_sref xp_loada xp_loadb xp_pcas
       set path = m.xvtoi.xota.{$device}.msky130_fd_pr__pfet_01v8_lvt
       let ota_ua = ota_ua + 1e6*abs(@{$path}[id])
     end
     echo "ota_supply_ua_$&millivolts = $&ota_ua"
 
+    * FOLDING SINKS OVER THE TAIL
+    * With no excess the INP device runs into triode against its sink, the load mirror turns off and the
+    * loop stops regulating. A sample stuck there reads about zero.
+    let tail_na = 1e9*(abs(@m.xvtoi.xota.xp_tail1.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xvtoi.xota.xp_tail2.msky130_fd_pr__pfet_01v8_lvt[id]))
+    let sinks_na = 1e9*(abs(@m.xvtoi.xota.xn_sinka.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xvtoi.xota.xn_sinkb.msky130_fd_pr__nfet_01v8[id]))
+    let excess_pct = 100*(sinks_na - tail_na)/tail_na
+    echo "fold_excess_pct_$&millivolts = $&excess_pct"
+
     * OTA SATURATION MARGINS
     * The lower device of each series pair runs in its linear region as part of one long device, and is left out.
     let worst = 1e4
     set worst_device = none
-    foreach device xp_tail xp_inp xp_inn xp_sref xp_loada xp_loadb xp_pcasa xp_pcasb
+    foreach device xp_tail1 xp_tail2 xp_inp xp_inn xp_sref xp_loada xp_loadb xp_pcasa xp_pcasb
       set path = m.xvtoi.xota.{$device}.msky130_fd_pr__pfet_01v8_lvt
       let margin = 1000*(abs(@{$path}[vds]) - abs(@{$path}[vdsat]))
       echo "margin_mv_{$device}_$&millivolts = $&margin"

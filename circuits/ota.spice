@@ -3,7 +3,11 @@
 .subckt gosmet_ota VDD VSS INP INN OUT NB NC PB
 
 * TAIL
-xp_tail TAIL PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58      ; half a PB unit, 0.5 uA
+* Two units of the sink rail's reference, so that the sinks keep their excess over the tail on every sample.
+* At W=2 and W=1 L=2 the tail-to-rail ratio had 9% sigma, and about 3% of samples at ss lost the whole excess,
+* which left the loop unregulated below 0.1 V in. L=8 carries about 40% less a square than L=2, hence W/L of 0.8.
+xp_tail1 TAIL PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.5 l=8 ad=1.885 as=1.885 pd=13.58 ps=13.58    ; 52 um2 unit, 0.25 uA, ratio to the rail 2% sigma
+xp_tail2 TAIL PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.5 l=8 ad=1.885 as=1.885 pd=13.58 ps=13.58    ; second unit, its own instance for its own mismatch draw
 
 * INPUT PAIR
 * The n-well is on VDD, not on TAIL. With the well on the source the pair sits too low at fast_hot and 0.05 V in.
@@ -14,12 +18,14 @@ xp_inn FOLDB INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=140 l=4 ad=40.6 as=40.6 
 * FOLDING SINK RAIL
 * The sinks mirror a PB copy, as the tail does, so the folded current (sink less half the tail) tracks
 * over the corners. Sinks copied from NB carried less than the pair at fast_hot and starved the cascodes.
-xp_sref SREF PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; quarter PB unit
-xn_sref SREF SREF SREFX VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58         ; the sinks' stack at 0.8 of their W
-xn_sref_low SREFX SREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58    ; matched to xn_sref
+xp_sref SREF PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.5 l=8 ad=1.885 as=1.885 pd=13.58 ps=13.58      ; one tail unit, 0.25 uA
+xn_sref SREF SREF SREFX VSS sky130_fd_pr__nfet_01v8 w=7.2 l=20 ad=2.088 as=2.088 pd=14.98 ps=14.98    ; the sinks' stack at 0.72 of their W, still in their width bin
+xn_sref_low SREFX SREF VSS VSS sky130_fd_pr__nfet_01v8 w=7.2 l=20 ad=2.088 as=2.088 pd=14.98 ps=14.98    ; matched to xn_sref
 
 * FOLDING SINKS
-* Each sink is two L=20 devices in series, the longest the models bin, for 400 um2 at 1.25 times the rail.
+* Each sink is two L=20 devices in series, the longest the models bin, for 400 um2 at 1.39 times the rail.
+* The excess over the tail (about 37%) sets the folded current that the cascodes and loads carry. At 1.25 times
+* the rail it was 24% with the unit tail, which cost 4 degrees of phase margin and 80 mV of PMOS cascode margin at fast_hot.
 xn_sinka FOLDA SREF SINKA VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58    ; upper half of a 400 um2 sink
 xn_sinka_low SINKA SREF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58    ; lower half
 xn_sinkb FOLDB SREF SINKB VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58    ; matched to xn_sinka

@@ -12,22 +12,24 @@ ROOT = Path(__file__).resolve().parent.parent
 # PLACEMENT
 # Rows from the bottom up, as in the core. Every device is drawn in fingers as wide as the schematic's
 # device or its copies in other cells, because the kit's models are binned by width. The bias diodes
-# drawn as two W=1 halves moved NB and PB enough to slow the low trip by 30 ns at slow_cold. The OTA's input pair, sinks, loads and cascodes are each
-# ABBA, and the pair's two rows mirror each other, so the pair is common centroid in both axes with
-# the tail and the PMOS sink reference at its centre. The NMOS sink reference shares the short
-# cascode row, which keeps the long sink rows no wider than the pair's. The mirror's input and copy
-# are ABBA over two rows with the cascodes at the outer ends.
+# drawn as two W=1 halves moved NB and PB enough to slow the low trip by 30 ns at slow_cold. The OTA's
+# input pair, loads and cascodes are each ABBA, and the pair's two rows mirror each other, so the pair
+# is common centroid in both axes. The two tail units stand either side of the PMOS sink reference at
+# the centre of the first pair row. Each folding sink is one W=10 finger a row, crossed between its two
+# rows, because W=5 halves fall in another width bin than the NMOS sink reference and carried 7% less
+# than the schematic's sinks at ss. The NMOS sink reference shares the short cascode row. The mirror's
+# input and copy are ABBA over two rows with the cascodes at the outer ends.
 PLANS = {
     "gosmet_bias": ("bias.spice", [
         ("n", 8.0, ["xn_pbc", "xn_pb", "xn_ref", "xn_pc", "xn_nc"]),
         ("p", 2.0, ["xp_nc", "xp_ref", "xp_pc"]),
     ]),
     "gosmet_ota": ("ota.spice", [
-        ("n", 10.0, ["xn_sinka_low/2", "xn_sinkb_low/2", "xn_sinkb_low/2", "xn_sinka_low/2"]),
-        ("n", 10.0, ["xn_sinka/2", "xn_sinkb/2", "xn_sinkb/2", "xn_sinka/2"]),
+        ("n", 10.0, ["xn_sinka_low", "xn_sinkb_low"]),
+        ("n", 10.0, ["xn_sinkb", "xn_sinka"]),
         ("n", 8.0, ["xn_sref_low", "xn_sref", "xn_pcas", "xn_casa/2", "xn_casb/2", "xn_casb/2", "xn_casa/2"]),
-        ("p", 7.0, ["xp_inp/4", "xp_inn/4", "xp_tail", "xp_inn/4", "xp_inp/4"]),
-        ("p", 7.0, ["xp_inn/4", "xp_inp/4", "xp_sref", "xp_inp/4", "xp_inn/4"]),
+        ("p", 7.0, ["xp_inp/4", "xp_inn/4", "xp_tail1", "xp_sref", "xp_tail2", "xp_inn/4", "xp_inp/4"]),
+        ("p", 7.0, ["xp_inn/4", "xp_inp/4", "xp_inp/4", "xp_inn/4"]),
         ("p", 4.0, ["xp_pcas", "xp_loada/2", "xp_loadb/2", "xp_loadb/2", "xp_loada/2",
                     "xp_pcasa/2", "xp_pcasb/2", "xp_pcasb/2", "xp_pcasa/2"]),
     ]),

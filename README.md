@@ -124,7 +124,7 @@ layout/core.py draws gosmet_core, and layout/blocks.py draws gosmet_bias, gosmet
 | Cell | Area (bounding box, um2) | Matching |
 |---|---|---|
 | gosmet_core | 30,209 | trim array in common centroid inside a ring of dummy units, each fine bit's plate wiring balanced to its weight; sink and charging copies in two-row common centroid; the comparator's pairs, T sources and folded mirror as ABBA BAAB or ABBA |
-| gosmet_ota | 9,433 | input pair ABBA over two mirrored rows, common centroid in both axes; sinks, loads and cascodes ABBA; 45 x 45 um compensation MIM beside the rows |
+| gosmet_ota | 12,326 | input pair ABBA over two mirrored rows, common centroid in both axes; the two tail units either side of the PMOS sink reference; sinks in whole fingers crossed between two rows; loads and cascodes ABBA; 45 x 45 um compensation MIM beside the rows |
 | gosmet_mirror | 4,185 | input and copy ABBA over two rows, cascodes at the ends |
 | gosmet_bias | 577 | the NB and PB diodes as single fingers of the schematic's width |
 
