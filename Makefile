@@ -37,10 +37,11 @@ $(BLOCKS:%=build/layout/gosmet_%.gds): build/layout/gosmet_%.gds: layout/*.py ci
 picture: layout
 	$(LAYOUT_PYTHON) layout/picture.py build/layout/gosmet_core.gds doc/layout.png 900
 
-# the datasheet's plots from the run that made its figures
-RUN ?= build/rows_model
+# the datasheet's plots from the runs that made its figures
+RUN ?= build/rows
+POPULATION ?= build/rows_population
 plots:
-	$(PYTHON) -m gosmet.plots $(RUN)/spec doc
+	$(PYTHON) -m gosmet.plots $(RUN)/spec $(POPULATION)/spec doc
 
 # the open items first, then every configuration whole; only SIGNOFF PASS on a last line is signed off
 signoff:

@@ -20,7 +20,7 @@ failing case, its severity, the fix taken, and the run or test that covers it. R
      - Delay budget of 40 ns at tt and 50 ns at slow_cold at full-scale slope, a regenerating
        last stage, and the correct period equation in the trim procedure.
      - comparator bench (tdH, tdL at three slopes and both supply ends); function and linearity
-       rows at every corner (span 11.91 at worst, linearity 0.16% FS at worst, build/rows);
+       rows at every corner (span 11.90 at worst, linearity 0.16% FS at worst, build/rows);
        model_agreement at every corner (-0.03 to 0.10%, model bench, build/rows_model). tdH and
        tdL are 25.1 and 27.7 ns at tt and 29.7 and 33.6 ns at slow_cold.
    * - The nominal code was centred on the ideal equation, so code 64 missed 475 kHz at tt and
@@ -52,7 +52,7 @@ failing case, its severity, the fix taken, and the run or test that covers it. R
        sink reference.
      - comparator bench at 1.62 and 1.98 V (tdL moves 7.0 to 7.9% at the three corners and
        11.4% at the fs_hot_1v62 crossing, listed in signoff/pending); supply row at every corner
-       (0.50% at worst, build/rows).
+       (0.49% at worst, build/rows).
    * - The OTA input pair leaves saturation at fast_hot with 0.05 V in when its n-well is on its
        source.
      - serious
@@ -83,7 +83,7 @@ failing case, its severity, the fix taken, and the run or test that covers it. R
        supply shift at 0.6 V (half a step plus the shift can pass 1%).
      - serious
      - The trim bench finds the code at 1.8 V, holds it, and prints the error at the row's supply.
-     - trim row at 1.62, 1.8 and 1.98 V (worst 0.33% at the slow corner and 1.8 V, with the code
+     - trim row at 1.62, 1.8 and 1.98 V (worst 0.30% at the slow corner and 1.8 V, with the code
        found at 1.8 V, build/rows). A step is 0.63% at tt and about 0.88% at the slow corner's
        low code, so half a step takes 0.44% of the 1% there.
 
@@ -108,11 +108,16 @@ schematic is named, and the records in doc/crossings.md and doc/mismatch.md.
      - serious
      - Input pair W=140 L=4, folding sinks two L=20 devices on their own PMOS-derived rail,
        L=16 loads, long self-cascoded mirror stacks in strong inversion, one-strip input
-       resistor. The compensation was raised with the larger pair.
-     - function_mismatch (10 samples, extracted cells): span 11.63 to 12.36 at tt, 11.57 to 12.40
-       at slow_cold, 11.59 to 12.20 at fast_hot. Stability 68.7 deg at worst over the corners
+       resistor. The compensation was raised with the larger pair. The OTA's tail and its sink
+       rail reference are three W=6.5 L=8 units, because the first W=2 and W=1 devices left
+       about 3% of samples at ss without the sinks' excess over the tail, and the loop did not
+       regulate below 0.1 V in on them.
+     - function_mismatch (10 samples, extracted cells): span 11.52 to 12.17 at tt, 11.45 to 12.17
+       at slow_cold, 11.47 to 12.09 at fast_hot. Stability 68.4 deg at worst over the corners
        (build/rows). The 30-sample record of function, linearity, vtoi and comparator is
-       doc/mismatch.md.
+       doc/mismatch.md. The vtoi bench prints the sinks' excess over the tail
+       (fold_excess_pct), and the model bench the V-to-I sweep's bend off its line
+       (vtoi_residual_mv).
    * - R2. The delay term was 6.6% of the full-scale period, and the span had 0.02 of margin at
        fast_hot.
      - serious
@@ -121,9 +126,9 @@ schematic is named, and the records in doc/crossings.md and doc/mismatch.md.
        sample. The sense cascode was widened, because at slow_cold it left the sense pair
        unable to switch fully and mismatch samples slowed by up to 10% of the period. The base
        array was re-sized to 59 units on the extracted core.
-     - function bench on the extracted cells: net delay term from f(0.6 V) and f(0.05 V) 0.04%
-       at tt, 0.23% at slow_cold and 0.82% at fast_hot, within the 3% aim. Span 11.91 to 11.99
-       at the three corners (build/rows).
+     - function bench on the extracted cells: net delay term from the span alone, offset
+       included, 0.16% at tt, 0.37% at slow_cold and 0.88% at fast_hot, within the 3% aim. Span
+       11.90 to 11.98 at the three corners (build/rows).
    * - R3. A race at the hand-over let the low side's set path act while its pair settled,
        which gave a runt at 0.17 V in at a crossing.
      - serious
@@ -141,7 +146,7 @@ schematic is named, and the records in doc/crossings.md and doc/mismatch.md.
        tail at every skew, so F2 no longer sinks during the ramp, and the verify walks to
        within half a step. The wide sense cascode (R2) took out most of the supply shift of
        tdL that remained.
-     - trim row on the extracted cells: 0.33% at worst (slow corner, 1.8 V), and -0.48% at
+     - trim row on the extracted cells: 0.30% at worst (slow corner, 1.8 V), and -0.53% at
        worst over the mismatch samples at the three corners, within the 0.6% aim
        (build/rows).
    * - R5. Plate wiring out of proportion to the bit weights would move the carries by a step.

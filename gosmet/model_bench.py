@@ -44,7 +44,11 @@ def characterize(currents):
     path = folder / "parameters.json"
     model.save(parameters, path)
     # the model works from the file, so that what it prints is what it read
-    return model.load(path), core, vdd
+    parameters = model.load(path)
+    # a loop that stops regulating at one end of the range shows as a bend off the fitted line
+    line = (sweep.vin + parameters.offset) / parameters.resistance
+    emit("vtoi_residual_mv", float(np.max(np.abs(sweep.current - line))) * parameters.resistance * 1e3)
+    return parameters, core, vdd
 
 
 def print_parameters(parameters, core, slopes):

@@ -1,6 +1,8 @@
-"""Datasheet plots, drawn from the figures that a sign-off run printed into its run folders.
+"""Datasheet plots, drawn from the figures that sign-off runs printed into their run folders.
 
-python3 -m gosmet.plots SPEC_FOLDER OUTPUT_FOLDER
+python3 -m gosmet.plots CORNERS_SPEC POPULATION_SPEC OUTPUT_FOLDER
+
+CORNERS_SPEC holds the linearity bench at the three corners, POPULATION_SPEC the model_trim samples at tt.
 """
 
 import re
@@ -59,7 +61,7 @@ def population(spec):
     return np.array(pairs).T
 
 
-def draw(spec, output):
+def draw(spec, population_spec, output):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -88,7 +90,7 @@ def draw(spec, output):
     corners_plot("deviation.png", "deviation from the best-fit line (% FS)", deviation)
 
     # GAIN ERROR BEFORE AND AFTER TRIM
-    before, after = population(spec)
+    before, after = population(population_spec)
     figure, axis = plt.subplots(figsize=(5, 3.4), dpi=110)
     bins = np.arange(np.floor(min(before.min(), after.min())), np.ceil(max(before.max(), after.max())) + 0.1, 0.1)
     axis.hist(before, bins=bins, alpha=0.6, label="code 64, before trim")
@@ -105,8 +107,8 @@ def draw(spec, output):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        print("usage: python3 -m gosmet.plots SPEC_FOLDER OUTPUT_FOLDER", file=sys.stderr)
+    if len(argv) != 3:
+        print("usage: python3 -m gosmet.plots CORNERS_SPEC POPULATION_SPEC OUTPUT_FOLDER", file=sys.stderr)
         return 2
     try:
         draw(*argv)

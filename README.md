@@ -33,35 +33,36 @@ The comparator's two pairs share one folded summing stage and one sense path (X 
 
 The datasheet, with every figure's least, typical and greatest value and its source, is [doc/datasheet.md](doc/datasheet.md).
 
-The row figures are on the drawn and extracted cells (gosmet_core, gosmet_bias, gosmet_ota and gosmet_mirror, drawn by layout/core.py and layout/blocks.py and extracted by the sign-off flow). vtoi's follower, input resistor and clamp come from its schematic, and the macro keeps its estimated wire loads outside the core. Each figure comes from one of three runs of 2026-12-24, all on the same circuits:
+The row figures are on the drawn and extracted cells (gosmet_core, gosmet_bias, gosmet_ota and gosmet_mirror, drawn by layout/core.py and layout/blocks.py and extracted by the sign-off flow). vtoi's follower, input resistor and clamp come from its schematic, and the macro keeps its estimated wire loads outside the core. Each figure comes from one of these runs of 2026-12-24 on commit aff8747. The model bench in run A also printed vtoi_residual_mv, a line that the next commit adds:
 
-- Run A, on commit a7f3bd6: `signoff sim signoff/gosmet.toml bias comparator core function linearity power stability startup supply trim trimcap vtoi --corner tt,slow_cold,fast_hot -j 6 --out build/rows`, which also ran the ten fixed-seed samples of the mismatch rows at each corner.
-- Run B, on commit 6c98009: `signoff sim signoff/gosmet.toml model model_trim drift linearity noise --corner tt,slow_cold,fast_hot -j 6 --out build/rows_model`, which ran the 30 samples of model_trim at each corner.
-- Run C, on commit a7f3bd6: `signoff sim signoff/gosmet_core.toml trim --corner tt --out build/rows_core`.
+- Run A: `signoff sim signoff/gosmet.toml comparator core function linearity power stability startup supply trim trimcap model drift noise --corner tt,slow_cold,fast_hot -j 4 --out build/rows`, which also ran the ten fixed-seed samples of the mismatch rows at each corner.
+- Run P: `signoff sim signoff/gosmet.toml model_trim --corner tt -j 4 --out build/rows_population`, the 30 samples of trim_population.
+- Run S: `signoff sim signoff/gosmet.toml bias vtoi --schematic --corner tt,slow_cold,fast_hot -j 4 --out build/rows_schematic`.
+- Run C: `signoff sim signoff/gosmet_core.toml trim --corner tt --out build/rows_core`.
 
 `.ci/run` runs the whole sign-off of both configurations, and only a last line of SIGNOFF PASS is a sign-off. The rows that are not met or not built stand in `signoff/pending`, which CI prints.
 
 | Row | Figure | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|---|
-| function_typical | f at 0.6 V, code 64 | 475 to 525 kHz | 500.3 kHz | (382.3 kHz) | (670.5 kHz) | A |
-| function | f(0.6 V) / f(0.05 V), code 64 | 10.8 to 13.2 | 11.99 | 11.97 | 11.91 | A |
-| function_mismatch | the same, ten fixed-seed samples | 10.8 to 13.2 | 11.63 to 12.36 | 11.57 to 12.40 | 11.59 to 12.20 | A |
-| trim | error at 0.6 V at 1.62 / 1.8 / 1.98 V, trimmed once at 1.8 V and 27 C | -1 to 1% | 0.09 / 0.09 / 0.01% (code 64) | 0.16 / 0.33 / 0.29% (code 23) | -0.22 / -0.15 / -0.25% (code 130) | A |
-| trim_mismatch | the same at the corner's supply, ten fixed-seed samples | -1 to 1% | -0.28 to 0.19% | -0.48 to 0.02% | -0.27 to 0.05% | A |
-| linearity | deviation from the best-fit line, ten inputs | 2% FS | 0.12% | 0.15% | 0.16% | B |
+| function_typical | f at 0.6 V, code 64 | 475 to 525 kHz | 500.3 kHz | (382.2 kHz) | (670.6 kHz) | A |
+| function | f(0.6 V) / f(0.05 V), code 64 | 10.8 to 13.2 | 11.98 | 11.96 | 11.90 | A |
+| function_mismatch | the same, ten fixed-seed samples | 10.8 to 13.2 | 11.52 to 12.17 | 11.45 to 12.17 | 11.47 to 12.09 | A |
+| trim | error at 0.6 V at 1.62 / 1.8 / 1.98 V, trimmed once at 1.8 V and 27 C | -1 to 1% | 0.06 / 0.09 / 0.02% (code 64) | 0.13 / 0.30 / 0.24% (code 23) | -0.23 / -0.15 / -0.26% (code 130) | A |
+| trim_mismatch | the same at the corner's supply, ten fixed-seed samples | -1 to 1% | -0.18 to 0.25% | -0.53 to 0.14% | -0.29 to 0.07% | A |
+| linearity | deviation from the best-fit line, ten inputs | 2% FS | 0.13% | 0.16% | 0.16% | A |
 | power | at 0.6 V, 1.8 V, 27 C | 30 uW | 24.2 uW | | | A |
-| supply | f change at 0.3 V, 1.62 to 1.98 V | 1.5% | 0.46% | 0.33% | 0.50% | A |
-| stability | phase margin at 0.05 / 0.6 V | 55 deg | 70.8 / 71.0 deg | 70.7 / 72.1 deg | 70.2 / 68.7 deg | A |
+| supply | f change at 0.3 V, 1.62 to 1.98 V | 1.5% | 0.46% | 0.32% | 0.49% | A |
+| stability | phase margin at 0.05 / 0.6 V | 55 deg | 72.1 / 71.9 deg | 73.4 / 74.3 deg | 70.6 / 68.4 deg | A |
 | startup | end of first period after release, at 0.05 / 0.6 V | 2 nominal periods | 1.00 / 1.02 | 1.30 / 1.33 | 0.74 / 0.76 | A |
-| trim_extracted | trim at tt in signoff/gosmet_core.toml, at 1.62 / 1.8 / 1.98 V | -1 to 1% | 0.07 / 0.10 / 0.01% (code 64), met on extracted netlists | | | C |
-| trim_population | model, 2 ms gate, 30 fixed-seed samples | -1 to 1% | -0.25 to 0.33% (codes 57 to 70) | (-0.31 to 0.76%) | (-0.21 to 0.25%) | B |
-| model_agreement | model against transistors at 0.3 V, code 64 | -2 to 2% | -0.03% | -0.07% | 0.10% | B |
-| jitter (stretch) | model estimate at 0.05 V, code 64 | 0.1% | 0.103%, not met | 0.075% | 0.217%, not met | B |
-| drift (stretch) | gain change 0 to 85 C after a 27 C trim | -2 to 2% | 22.98% (code 65), not met | 23.68% (code 24), not met | 22.36% (code 131), not met | B |
+| trim_extracted | trim at tt in signoff/gosmet_core.toml, at 1.8 V | -1 to 1% | 0.10% (code 64), met on extracted netlists | | | C |
+| trim_population | model, 2 ms gate, 30 fixed-seed samples | -1 to 1% | -0.28 to 0.54% (codes 57 to 70) | | | P |
+| model_agreement | model against transistors at 0.3 V, code 64 | -2 to 2% | -0.01% | -0.05% | -0.13% | A |
+| jitter (stretch) | model estimate at 0.05 V, code 64 | 0.1% | 0.103%, not met | 0.075% | 0.217%, not met | A |
+| drift (stretch) | gain change 0 to 85 C after a 27 C trim | -2 to 2% | 22.96% (code 65), not met | 23.66% (code 24), not met | 22.43% (code 131), not met | A |
 
-The slow_cold and fast_hot frequencies in parentheses are untrimmed and are not judged, because function_typical holds at tt only, as power does. trim_population runs its samples at tt in CI. The figures in parentheses are the same 30 samples at the slow and fast processes at 27 C, which run B ran too and no row judges. The duty cycle at 0.6 V is 49.0% at tt (49.4% and 48.6% at the two extremes). The trim rows run the corners' process, resistor and capacitor models at 27 C.
+The slow_cold and fast_hot frequencies in parentheses are untrimmed and are not judged, because function_typical holds at tt only, as power does. trim_population runs its samples at tt. The duty cycle at 0.6 V is 49.0% at tt (49.4% and 48.6% at the two extremes). The trim rows run the corners' process, resistor and capacitor models at 27 C.
 
-Every trim figure is within the 0.6% aim, at every corner, supply and sample, with least margin on sample 3 at slow_cold (-0.48%). The delay term, net of the series resistor, is 0.04% of the full-scale period at tt, 0.23% at slow_cold and 0.82% at fast_hot, computed from the function bench's two frequencies (aim 3%).
+Every trim figure is within the 0.6% aim, at every corner, supply and sample, with least margin on sample 8 at slow_cold (-0.53%) and on the model's sample with +0.54%. The delay term net of the series resistor, taken from the span alone as (12 - span) / (span - 1) with the offset in it, is 0.16% of the full-scale period at tt, 0.37% at slow_cold and 0.88% at fast_hot (aim 3%).
 
 ### Model
 
@@ -72,7 +73,7 @@ Every trim figure is within the 0.6% aim, at every corner, supply and sample, wi
 
 The model's period matches each of those core runs within 0.31% (fit_residual_max_pct). The model bench then reads the whole macro at 0.3 V on transistors. model_trim runs the production trim on each sample's model, each reading a count over a 2 ms gate that starts at a seeded random phase. Each block run draws its own mismatch, so a sample's parameters are one draw of each block, not the devices of one macro run.
 
-The planted circuit fault for the model (tests/faults/resistor_digits_swapped.patch) writes the input resistor 109.2 um long in place of 190.2 um. R falls to about 345 kohm, no code brings a part back to 500 kHz, and trim_population misses by 19 to 22% (two samples, a run outside CI). The other two faults are the OTA's compensation at a tenth of its area (stability) and a trim unit on the wrong plate (LVS of the drawn core).
+The planted circuit fault for the model (tests/faults/resistor_digits_swapped.patch) writes the input resistor 109.2 um long in place of 190.2 um. R falls to about 345 kohm, no code brings a part back to 500 kHz, and trim_population missed by 19 to 22% on the two samples of a run outside CI, on the OTA before its tail was made of units. The other two faults are the OTA's compensation at a tenth of its area (stability) and a trim unit on the wrong plate (LVS of the drawn core).
 
 ### Drift
 
@@ -86,16 +87,16 @@ The drift bench (`gosmet/drift_bench.py`) trims the part at 27 C and the corner'
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| gain at 0 / 27 / 85 C | 778.8 / 833.6 / 970.4 kHz/V | 774.7 / 832.9 / 971.9 kHz/V | 778.0 / 832.0 / 964.0 kHz/V |
+| gain at 0 / 27 / 85 C | 778.8 / 833.6 / 970.2 kHz/V | 774.5 / 832.7 / 971.6 kHz/V | 777.7 / 832.0 / 964.4 kHz/V |
 | R as applied at 0 / 27 / 85 C | 638.0 / 597.0 / 516.9 kohm | 736.3 / 686.4 / 588.3 kohm | 540.4 / 507.6 / 444.0 kohm |
-| trim code and error at 27 C | 65, 0.03% | 24, -0.05% | 131, -0.16% |
-| drift | 22.98% | 23.68% | 22.36% |
+| trim code and error at 27 C | 65, 0.03% | 24, -0.08% | 131, -0.16% |
+| drift | 22.96% | 23.66% | 22.43% |
 
-These come from run B. A corner takes about 3 minutes of one core (five or six transients).
+These come from run A. A corner takes about 3 minutes of one core (five or six transients).
 
 ### Block benches
 
-These run on the schematics of the comparator and trim capacitor alone, with the extracted bias, except the core bench, which measures the whole capacitance on VCAP on the extracted core. Figures from the same run (build/rows).
+These run on the schematics of the comparator and trim capacitor alone, with the extracted bias, except the core bench, which measures the whole capacitance on VCAP on the extracted core. Figures from run A.
 
 | Bench | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -115,7 +116,7 @@ The T sources' headroom is the least source-drain voltage over one full-scale pe
 
 ### Jitter estimate
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the period jitter is an estimate from .noise, made by `gosmet/noise.py`. The model bench calls it at 0.05 V with the model's own ramps, and the noise bench, which no row uses, prints its parts at C = 3.88 pF. The figures below are the noise bench's from run B, and the last row is the model's jitter row.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the period jitter is an estimate from .noise, made by `gosmet/noise.py`. The model bench calls it at 0.05 V with the model's own ramps, and the noise bench, which no row uses, prints its parts at C = 3.88 pF. The figures below are the noise bench's from run A, and the last row is the model's jitter row.
 
 - The ramp currents are sensed at 0.05 V in on copies of the core's charging and sink output devices, with their drains held at mid-ramp. Bias, OTA and mirror are the extracted cells, and vtoi's follower and resistor come from its schematic.
 - The body of res_xhigh_po is a behavioural resistor and makes no noise in ngspice (its heads, the MOS devices and the bench resistors do). The estimate adds 4kT/R through the transfer of a unit current across the resistor, which is about a third of the charging current's noise at 1 kHz.
@@ -125,14 +126,14 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 | Figure (C = 3.88 pF, 0.5 V window) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| charging current noise at 1 / 100 kHz (1e-26 A^2/Hz) | 35.3 / 4.57 | 26.8 / 3.44 | 51.7 / 6.46 |
-| net discharge current noise at 1 / 100 kHz (1e-26 A^2/Hz) | 146 / 22.5 | 119 / 17.6 | 192 / 29.8 |
-| rise / fall ramp sigma | 6.0 / 12.4 ns | 6.6 / 13.9 ns | 5.5 / 10.8 ns |
+| charging current noise at 1 / 100 kHz (1e-26 A^2/Hz) | 36.5 / 4.58 | 28.2 / 3.43 | 52.5 / 6.47 |
+| net discharge current noise at 1 / 100 kHz (1e-26 A^2/Hz) | 147 / 22.5 | 120 / 17.6 | 193 / 29.9 |
+| rise / fall ramp sigma | 6.1 / 12.4 ns | 6.7 / 13.9 ns | 5.5 / 10.9 ns |
 | comparator input noise at VH / VL | 294 / 328 uV | 132 / 127 uV | 885 / 768 uV |
 | X - Y1 at the trip | -9.1 mV | -0.2 mV | -29.3 mV |
 | thresholds' share of the period sigma | 17.1 ns | 8.5 ns | 40.2 ns |
-| period sigma over the period | 23.4 ns / 22.8 us | 19.6 ns / 26.0 us | 42.6 ns / 19.3 us |
-| jitter, noise bench | 0.103% | 0.075% | 0.220% |
+| period sigma over the period | 23.5 ns / 22.7 us | 19.8 ns / 26.0 us | 42.7 ns / 19.3 us |
+| jitter, noise bench | 0.103% | 0.076% | 0.221% |
 | jitter, model bench (its own ramps at code 64) | 0.103% | 0.075% | 0.217% |
 
 The estimate misses the stretch row's 0.1% at tt and fast_hot. The comparator sets most of it: at fast_hot the sense trips while X is still 29 mV under Y1, where the link loads X and the gain from VCAP to TN is low. Of the ramps, the net discharge current is the larger part, and about a fifth of its noise comes through the mirror gate.
@@ -217,4 +218,4 @@ The constants n0 and the delay ratio come from the typical part alone (`make tri
 
 ## Open items
 
-Everything of the specification is built. The rows and aims that stay unmet stand in `signoff/pending` with their reasons and best figures, and CI prints that list: the drift and jitter stretch rows, the comparator's T sources below saturation, tdL's supply shift at one crossing, three comparator nodes just beyond 0.1 V under VSS, the mirror's input cascode at one crossing, the mirror's references drawn apart from the core's copies, vtoi's undrawn devices, and the V-to-I loop sticking at the low end on one mismatch sample at the slow process.
+Everything of the specification is built. The rows and aims that stay unmet stand in `signoff/pending` with their reasons and best figures, and CI prints that list: the drift and jitter stretch rows, the comparator's T sources below saturation, tdL's supply shift at one crossing, three comparator nodes just beyond 0.1 V under VSS, the mirror's input cascode at one crossing, the mirror's references drawn apart from the core's copies, and vtoi's undrawn devices.

@@ -40,35 +40,36 @@ Each figure gives its least and greatest value over the corners tt (27 C, 1.8 V)
 
 - **extracted**: the macro on transistors, with the drawn core, OTA, mirror and bias extracted by the sign-off flow (vtoi's follower, resistor and clamp from the schematic).
 - **model**: the Python model, whose parameters come from block runs on the extracted cells at the same corner and sample.
-- Run A: `signoff sim signoff/gosmet.toml bias comparator core function linearity power stability startup supply trim trimcap vtoi --corner tt,slow_cold,fast_hot -j 6 --out build/rows`, 2026-12-24, circuits of commit a7f3bd6 (the circuits are unchanged since).
-- Run B: `signoff sim signoff/gosmet.toml model model_trim drift linearity noise --corner tt,slow_cold,fast_hot -j 6 --out build/rows_model`, 2026-12-24, commit 6c98009.
-- Run C: `signoff sim signoff/gosmet_core.toml trim --corner tt --out build/rows_core`, 2026-12-24, circuits of commit a7f3bd6.
-- Mismatch record: `make mismatch`, 30 fixed-seed samples at tt, doc/mismatch.md.
+- Run A: `signoff sim signoff/gosmet.toml comparator core function linearity power stability startup supply trim trimcap model drift noise --corner tt,slow_cold,fast_hot -j 4 --out build/rows`, 2026-12-24, commit aff8747.
+- Run P: `signoff sim signoff/gosmet.toml model_trim --corner tt -j 4 --out build/rows_population`, the same day and commit.
+- Run S: `signoff sim signoff/gosmet.toml bias vtoi --schematic --corner tt,slow_cold,fast_hot -j 4 --out build/rows_schematic`, the same day and commit.
+- Run C: `signoff sim signoff/gosmet_core.toml trim --corner tt --out build/rows_core`, the same day and commit.
+- Mismatch record: `make mismatch`, 30 fixed-seed samples at tt, doc/mismatch.md, the same day and commit.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Frequency, untrimmed | 0.6 V, code 64 | 382.3 | 500.3 | 670.5 | kHz | extracted, run A |
-| Span f(0.6 V) / f(0.05 V) | code 64 | 11.91 | 11.99 | 11.99 | | extracted, run A |
-| Span over mismatch | code 64, 30 samples at tt | 11.63 | | 12.44 | | extracted, mismatch record |
+| Frequency, untrimmed | 0.6 V, code 64 | 382.2 | 500.3 | 670.6 | kHz | extracted, run A |
+| Span f(0.6 V) / f(0.05 V) | code 64 | 11.90 | 11.98 | 11.98 | | extracted, run A |
+| Span over mismatch | code 64, 10 samples at each corner | 11.45 | | 12.17 | | extracted, run A |
 | Duty cycle | 0.6 V, code 64 | 48.6 | 49.0 | 49.4 | % | extracted, run A |
-| Gain error before trim | 0.6 V, code 64, 27 C at tt, corner temperature elsewhere | -23.5 | 0.06 | 34.1 | % | extracted, run A |
-| Gain error before trim, population | 0.6 V, code 64, 30 samples at tt | -1.94 | | 3.27 | % | model, run B |
-| Gain error after trim | 0.6 V, 27 C, trimmed at 1.8 V, read at 1.62, 1.8 and 1.98 V | -0.25 | 0.09 | 0.33 | % | extracted, run A |
-| Gain error after trim, mismatch | 0.6 V, 27 C, 10 samples at each corner | -0.48 | | 0.19 | % | extracted, run A |
-| Gain error after trim, population | 0.6 V, 27 C, 2 ms gate, 30 samples at tt | -0.25 | | 0.33 | % | model, run B |
-| Gain error after trim, drawn core alone | tt, 1.62 / 1.8 / 1.98 V | | 0.07 / 0.10 / 0.01 | | % | extracted, run C |
+| Gain error before trim | 0.6 V, code 64, 27 C at tt, corner temperature elsewhere | -23.6 | 0.07 | 34.1 | % | extracted, run A |
+| Gain error before trim, population | 0.6 V, code 64, 30 samples at tt | -1.74 | | 3.17 | % | model, run P |
+| Gain error after trim | 0.6 V, 27 C, trimmed at 1.8 V, read at 1.62, 1.8 and 1.98 V | -0.26 | 0.09 | 0.30 | % | extracted, run A |
+| Gain error after trim, mismatch | 0.6 V, 27 C, 10 samples at each corner | -0.53 | | 0.25 | % | extracted, run A |
+| Gain error after trim, population | 0.6 V, 27 C, 2 ms gate, 30 samples at tt | -0.28 | | 0.54 | % | model, run P |
+| Gain error after trim, drawn core alone | tt, 1.8 V | | 0.10 | | % | extracted, run C |
 | Trim code | 27 C | 23 | 64 | 130 | | extracted, run A |
-| Linearity | largest deviation from the best-fit line, ten inputs, code 64 | 0.12 | 0.12 | 0.16 | % FS | extracted, run B |
-| Supply shift | f at 0.3 V from 1.62 to 1.98 V | 0.33 | 0.46 | 0.50 | % | extracted, run A |
-| Power | 0.6 V, supply and IBIAS | 19.1 | 24.2 | 32.8 | uW | extracted, run A |
-| Energy per cycle | 0.6 V, code 64 | 48.4 | 48.4 | 50.1 | pJ | extracted, run A |
+| Linearity | largest deviation from the best-fit line, ten inputs, code 64 | 0.13 | 0.13 | 0.16 | % FS | extracted, run A |
+| Supply shift | f at 0.3 V from 1.62 to 1.98 V | 0.32 | 0.46 | 0.49 | % | extracted, run A |
+| Power | 0.6 V, supply and IBIAS | 19.3 | 24.2 | 32.7 | uW | extracted, run A |
+| Energy per cycle | 0.6 V, code 64 | 48.4 | 48.4 | 50.4 | pJ | extracted, run A |
 | Start-up | VINIT release to the end of the first period, 0.05 and 0.6 V | 0.74 | 1.02 | 1.33 | nominal periods | extracted, run A |
-| Phase margin | OTA and follower loop, 0.05 and 0.6 V | 68.7 | 70.8 | 72.1 | deg | extracted, run A |
-| Input offset | V-to-I chain, referred to VIN | 0.09 | 0.15 | 0.30 | mV | model's V-to-I sweep, run B |
-| Input offset over mismatch | 0.05 V, 30 samples at tt | -0.95 | 0.25 | 1.82 | mV | schematic vtoi, mismatch record (sigma 0.58 mV) |
-| Period jitter, estimate | 0.05 V, code 64, 2 ms gate | 0.075 | 0.103 | 0.217 | % of the period | model and .noise, run B |
-| Gain drift | 0 to 85 C after a 27 C trim | 22.4 | 23.0 | 23.7 | % | extracted, run B |
-| Model against transistors | f at 0.3 V, code 64 | -0.07 | -0.03 | 0.10 | % | model and extracted, run B |
+| Phase margin | OTA and follower loop, 0.05 and 0.6 V | 68.4 | 71.9 | 74.3 | deg | extracted, run A |
+| Input offset | V-to-I chain, referred to VIN | 0.12 | 0.18 | 0.31 | mV | model's V-to-I sweep, run A |
+| Input offset over mismatch | 0.05 V, 30 samples at tt | OFFMIN | OFFMEAN | OFFMAX | mV | schematic vtoi, mismatch record (sigma OFFSD mV) |
+| Period jitter, estimate | 0.05 V, code 64, 2 ms gate | 0.075 | 0.103 | 0.217 | % of the period | model and .noise, run A |
+| Gain drift | 0 to 85 C after a 27 C trim | 22.4 | 23.0 | 23.7 | % | extracted, run A |
+| Model against transistors | f at 0.3 V, code 64 | -0.13 | -0.01 | -0.01 | % | model and extracted, run A |
 
 The specification holds power at typical only (30 uW); the fast_hot figure is at 1.98 V and 85 C. The gain error before trim at slow_cold and fast_hot is mostly the kit's passive corners, which move R by about 15% and C by about 17% together.
 
@@ -96,22 +97,22 @@ The gain follows 1/R of the res_xhigh_po input resistor, whose coefficient is ab
 
 ## Noise
 
-ngspice has no periodic noise analysis, so the jitter is an estimate from small-signal .noise runs at fixed operating points. The ramp currents' noise is integrated over each ramp from 500 Hz (the 2 ms gate) upward, and the comparator's input-referred noise at each threshold is taken over the ramp's slope. The body of res_xhigh_po is silent in ngspice, so the estimate adds 4kT/R for it. The parts are combined as an upper bound. At 0.05 V the ramps give about 14 to 21 ns and the thresholds 10 to 36 ns of period sigma, the thresholds most at fast_hot, where the comparator runs at a low gain.
+ngspice has no periodic noise analysis, so the jitter is an estimate from small-signal .noise runs at fixed operating points. The ramp currents' noise is integrated over each ramp from 500 Hz (the 2 ms gate) upward, and the comparator's input-referred noise at each threshold is taken over the ramp's slope. The body of res_xhigh_po is silent in ngspice, so the estimate adds 4kT/R for it. The parts are combined as an upper bound. At 0.05 V the ramps give about 14 to 21 ns and the thresholds 10 to 36 ns of period sigma (run A), the thresholds most at fast_hot, where the comparator runs at a low gain.
 
 ## Model
 
-`gosmet/model.py` computes the period from R and the input offset, the charging and discharging current ratios at the input current, C(n) bit by bit in both ramp directions, Rc and the part of C on the comparator's side of it, and two delay laws td(S) = a + b S0/S + c ln(S/S0) for the high and low turns. The model bench takes every parameter from an .op sweep of the V-to-I chain and from ramps of the extracted core at the same corner and sample, and its period matches each of those core runs within 0.31%. Each block run draws its own mismatch, so a sample's parameters are one draw of each block, not of one macro run.
+`gosmet/model.py` computes the period from R and the input offset, the charging and discharging current ratios at the input current, C(n) bit by bit in both ramp directions, Rc and the part of C on the comparator's side of it, and two delay laws td(S) = a + b S0/S + c ln(S/S0) for the high and low turns. The model bench takes every parameter from an .op sweep of the V-to-I chain and from ramps of the extracted core at the same corner and sample, and its period matches each of those core runs within 0.31% (run A). Each block run draws its own mismatch, so a sample's parameters are one draw of each block, not of one macro run.
 
 ## Layout
 
 | Cell | Area (um2) |
 |---|---|
 | gosmet_core (comparator, trim array, charging and sink copies, Rc, clamp) | 30,209 |
-| gosmet_ota | 9,433 |
+| gosmet_ota | 12,326 |
 | gosmet_mirror | 4,185 |
 | gosmet_bias | 577 |
 
-The four drawn cells take 44,404 um2 by their bounding boxes. vtoi's follower, its 190 um input resistor strip and its clamp are not drawn yet.
+The four drawn cells take 47,297 um2 by their bounding boxes. vtoi's follower, its 190 um input resistor strip and its clamp are not drawn yet.
 
 ![The drawn core](layout.png)
 
@@ -121,4 +122,4 @@ The four drawn cells take 44,404 um2 by their bounding boxes. vtoi's follower, i
 - Period jitter estimate of 0.10% at tt and 0.22% at fast_hot against the 0.1% stretch aim.
 - The items of `signoff/pending`: among them the comparator's T sources below saturation, tdL's supply shift at one crossing, and vtoi's undrawn devices.
 
-The plots are drawn by `python3 -m gosmet.plots build/rows_model/spec doc` from run B, and doc/layout.png by `make picture`.
+The plots are drawn by `make plots` (`python3 -m gosmet.plots build/rows/spec build/rows_population/spec doc`) from runs A and P, and doc/layout.png by `make picture`.

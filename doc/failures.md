@@ -19,7 +19,7 @@ Each failure met while building Gosmet, with its cause and the fix. Figures come
 - **Folding sinks starved at fast_hot.** L=20 sinks copied from NB carried no more than the pair at fast_hot and the loop gain fell to 12 dB, because the NB copies and the PB-fed tail move apart over the corners. The sinks now mirror a PB copy (SREF).
 - **Output cascode at fast_hot.** With NC on its gate the output cascode kept 31 mV at fast_hot and 0.05 V in, whatever its size. lvt cascodes on SREF keep 78 mV or more.
 - **Long OTA loads.** L=20 loads put the load mirror's pole near 250 kHz and the phase margin fell to 63 degrees at fast_hot. L=16 with about 4 pF of compensation gives 71 degrees or more.
-- **Loop unregulated at low input on some samples at ss.** On the drawn OTA at ss, hand runs of the model's V-to-I sweep over fixed seeds 1 to 300 lost regulation (an error of 5 mV or more at some input, against 2.6 mV at most on the other samples) on 9 samples at 27 C and 11 at 0 C. On sample 12 the forced node sat at 0.114 V for 0.05 V in at 27 C, and at 0.376 V at 0 C, where the error stayed at 78 mV up to 0.3 V in. The folding sinks must carry more than the tail. Where they do not, the INP device runs into triode against its sink, the load mirror turns off, both cascodes carry nothing and the loop settles where the tail current, lowered by its drain voltage, equals the sinks' sum. Two things took the excess away:
+- **Loop unregulated at low input on some samples at ss.** The model_trim bench, run outside CI on its 30 samples at slow_cold's process and supply, fitted an input offset of 39.7 mV on sample 12, and its V-to-I sweep showed why. On the drawn OTA at ss, hand runs of the model's V-to-I sweep over fixed seeds 1 to 300 lost regulation (an error of 5 mV or more at some input, against 2.6 mV at most on the other samples) on 9 samples at 27 C and 11 at 0 C. On sample 12 the forced node sat at 0.114 V for 0.05 V in at 27 C, and at 0.376 V at 0 C, where the error stayed at 78 mV up to 0.3 V in. The folding sinks must carry more than the tail. Where they do not, the INP device runs into triode against its sink, the load mirror turns off, both cascodes carry nothing and the loop settles where the tail current, lowered by its drain voltage, equals the sinks' sum. Two things took the excess away:
   - The tail (W=2 L=2) and the rail reference (W=1 L=2) were small lvt PMOS, so their current ratio had 9 to 10% sigma against an excess of 19 to 22% of the tail.
   - The drawn sinks were W=5 halves, in another width bin than the W=8 NMOS reference, and carried 1.16 times the rail against 1.24 in the schematic. The schematic therefore failed on no sample, but its least excess was 2% of the tail.
 
