@@ -155,7 +155,7 @@ Every device on the comparator's sense nodes X and TN stands at the left end of 
 
 ### Records outside CI
 
-`make crossings` runs the block benches at slow_cold, fast_hot and eight crossings of the specification's ranges, and doc/crossings.md holds every figure (runs of 2026-12-24 on commit a7f3bd6). Stability, the comparator and the trim capacitor run with the drawn cells extracted; bias and vtoi read device operating points by name and run on the schematic. `make mismatch` runs function, linearity, the comparator and vtoi at 30 fixed-seed samples at tt, and doc/mismatch.md holds the spreads (runs of 2026-12-24 on commit a7f3bd6): the span runs from 11.63 to 12.44, the linearity error up to 0.33% FS, the input offset from -0.95 to 1.82 mV, and every sample of every bench ran to its end. Both files are written by gosmet/records.py from the runs, which lists any run that failed. A first 30-sample run, on an earlier Rc of res_xhigh_po, lost sample 27 to a false solution of that resistor's model (doc/failures.md).
+`make crossings` runs the block benches at slow_cold, fast_hot and eight crossings of the specification's ranges, and doc/crossings.md holds every figure (runs of 2026-12-24 on commit aff8747). Stability, the comparator and the trim capacitor run with the drawn cells extracted; bias and vtoi read device operating points by name and run on the schematic. The phase margin is 68.4 degrees or more at every crossing. `make mismatch` runs function, linearity, the comparator and vtoi at 30 fixed-seed samples at tt, and doc/mismatch.md holds the spreads (runs of 2026-12-24 on commit aff8747): the span runs from 11.52 to 12.41, the linearity error up to 0.45% FS, the input offset from -1.16 to 1.39 mV (0.64 mV sigma), the folding sinks' excess over the OTA tail from 32.5 to 41.5%, and every sample of every bench ran to its end. Both files are written by gosmet/records.py from the runs, which lists any run that failed. A first 30-sample run, on an earlier Rc of res_xhigh_po, lost sample 27 to a false solution of that resistor's model (doc/failures.md).
 
 ## Tools
 

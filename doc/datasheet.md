@@ -66,7 +66,7 @@ Each figure gives its least and greatest value over the corners tt (27 C, 1.8 V)
 | Start-up | VINIT release to the end of the first period, 0.05 and 0.6 V | 0.74 | 1.02 | 1.33 | nominal periods | extracted, run A |
 | Phase margin | OTA and follower loop, 0.05 and 0.6 V | 68.4 | 71.9 | 74.3 | deg | extracted, run A |
 | Input offset | V-to-I chain, referred to VIN | 0.12 | 0.18 | 0.31 | mV | model's V-to-I sweep, run A |
-| Input offset over mismatch | 0.05 V, 30 samples at tt | OFFMIN | OFFMEAN | OFFMAX | mV | schematic vtoi, mismatch record (sigma OFFSD mV) |
+| Input offset over mismatch | 0.05 V, 30 samples at tt | -1.16 | 0.15 | 1.39 | mV | schematic vtoi, mismatch record (sigma 0.64 mV) |
 | Period jitter, estimate | 0.05 V, code 64, 2 ms gate | 0.075 | 0.103 | 0.217 | % of the period | model and .noise, run A |
 | Gain drift | 0 to 85 C after a 27 C trim | 22.4 | 23.0 | 23.7 | % | extracted, run A |
 | Model against transistors | f at 0.3 V, code 64 | -0.13 | -0.01 | -0.01 | % | model and extracted, run A |

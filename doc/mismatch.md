@@ -8,15 +8,15 @@ build/mm/function:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Full-scale frequency at 0.6 V with the nominal trim code, before trim | at least 475, at most 525 | 500.32 | kHz | tt | 500.32 | 500.32 | met on the schematic |
-| Frequency at 0.6 V over frequency at 0.05 V with the nominal trim code (ideal 12) | at least 10.8, at most 13.2 | 11.987 |  | tt | 11.987 | 11.987 | met on the schematic |
-| Frequency at 0.6 V over frequency at 0.05 V with the nominal trim code, with transistor mismatch, at typical | at least 10.8, at most 13.2 | 12.441 |  | tt sample 28 | 11.625 | 12.441 | met on the schematic |
+| Full-scale frequency at 0.6 V with the nominal trim code, before trim | at least 475, at most 525 | 500.33 | kHz | tt | 500.33 | 500.33 | met on the schematic |
+| Frequency at 0.6 V over frequency at 0.05 V with the nominal trim code (ideal 12) | at least 10.8, at most 13.2 | 11.982 |  | tt | 11.982 | 11.982 | met on the schematic |
+| Frequency at 0.6 V over frequency at 0.05 V with the nominal trim code, with transistor mismatch, at typical | at least 10.8, at most 13.2 | 11.521 |  | tt sample 6 | 11.521 | 12.409 | met on the schematic |
 
 build/mm/linearity:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Largest deviation from the best-fit line over ten inputs from 0.05 to 0.6 V, of the full-scale frequency | at most 2 | 0.1239 | % FS | tt | 0.1239 | 0.1239 | met on the schematic |
+| Largest deviation from the best-fit line over ten inputs from 0.05 to 0.6 V, of the full-scale frequency | at most 2 | 0.13417 | % FS | tt | 0.13417 | 0.13417 | met on the schematic |
 
 build/mm/blocks:
 
@@ -32,27 +32,27 @@ build/mm/vtoi:
 
 | Figure | Least | Greatest | Mean | Sigma |
 |---|---|---|---|---|
-| f_fs_khz | 490.4 | 511.6 | 500.6 | 5.853 |
-| f_low_khz | 40.19 | 42.65 | 41.76 | 0.6625 |
-| span_ratio | 11.63 | 12.44 | 11.99 | 0.2052 |
-| duty_pct | 48.33 | 49.7 | 49.03 | 0.3221 |
-| duty_low_pct | 48.24 | 49.76 | 48.94 | 0.4338 |
+| f_fs_khz | 486.5 | 515.1 | 501.8 | 7.592 |
+| f_low_khz | 40.05 | 43.69 | 41.95 | 0.8968 |
+| span_ratio | 11.52 | 12.41 | 11.97 | 0.2129 |
+| duty_pct | 48.43 | 49.74 | 49.04 | 0.3423 |
+| duty_low_pct | 48.06 | 49.96 | 48.93 | 0.4531 |
 
 ## linearity, 30 samples
 
 | Figure | Least | Greatest | Mean | Sigma |
 |---|---|---|---|---|
-| f_50mv_khz | 40.19 | 42.65 | 41.76 | 0.6625 |
-| f_111mv_khz | 90.46 | 94.66 | 92.43 | 1.033 |
-| f_172mv_khz | 140.2 | 146.5 | 143.1 | 1.469 |
-| f_233mv_khz | 190.1 | 198.3 | 193.8 | 1.942 |
-| f_294mv_khz | 240 | 250.1 | 244.6 | 2.457 |
-| f_356mv_khz | 290.2 | 302 | 295.6 | 3.016 |
-| f_417mv_khz | 339.9 | 353.9 | 346.6 | 3.629 |
-| f_478mv_khz | 389.8 | 405.9 | 397.8 | 4.295 |
-| f_539mv_khz | 440 | 458.5 | 449.1 | 5.032 |
-| f_600mv_khz | 490.3 | 511.7 | 500.6 | 5.87 |
-| inl_pct | 0.01187 | 0.3251 | 0.1648 | 0.09554 |
+| f_50mv_khz | 40.05 | 43.69 | 41.95 | 0.8968 |
+| f_111mv_khz | 89.47 | 95.28 | 92.75 | 1.367 |
+| f_172mv_khz | 139 | 146.9 | 143.5 | 1.928 |
+| f_233mv_khz | 188.5 | 198.7 | 194.3 | 2.545 |
+| f_294mv_khz | 238.3 | 250.7 | 245.3 | 3.223 |
+| f_356mv_khz | 288.3 | 302.7 | 296.4 | 3.959 |
+| f_417mv_khz | 338.5 | 354.9 | 347.5 | 4.749 |
+| f_478mv_khz | 387.9 | 407.4 | 398.7 | 5.631 |
+| f_539mv_khz | 437.1 | 460.9 | 450.1 | 6.584 |
+| f_600mv_khz | 486.5 | 515.2 | 501.8 | 7.603 |
+| inl_pct | 0.02569 | 0.447 | 0.1692 | 0.09565 |
 
 ## comparator, 30 samples
 
@@ -185,84 +185,88 @@ build/mm/vtoi:
 
 | Figure | Least | Greatest | Mean | Sigma |
 |---|---|---|---|---|
-| charge_ratio_50 | 1.979 | 2.052 | 2.011 | 0.01354 |
-| sink_ratio_50 | 3.97 | 4.123 | 4.049 | 0.03754 |
-| mismatch_pct_50 | -2.296 | 5.297 | 1.394 | 1.723 |
-| follower_gate_v_50 | 0.4402 | 0.4576 | 0.4515 | 0.003874 |
-| follower_vds_v_50 | 1.318 | 1.324 | 1.321 | 0.001222 |
-| offset_mv_50 | -0.9493 | 1.818 | 0.2541 | 0.5845 |
-| resistor_kohm_50 | 595.5 | 603.3 | 599.3 | 2.016 |
-| supply_ua_50 | 3.014 | 3.808 | 3.349 | 0.1818 |
-| ota_supply_ua_50 | 0.8436 | 1.399 | 1.108 | 0.1182 |
-| margin_mv_xp_tail_50 | 996.7 | 1041 | 1017 | 10.16 |
-| margin_mv_xp_inp_50 | 353.2 | 387.5 | 377.6 | 6.987 |
-| margin_mv_xp_inn_50 | 365 | 402.8 | 387.9 | 7.56 |
-| margin_mv_xp_sref_50 | 976.5 | 1050 | 1013 | 15.76 |
-| margin_mv_xp_loada_50 | 52.87 | 211 | 113.4 | 33.45 |
-| margin_mv_xp_loadb_50 | 65.74 | 231.1 | 125.6 | 35.46 |
-| margin_mv_xp_pcasa_50 | 167.4 | 376.8 | 299.7 | 43.86 |
-| margin_mv_xp_pcasb_50 | 975.4 | 1049 | 1023 | 16.85 |
-| margin_mv_xn_sinka_50 | 75.24 | 123.5 | 90.72 | 10.14 |
-| margin_mv_xn_sinkb_50 | 60.04 | 111.6 | 80.47 | 10.58 |
-| margin_mv_xn_pcas_50 | 977.7 | 1024 | 1004 | 11.71 |
-| margin_mv_xn_casa_50 | 875.7 | 1001 | 929.6 | 27.35 |
-| margin_mv_xn_casb_50 | 184.1 | 218.7 | 205 | 6.614 |
-| ota_margin_min_mv_50 | 52.87 | 111.6 | 79.98 | 11.51 |
-| margin_mv_follower_50 | 1274 | 1280 | 1277 | 1.264 |
-| margin_mv_xp_in_50 | 85.46 | 104.2 | 96.25 | 4.189 |
-| margin_mv_xp_incas_50 | 224.1 | 243.8 | 232.9 | 4.41 |
-| margin_mv_xp_copy_50 | 117.6 | 129.4 | 123.2 | 3.097 |
-| margin_mv_xp_copycas_50 | 1082 | 1094 | 1088 | 3.113 |
-| margin_mv_xn_ref_50 | 6.367 | 9.247 | 8.181 | 0.5752 |
-| margin_mv_xn_refcas_50 | 389.6 | 394 | 391.6 | 0.8333 |
-| mirror_margin_min_mv_50 | 85.46 | 104.2 | 96.25 | 4.189 |
-| charge_margin_min_mv_50 | 106.1 | 117 | 112.1 | 2.962 |
-| sink_margin_min_mv_50 | 250.7 | 253.5 | 252.1 | 0.7505 |
-| charge_ratio_100 | 1.981 | 2.048 | 2.01 | 0.0125 |
-| sink_ratio_100 | 3.971 | 4.12 | 4.046 | 0.03531 |
-| mismatch_pct_100 | -2.23 | 5.062 | 1.234 | 1.623 |
-| charge_ratio_200 | 1.985 | 2.045 | 2.011 | 0.01112 |
-| sink_ratio_200 | 3.973 | 4.119 | 4.043 | 0.03252 |
-| mismatch_pct_200 | -2.123 | 4.784 | 1.041 | 1.495 |
-| charge_ratio_300 | 1.988 | 2.043 | 2.012 | 0.01019 |
-| sink_ratio_300 | 3.976 | 4.119 | 4.041 | 0.03067 |
-| mismatch_pct_300 | -2.054 | 4.549 | 0.8929 | 1.406 |
-| charge_ratio_450 | 1.992 | 2.041 | 2.013 | 0.009251 |
-| sink_ratio_450 | 3.978 | 4.118 | 4.039 | 0.02871 |
-| mismatch_pct_450 | -1.992 | 4.227 | 0.7105 | 1.307 |
-| charge_ratio_600 | 1.994 | 2.04 | 2.013 | 0.008619 |
-| sink_ratio_600 | 3.979 | 4.116 | 4.038 | 0.02729 |
-| mismatch_pct_600 | -1.955 | 3.934 | 0.5589 | 1.232 |
-| charge_ratio_change_pct | -0.5666 | 0.772 | 0.1331 | 0.2814 |
-| sink_ratio_change_pct | -0.9707 | 0.6029 | -0.2803 | 0.3637 |
-| balance_change_pct | -2.145 | 0.4237 | -0.8153 | 0.6068 |
-| follower_gate_v_600 | 1.197 | 1.214 | 1.207 | 0.003843 |
-| follower_vds_v_600 | 0.6031 | 0.6067 | 0.6047 | 0.0007484 |
-| offset_mv_600 | -1.244 | 1.679 | 0.0637 | 0.5992 |
-| resistor_kohm_600 | 595.6 | 603.3 | 599.3 | 2.016 |
-| supply_ua_600 | 4.865 | 5.657 | 5.192 | 0.1826 |
-| ota_supply_ua_600 | 0.8437 | 1.399 | 1.109 | 0.1182 |
-| margin_mv_xp_tail_600 | 534.4 | 578.3 | 554.8 | 10.17 |
-| margin_mv_xp_inp_600 | 824.5 | 853.4 | 844.6 | 5.988 |
-| margin_mv_xp_inn_600 | 826.8 | 859.1 | 845.3 | 6.586 |
-| margin_mv_xp_sref_600 | 976.5 | 1050 | 1013 | 15.76 |
-| margin_mv_xp_loada_600 | 44.51 | 193 | 103.7 | 31.57 |
-| margin_mv_xp_loadb_600 | 44.79 | 199.9 | 102.9 | 33.39 |
-| margin_mv_xp_pcasa_600 | 193.1 | 387.4 | 312.4 | 40.94 |
-| margin_mv_xp_pcasb_600 | 240.1 | 306.6 | 282.1 | 15.53 |
-| margin_mv_xn_sinka_600 | 73.13 | 116 | 87.54 | 9.144 |
-| margin_mv_xn_sinkb_600 | 67.49 | 113.7 | 86.88 | 9.597 |
-| margin_mv_xn_pcas_600 | 977.7 | 1024 | 1004 | 11.71 |
-| margin_mv_xn_casa_600 | 869.5 | 990.2 | 923.1 | 26.58 |
-| margin_mv_xn_casb_600 | 937.9 | 966.7 | 954.8 | 5.836 |
-| ota_margin_min_mv_600 | 44.51 | 113.7 | 83.24 | 13.51 |
-| margin_mv_follower_600 | 523 | 526.8 | 524.5 | 0.7923 |
-| margin_mv_xp_in_600 | 50.34 | 69.1 | 61.16 | 4.166 |
-| margin_mv_xp_incas_600 | 336.5 | 357 | 345.5 | 4.41 |
-| margin_mv_xp_copy_600 | 76.53 | 87.94 | 81.92 | 3.04 |
-| margin_mv_xp_copycas_600 | 913.5 | 926.1 | 919.6 | 3.094 |
-| margin_mv_xn_ref_600 | -27.12 | -23.76 | -24.95 | 0.647 |
-| margin_mv_xn_refcas_600 | 489 | 492.9 | 490.2 | 0.7285 |
-| mirror_margin_min_mv_600 | 50.34 | 69.1 | 61.16 | 4.166 |
-| charge_margin_min_mv_600 | 65.54 | 76.2 | 71.3 | 2.916 |
-| sink_margin_min_mv_600 | 225.2 | 228 | 226.6 | 0.7681 |
+| charge_ratio_50 | 1.976 | 2.051 | 2.009 | 0.01771 |
+| sink_ratio_50 | 3.955 | 4.099 | 4.034 | 0.03687 |
+| mismatch_pct_50 | -3.26 | 4.101 | 0.8409 | 1.622 |
+| follower_gate_v_50 | 0.4437 | 0.4614 | 0.4501 | 0.004054 |
+| follower_vds_v_50 | 1.319 | 1.325 | 1.321 | 0.00147 |
+| offset_mv_50 | -1.157 | 1.39 | 0.1467 | 0.6417 |
+| resistor_kohm_50 | 596.4 | 607.4 | 600.9 | 2.646 |
+| supply_ua_50 | 2.991 | 3.788 | 3.304 | 0.1829 |
+| ota_supply_ua_50 | 0.8694 | 1.38 | 1.065 | 0.1139 |
+| fold_excess_pct_50 | 32.5 | 41.49 | 37.06 | 2.078 |
+| margin_mv_xp_tail1_50 | 1028 | 1068 | 1051 | 9.157 |
+| margin_mv_xp_tail2_50 | 1027 | 1068 | 1051 | 9.356 |
+| margin_mv_xp_inp_50 | 374.2 | 388.6 | 380 | 3.709 |
+| margin_mv_xp_inn_50 | 383 | 397.5 | 388.9 | 3.86 |
+| margin_mv_xp_sref_50 | 1020 | 1076 | 1053 | 12.62 |
+| margin_mv_xp_loada_50 | 89.62 | 130.2 | 109.7 | 11.75 |
+| margin_mv_xp_loadb_50 | 101.8 | 149.9 | 122 | 12.01 |
+| margin_mv_xp_pcasa_50 | 278.3 | 334.9 | 304.9 | 15.26 |
+| margin_mv_xp_pcasb_50 | 1012 | 1045 | 1026 | 7.908 |
+| margin_mv_xn_sinka_50 | 77.57 | 95.06 | 87.94 | 4.4 |
+| margin_mv_xn_sinkb_50 | 68.01 | 85.67 | 79.14 | 4.509 |
+| margin_mv_xn_pcas_50 | 979.1 | 1025 | 1004 | 11.52 |
+| margin_mv_xn_casa_50 | 889.8 | 956.2 | 929.6 | 14.28 |
+| margin_mv_xn_casb_50 | 196.1 | 216.3 | 205.5 | 5.584 |
+| ota_margin_min_mv_50 | 68.01 | 85.67 | 79.05 | 4.514 |
+| margin_mv_follower_50 | 1275 | 1281 | 1277 | 1.519 |
+| margin_mv_xp_in_50 | 87.18 | 101.5 | 96.76 | 3.067 |
+| margin_mv_xp_incas_50 | 226.6 | 241.9 | 232.1 | 3.256 |
+| margin_mv_xp_copy_50 | 118.5 | 129.1 | 123.4 | 2.5 |
+| margin_mv_xp_copycas_50 | 1082 | 1094 | 1088 | 2.606 |
+| margin_mv_xn_ref_50 | 7.08 | 9.595 | 8.053 | 0.6201 |
+| margin_mv_xn_refcas_50 | 389.3 | 393 | 391.5 | 0.8363 |
+| mirror_margin_min_mv_50 | 87.18 | 101.5 | 96.76 | 3.067 |
+| charge_margin_min_mv_50 | 107 | 118.4 | 111.8 | 2.951 |
+| sink_margin_min_mv_50 | 251.3 | 253.8 | 252.3 | 0.5636 |
+| charge_ratio_100 | 1.979 | 2.047 | 2.009 | 0.01632 |
+| sink_ratio_100 | 3.96 | 4.091 | 4.032 | 0.03378 |
+| mismatch_pct_100 | -3.195 | 3.73 | 0.7424 | 1.531 |
+| charge_ratio_200 | 1.983 | 2.043 | 2.009 | 0.01443 |
+| sink_ratio_200 | 3.969 | 4.082 | 4.031 | 0.0297 |
+| mismatch_pct_200 | -3.103 | 3.226 | 0.6377 | 1.417 |
+| charge_ratio_300 | 1.987 | 2.04 | 2.01 | 0.01313 |
+| sink_ratio_300 | 3.976 | 4.077 | 4.031 | 0.02705 |
+| mismatch_pct_300 | -3.047 | 2.851 | 0.5518 | 1.342 |
+| charge_ratio_450 | 1.99 | 2.037 | 2.011 | 0.01174 |
+| sink_ratio_450 | 3.982 | 4.07 | 4.03 | 0.02443 |
+| mismatch_pct_450 | -2.996 | 2.415 | 0.4345 | 1.263 |
+| charge_ratio_600 | 1.993 | 2.034 | 2.012 | 0.01074 |
+| sink_ratio_600 | 3.986 | 4.065 | 4.03 | 0.02266 |
+| mismatch_pct_600 | -2.966 | 2.122 | 0.3287 | 1.203 |
+| charge_ratio_change_pct | -0.8099 | 0.8503 | 0.1529 | 0.3613 |
+| sink_ratio_change_pct | -0.8318 | 0.7926 | -0.1007 | 0.4656 |
+| balance_change_pct | -1.946 | 0.8058 | -0.5003 | 0.6563 |
+| follower_gate_v_600 | 1.2 | 1.217 | 1.206 | 0.004019 |
+| follower_vds_v_600 | 0.6032 | 0.6075 | 0.6051 | 0.0009561 |
+| offset_mv_600 | -1.351 | 1.235 | -0.03395 | 0.6482 |
+| resistor_kohm_600 | 596.4 | 607.4 | 601 | 2.647 |
+| supply_ua_600 | 4.829 | 5.62 | 5.14 | 0.1847 |
+| ota_supply_ua_600 | 0.8697 | 1.381 | 1.065 | 0.114 |
+| fold_excess_pct_600 | 33.87 | 42.99 | 38.48 | 2.1 |
+| margin_mv_xp_tail1_600 | 564.7 | 604.7 | 588.1 | 9.144 |
+| margin_mv_xp_tail2_600 | 564.1 | 605 | 588.3 | 9.345 |
+| margin_mv_xp_inp_600 | 840 | 854.2 | 845.6 | 3.652 |
+| margin_mv_xp_inn_600 | 839.1 | 853.3 | 844.9 | 3.81 |
+| margin_mv_xp_sref_600 | 1020 | 1076 | 1053 | 12.62 |
+| margin_mv_xp_loada_600 | 86.53 | 127 | 106.6 | 11.72 |
+| margin_mv_xp_loadb_600 | 86.08 | 133.9 | 106.1 | 11.95 |
+| margin_mv_xp_pcasa_600 | 282.5 | 338.9 | 308.9 | 15.2 |
+| margin_mv_xp_pcasb_600 | 269.4 | 301.4 | 282.8 | 7.872 |
+| margin_mv_xn_sinka_600 | 76.64 | 94 | 86.95 | 4.366 |
+| margin_mv_xn_sinkb_600 | 76.68 | 94.19 | 87.68 | 4.473 |
+| margin_mv_xn_pcas_600 | 979.1 | 1025 | 1004 | 11.52 |
+| margin_mv_xn_casa_600 | 887.6 | 954.2 | 927.5 | 14.33 |
+| margin_mv_xn_casb_600 | 944.3 | 964 | 953.3 | 5.458 |
+| ota_margin_min_mv_600 | 76.64 | 92.23 | 85.63 | 4.456 |
+| margin_mv_follower_600 | 523.1 | 527.7 | 525.1 | 1.028 |
+| margin_mv_xp_in_600 | 52.14 | 66.38 | 61.72 | 3.051 |
+| margin_mv_xp_incas_600 | 339.5 | 354.5 | 344.8 | 3.226 |
+| margin_mv_xp_copy_600 | 77.33 | 87.9 | 82.25 | 2.463 |
+| margin_mv_xp_copycas_600 | 914.6 | 924.6 | 919.9 | 2.556 |
+| margin_mv_xn_ref_600 | -25.97 | -23.38 | -25.01 | 0.6205 |
+| margin_mv_xn_refcas_600 | 488.4 | 491.3 | 490.2 | 0.6941 |
+| mirror_margin_min_mv_600 | 52.14 | 66.38 | 61.72 | 3.051 |
+| charge_margin_min_mv_600 | 66.38 | 77.6 | 71.15 | 2.897 |
+| sink_margin_min_mv_600 | 226 | 228.5 | 226.9 | 0.5901 |
