@@ -21,7 +21,7 @@ failing case, its severity, the fix taken, and the run or test that covers it. R
        last stage, and the correct period equation in the trim procedure.
      - comparator bench (tdH, tdL at three slopes and both supply ends); function and linearity
        rows at every corner (span 11.90 at worst, linearity 0.16% FS at worst, build/rows);
-       model_agreement at every corner (-0.03 to 0.10%, model bench, build/rows_model). tdH and
+       model_agreement at every corner (-0.13 to -0.01%, model bench, build/rows). tdH and
        tdL are 25.1 and 27.7 ns at tt and 29.7 and 33.6 ns at slow_cold.
    * - The nominal code was centred on the ideal equation, so code 64 missed 475 kHz at tt and
        the slow corner needed a code below 0.
@@ -78,7 +78,7 @@ failing case, its severity, the fix taken, and the run or test that covers it. R
        model must add 4kT/R.
      - drift bench, whose .op checks the resistor against the kit's coefficients at 0, 27 and
        85 C (the row reads 22 to 24%, unmet); the model bench's jitter estimate adds 4kT/R for
-       the resistor's silent body (0.075 to 0.217%, unmet at tt and fast_hot, build/rows_model).
+       the resistor's silent body (0.075 to 0.217%, unmet at tt and fast_hot, build/rows).
    * - A shipped part is trimmed once, but a trim bench that retrims at each supply hides the
        supply shift at 0.6 V (half a step plus the shift can pass 1%).
      - serious
@@ -161,7 +161,7 @@ schematic is named, and the records in doc/crossings.md and doc/mismatch.md.
        and on the extracted core.
      - core bench; the model takes C(n) in both directions, Rc, the 0.44 pF on VCAP's side of
        Rc and its delay laws from ramps of the extracted core, and model_agreement holds at every
-       corner (-0.03 to 0.10%, model bench, build/rows_model).
+       corner (-0.13 to -0.01%, model bench, build/rows).
    * - R7. The comparator drew 5.4 uA at fast_hot, untraced.
      - minor
      - Traced by branch in the comparator bench. The shoot-through stage is gone with the second

@@ -170,7 +170,7 @@ Two commands do all the work:
     make main    # the converter at typical: frequency against VIN at ten inputs
     make test    # the measurement tests, the drawn core, then signoff run of both configurations
 
-`.ci/run` installs what they use and calls `make test`. `make bench BENCH=comparator CORNER=tt` runs one bench, `make trim-constants` characterises the typical part and rewrites `gosmet/trim_constants.json`, and `make plots` draws the datasheet's plots from run B.
+`.ci/run` installs what they use and calls `make test`. `make bench BENCH=comparator CORNER=tt` runs one bench, `make trim-constants` characterises the typical part and rewrites `gosmet/trim_constants.json`, and `make plots` draws the datasheet's plots from runs A and P.
 
 ## Pins
 
