@@ -44,10 +44,15 @@ plots:
 	$(PYTHON) -m gosmet.plots $(RUN)/spec $(POPULATION)/spec doc
 
 # the open items first, then every configuration whole; only SIGNOFF PASS on a last line is signed off
+# The configurations run side by side, each into its own log, which is printed once both have ended.
 signoff:
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^$$'
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build
+	@status=0; pids=""; \
+	for config in $(CONFIGS); do signoff run $$config > build/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).log; done; exit $$status
 
 # one bench at one corner: make bench BENCH=comparator CORNER=tt
 bench:

@@ -12,6 +12,7 @@ from .measure import MeasurementError, crossings
 from .post import CORE_RELEASE
 from .rawfile import read_plot
 from .spice import ROOT, SimulationError, parents, subcircuits
+from .trim import word_to_code
 
 VTOI_LEVELS = (0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6)
 CORE_DECK = ROOT / "benches/core.sp"
@@ -99,6 +100,13 @@ def core_circuit(netlist):
     return "\n".join(lines)
 
 
+def run_length(code, current):
+    """Release, a rise, a fall and well into the next rise, at 10% above the capacitance at slow_cold."""
+    capacitance = 1.1 * (2.61e-12 + code * 28.8e-15)
+    rise = capacitance * 0.5 / (2 * current)
+    return CORE_RELEASE + 2.6 * rise + 0.3e-6
+
+
 def core_deck(header, netlist, words, currents):
     """Clamp currents at the bench current, one run at each word, and runs at code 64 at other currents."""
     saves = "v(xdut.vcap) v(xdut.vtop) v(out) v(vdd) v(iin) i(vvl)"
@@ -106,18 +114,15 @@ def core_deck(header, netlist, words, currents):
     for word in words:
         runs.append(f"""alterparam word = {word}
 reset
-tran 1n 4.5u 0 2n
+tran 1n {run_length(word_to_code(word), BENCH_CURRENT):.4g} 0 2n
 write ramp{word}.raw {saves}
 destroy all""")
     for index, current in enumerate(currents):
-        # a rise at 5 pF, above C(64) at every corner, and the run ends well into the second rise
-        rise = 5e-12 * 0.5 / (2 * current)
-        stop = CORE_RELEASE + 2.6 * rise + 0.5e-6
         step = 2e-9 * np.sqrt(BENCH_CURRENT / current)
         runs.append(f"""alterparam word = {NOMINAL_WORD}
 alterparam iref = {current:.6g}
 reset
-tran {step:.3g} {stop:.4g} 0 {step:.3g}
+tran {step:.3g} {run_length(64, current):.4g} 0 {step:.3g}
 write current{index}.raw {saves}
 destroy all""")
     body = "\n\n".join(runs)

@@ -33,7 +33,7 @@ The comparator's two pairs share one folded summing stage and one sense path (X 
 
 The datasheet, with every figure's least, typical and greatest value and its source, is [doc/datasheet.md](doc/datasheet.md).
 
-The row figures are on the drawn and extracted cells (gosmet_core, gosmet_bias, gosmet_ota and gosmet_mirror, drawn by layout/core.py and layout/blocks.py and extracted by the sign-off flow). vtoi's follower, input resistor and clamp come from its schematic, and the macro keeps its estimated wire loads outside the core. Each figure comes from one of these runs of 2026-12-24 on commit aff8747. The model bench in run A also printed vtoi_residual_mv, a line that the next commit adds:
+The row figures are on the drawn and extracted cells (gosmet_core, gosmet_bias, gosmet_ota and gosmet_mirror, drawn by layout/core.py and layout/blocks.py and extracted by the sign-off flow). vtoi's follower, input resistor and clamp come from its schematic, and the macro keeps its estimated wire loads outside the core. Each figure comes from one of these runs of 2026-12-24 on commit aff8747. The model bench in run A also printed vtoi_residual_mv, a line that the next commit adds. The core runs of the model were shortened after these runs to fit CI's time, and two samples rerun that way gave the same codes and errors as run P:
 
 - Run A: `signoff sim signoff/gosmet.toml comparator core function linearity power stability startup supply trim trimcap model drift noise --corner tt,slow_cold,fast_hot -j 4 --out build/rows`, which also ran the ten fixed-seed samples of the mismatch rows at each corner.
 - Run P: `signoff sim signoff/gosmet.toml model_trim --corner tt -j 4 --out build/rows_population`, the 30 samples of trim_population.

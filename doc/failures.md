@@ -103,3 +103,4 @@ These were faults of the testbenches, not of the circuit, and each voided a run 
 
 - **Rc from the mean drop.** The first fit took Rc as the mean drop across it over the ramp current, 14.5 kohm at tt against about 17.5 kohm drawn. The model's period then missed the core runs' own by up to 0.72%, more at the larger codes. The drop shrinks as the slope rises, because the comparator's inputs, the drains, the clamp and their wiring charge on VCAP's side of Rc and their current does not pass through it. A fit of drop = Rc (I - Cp S) over every run gives 17.4 kohm and 0.44 pF, and the largest residual fell to 0.21% at tt.
 - **Low-current run cut short at slow_cold.** The 83 nA core run was sized for 3.9 pF and ended before the second rise at slow_cold, so the model bench failed there. The runs are now sized for 5 pF.
+- **Coarser time step for the core runs.** To fit CI's time, the core runs were tried with a 4 ns maximum step in place of 2 ns. The delays then scattered by about 3 ns from one run to the next, and the model's period missed the core runs' own by up to 0.92% at fast_hot. The runs keep 2 ns and are cut to length from the capacitance at each code.
