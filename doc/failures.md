@@ -98,6 +98,8 @@ These were faults of the testbenches, not of the circuit, and each voided a run 
 - The start-up deck computed its stop time in the operating-point plot and then destroyed that plot before the transient. The values are now carried in shell variables.
 - The trim readings first failed on any word "error" in the log, and the operating-point overflow above showed up there. The check stays, and the overflow was removed at its cause.
 - The comparator bench's operating point at 1.98 V, taken after its run at 1.62 V, failed at the crossing sf_hot_1v98 once the T sources carried 1.8 uA, and the run ended with the last two cases unmeasured. More Newton iterations (`itl1` and `itl6`) let it converge. gosmet/records.py now lists a run that printed some figures and then failed, where before only a run that printed nothing was listed.
+- The drift bench first set its temperature before `reset`, which reloads the circuit with the header's `.temp`, so its 0 and 85 C readings ran at the header's temperature. The option now follows `reset`, and the bench fails unless every analysis in the log reports the deck's temperature.
+- The comparator's noise point first held the latch by a `.nodeset` alone, and gmin stepping dropped it into the other state. A short seed transient now sets the state, its nodes become the `.nodeset`, and each state is checked in the operating point.
 
 ## Model
 
