@@ -10,6 +10,8 @@ CROSSING_CORNERS := slow_cold,fast_hot,ss_cold_1v98,ff_hot_1v62,ss_lowpass,ff_hi
 BLOCK_BENCHES := stability comparator trimcap
 # these read device operating points by name, which the extracted blocks renumber
 SCHEMATIC_BENCHES := bias vtoi
+# series-resistor cancellation is strongest where the passives are high and the devices fast
+LINEARITY_CROSSINGS := ff_highpass
 
 .PHONY: main test unit layout picture plots signoff bench trim-constants split crossings mismatch records clean
 
@@ -73,7 +75,8 @@ split:
 crossings:
 	signoff sim $(CROSSINGS) $(BLOCK_BENCHES) --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/crossings
 	signoff sim $(CROSSINGS) $(SCHEMATIC_BENCHES) --schematic --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/crossings_schematic
-	$(PYTHON) -m gosmet.records crossings build/crossings build/crossings_schematic > doc/crossings.md
+	signoff sim $(CROSSINGS) linearity --corner $(LINEARITY_CROSSINGS) -j $(JOBS) --out build/crossings_linearity
+	$(PYTHON) -m gosmet.records crossings build/crossings build/crossings_schematic build/crossings_linearity > doc/crossings.md
 
 mismatch: layout
 	signoff sim $(CONFIG) function --corner tt --samples 30 -j $(JOBS) --out build/mm/function
