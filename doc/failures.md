@@ -106,3 +106,7 @@ These were faults of the testbenches, not of the circuit, and each voided a run 
 - **Rc from the mean drop.** The first fit took Rc as the mean drop across it over the ramp current, 14.5 kohm at tt against about 17.5 kohm drawn. The model's period then missed the core runs' own by up to 0.72%, more at the larger codes. The drop shrinks as the slope rises, because the comparator's inputs, the drains, the clamp and their wiring charge on VCAP's side of Rc and their current does not pass through it. A fit of drop = Rc (I - Cp S) over every run gives 17.4 kohm and 0.44 pF, and the largest residual fell to 0.21% at tt.
 - **Low-current run cut short at slow_cold.** The 83 nA core run was sized for 3.9 pF and ended before the second rise at slow_cold, so the model bench failed there. The runs are now sized for 5 pF.
 - **Coarser time step for the core runs.** To fit CI's time, the core runs were tried with a 4 ns maximum step in place of 2 ns. The delays then scattered by about 3 ns from one run to the next, and the model's period missed the core runs' own by up to 0.92% at fast_hot. The runs keep 2 ns and are cut to length from the capacitance at each code.
+
+## Temperature compensation
+
+- **An n-well section ran the trim out of range.** An input resistor of 227 kohm of res_xhigh_po over 370 kohm of n-well (rnwell W=2, eight segments of 54.7 um with the well junction as pd2nw diodes at their nodes) held the drift between -1.06% and +0.39% at the three corners and at ss_lowpass, ff_highpass and ff_hot_1v62 (drift bench). The trimmed code rose to 155 at fast_hot and ff_hot_1v62 and to 145 at ss_lowpass, against a least margin of 10 codes to either end of 0 to 159. The PDK's res low corner lowers the n-well sheet by 27% and res_xhigh_po by 15%, so the pair's resistance there falls about 8% further than one strip's. A smaller n-well share lowers the code but leaves the first-order coefficient uncancelled, so the pair was not kept and the input resistor stays one res_xhigh_po strip.
