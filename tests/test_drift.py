@@ -97,3 +97,8 @@ def test_well_segments_read_and_scaled():
 def test_well_segments_of_two_widths_fail():
     with pytest.raises(DriftError):
         well_segments(PAIR.replace("rnwell w=2 l=40", "rnwell w=1 l=40"))
+
+
+def test_well_segment_without_width_fails():
+    with pytest.raises(DriftError):
+        well_segments(PAIR.replace("rnwell w=2 l=40", "rnwell l=40"))
