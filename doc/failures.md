@@ -109,4 +109,4 @@ These were faults of the testbenches, not of the circuit, and each voided a run 
 
 ## Temperature compensation
 
-- **An n-well section ran the trim out of range.** An input resistor of 227 kohm of res_xhigh_po over 370 kohm of n-well (rnwell W=2, eight segments of 54.7 um with the well junction as pd2nw diodes at their nodes) held the drift between -1.06% and +0.39% at the three corners and at ss_lowpass, ff_highpass and ff_hot_1v62 (drift bench). The trimmed code rose to 155 at fast_hot and ff_hot_1v62 and to 145 at ss_lowpass, against a least margin of 10 codes to either end of 0 to 159. The PDK's res low corner lowers the n-well sheet by 27% and res_xhigh_po by 15%, so the pair's resistance there falls about 8% further than one strip's. A smaller n-well share lowers the code but leaves the first-order coefficient uncancelled, so the pair was not kept and the input resistor stays one res_xhigh_po strip.
+- **An n-well section ran the trim out of range.** An input resistor of 227 kohm of res_xhigh_po over 370 kohm of n-well (rnwell W=2, eight segments of 54.7 um with the well junction as pd2nw diodes at their nodes) held the drift between -1.06% and +0.39% at the three corners and at ss_lowpass, ff_highpass and ff_hot_1v62 (drift bench). The trimmed code rose to 155 at fast_hot and ff_hot_1v62 and to 145 at ss_lowpass, against a least margin of 10 codes to either end of 0 to 159. At fast_hot and 1.8 V the trim bench gave code 154, and 150 to 159 over its ten mismatch samples, so one sample sat on the last code. The PDK's res low corner lowers the n-well sheet by 27% and res_xhigh_po by 15%, so the pair's resistance there falls about 8% further than one strip's. A smaller n-well share lowers the code but leaves the first-order coefficient uncancelled, so the pair was not kept and the input resistor stays one res_xhigh_po strip.
