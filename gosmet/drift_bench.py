@@ -31,21 +31,20 @@ HEAD_TC2 = -1.3e-5
 LENGTH_TRIM = 0.0592            # the body's effective length is l less this, in um
 
 # N-WELL RESISTOR
-# rnwell in the kit's resistor models: tc1 and tc2 about tref = 30 C. ngspice does not know tref and
-# ignores it with a warning, so it applies both about its TNOM of 27 C. The bench moves the reference
-# by scaling each n-well segment's drawn length, since the model's resistance is rsh l / (w - 2 dw),
-# where dw = -sw_activecd / 2 (0 at tt, about 1% of a 2 um width at ss and ff).
+# Checked alone and not used. rnwell in the kit's resistor models has tc1 and tc2 about tref = 30 C.
+# ngspice does not know tref and ignores it with a warning, so it applies both about its TNOM of 27 C.
+# The model's resistance is rsh l / (w - 2 dw), where dw = -sw_activecd / 2 (0 at tt, about 1% of a
+# 2 um width at ss and ff).
 WELL_MODEL = "rnwell"
 WELL_TC1 = 1.483e-3
 WELL_TC2 = 7.824e-6
 WELL_TREF = 30.0
-SPICE_TNOM = 27.0
 WELL_CHECK_WIDTH = 2.0          # um, plain instance of the check deck
 WELL_CHECK_LENGTH = 100.0
 
 # RES_ISO_PW
 # Not used. Its subcircuit sets its own l = -1 and w = 2.65 in a .param line, so an instance carries
-# almost no current whatever its size; the check prints that beside the kit's formula.
+# a current unrelated to its drawn size; the check prints that beside the kit's formula.
 ISO_DL = 0.52
 ISO_TC1 = 3.531e-3
 ISO_TC2 = 7.238e-6
@@ -55,15 +54,16 @@ ISO_CHECK_LENGTH = 100.0
 ISO_CHECK_VOLTS = 0.3
 ISO_WELL_VOLTS = 1.8            # deep n-well held above the p-well
 
-# OTHER PASSIVES IN THE PATH
+# RES_HIGH_PO AND THE MIM UNIT
 # ngspice applies res_high_po's coefficients (its body model has tc1 = 0.514e-3 and tc2 = 1.22e-6
-# about tnom = 30, its heads none), so Rc in the core rises 4.5% from 0 to 85 C without help, in the
+# about tnom = 30, its heads none), so the input resistor's res_high_po section and Rc in the core
+# follow the kit without help. Rc rises 4.5% from 0 to 85 C, in the
 # schematic and as the extracted sky130_fd_pr__res_high_po_0p35. cap_mim_m3_1 is a plain capacitor
 # in the kit, with no temperature coefficient to drop. Neither needs a correction here. The check
 # deck confirms both at each temperature, and the bench fails if either changes.
-RC_TNOM = 30.0
-RC_TC1 = 0.514e-3
-RC_TC2 = 1.22e-6
+HIGH_PO_TNOM = 30.0
+HIGH_PO_TC1 = 0.514e-3
+HIGH_PO_TC2 = 1.22e-6
 
 # CHECK BIASES AND TOLERANCES
 RESISTOR_VOLTS = FULL_SCALE_VIN       # R carries VIN at full scale
@@ -103,20 +103,16 @@ def well_width_effective(width, active_um):
     return width + active_um
 
 
-def well_shift(temperature):
-    """Length scale that turns ngspice's n-well resistor (about 27 C) into the kit's (about 30 C)."""
-    return well_factor(temperature, WELL_TREF) / well_factor(temperature, SPICE_TNOM)
-
-
 def iso_pw_kit(temperature, sheet_ohm, width=ISO_CHECK_WIDTH, length=ISO_CHECK_LENGTH):
     """res_iso_pw by its model line for the instance's own size, voltage terms left out."""
     delta = temperature - ISO_TREF
     return sheet_ohm * (length + ISO_DL) / width * (1.0 + ISO_TC1 * delta + ISO_TC2 * delta * delta)
 
 
-def rc_factor(temperature):
-    delta = temperature - RC_TNOM
-    return 1.0 + RC_TC1 * delta + RC_TC2 * delta * delta
+def high_po_factor(temperature):
+    """The kit's res_high_po body at temperature over its value at tnom."""
+    delta = temperature - HIGH_PO_TNOM
+    return 1.0 + HIGH_PO_TC1 * delta + HIGH_PO_TC2 * delta * delta
 
 
 def scaled_length(length, factor):
@@ -151,26 +147,17 @@ def with_length(text, length):
     return RESISTOR_LINE.sub(lambda match: f"{match.group(1)}{match.group(2)}{length:.6f}", text, count=1)
 
 
-WELL_LINE = re.compile(rf"^(r\S*)(\s+\S+\s+\S+\s+{WELL_MODEL}\s.*?\bl\s*=\s*)([0-9.eE+-]+)", re.I | re.M)
+SECTION_LINE = re.compile(r"^(x\S*)\s+\S+\s+\S+\s+\S+\s+sky130_fd_pr__res_high_po\s.*$", re.I | re.M)
 
 
-def well_segments(text):
-    """Width and drawn lengths of the n-well segments in text, none where there is no n-well section."""
-    segments = WELL_LINE.findall(text)
-    widths = set()
-    for name, middle, _ in segments:
-        width = re.search(r"\bw\s*=\s*([0-9.eE+-]+)", middle, re.I)
-        if not width:
-            raise DriftError(f"no width on {name}")
-        widths.add(float(width.group(1)))
-    if len(widths) > 1:
-        raise DriftError(f"n-well segments of widths {sorted(widths)} um, expected one width")
-    return (widths.pop() if widths else 0.0), [float(length) for _, _, length in segments]
-
-
-def with_well_scale(text, scale):
-    """text with every n-well segment drawn scale times as long."""
-    return WELL_LINE.sub(lambda match: f"{match.group(1)}{match.group(2)}{float(match.group(3)) * scale:.6f}", text)
+def high_po_section(text):
+    """Name, width and length of the one res_high_po instance in text."""
+    found = SECTION_LINE.findall(text)
+    if len(found) != 1:
+        raise DriftError(f"{len(found)} res_high_po instances in the V-to-I netlist, expected the input resistor's section alone")
+    name = found[0]
+    width, length = size(text, name.lower(), "sky130_fd_pr__res_high_po")
+    return name, width, length
 
 
 def size(text, name, model):
@@ -186,14 +173,13 @@ def size(text, name, model):
 
 
 def other_instances(netlist):
-    """res_xhigh_po and n-well instances outside vtoi, which the bench would leave without their correction."""
+    """res_xhigh_po instances outside vtoi, which the bench would leave without their coefficient."""
     lines = Path(netlist).read_text(errors="replace").splitlines()
     for parent in included_parents(netlist):
         if not str(parent).endswith(VTOI):
             lines += Path(parent).read_text(errors="replace").splitlines()
     return [line.split()[0] for line in lines
-            if (line[:1] in "xX" and re.search(r"sky130_fd_pr__res_xhigh_po", line, re.I))
-            or (line[:1] in "rR" and re.search(rf"\s{WELL_MODEL}\s", line, re.I))]
+            if line[:1] in "xX" and re.search(r"sky130_fd_pr__res_xhigh_po", line, re.I)]
 
 
 # CHECK DECKS
@@ -241,8 +227,13 @@ def run_check(folder, header, name, body, measures, analyses):
     return values(output)
 
 
-def passives(folder, header, width, length):
-    """Sheet resistances, MOS threshold, the plain kit resistors, Rc and one MIM unit at each temperature."""
+def passives(folder, header, width, length, section):
+    """Sheet resistances, MOS threshold, the plain kit resistors, Rc and one MIM unit at each temperature.
+
+    xr stands over the res_high_po section as in vtoi, because the kit's res_xhigh_po body moves with the
+    voltage of its lower end against the substrate (about -0.03% for 0.5 V).
+    """
+    _, section_width, section_length = section
     rc_width, rc_length = size((ROOT / CORE).read_text(), "xrc", "sky130_fd_pr__res_high_po")
     mim_width, mim_length = size((ROOT / TRIMCAP).read_text(), "xc", "sky130_fd_pr__cap_mim_m3_1")
     body = f"""vsheet sheet 0 {{sw_sky130_fd_pr__res_xhigh_po_rs}}
@@ -257,7 +248,8 @@ vgate gate 0 0.6
 vdrain drain 0 0.6
 xn drain gate 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 vplain plain 0 {RESISTOR_VOLTS}
-xplain plain 0 0 sky130_fd_pr__res_xhigh_po w={width} l={length}
+xplain plain plainlow 0 sky130_fd_pr__res_xhigh_po w={width} l={length}
+xplainlow plainlow 0 0 sky130_fd_pr__res_high_po w={section_width} l={section_length}
 vwell well 0 {RESISTOR_VOLTS}
 rwell well 0 {WELL_MODEL} w={WELL_CHECK_WIDTH:g} l={WELL_CHECK_LENGTH:g}
 viso iso 0 {ISO_CHECK_VOLTS}
@@ -279,12 +271,13 @@ xmim mim 0 sky130_fd_pr__cap_mim_m3_1 w={mim_width} l={mim_length}"""
             f"let vth_{name} = @m.xn.msky130_fd_pr__nfet_01v8[vth]",
             f"let plain_amps_{name} = abs(i(vplain))",
             f"let plain_body_{name} = v(xplain.t1) - v(xplain.t2)",
+            f"let plain_volts_{name} = v(plain) - v(plainlow)",
             f"let well_amps_{name} = abs(i(vwell))",
             f"let iso_amps_{name} = -i(viso)",
             f"let rc_amps_{name} = abs(i(vrc))",
             f"let rc_body_{name} = v(xrc.rb)",
             f"print sheet_{name} well_sheet_{name} iso_sheet_{name} active_{name} vth_{name}",
-            f"print plain_amps_{name} plain_body_{name} well_amps_{name} iso_amps_{name} rc_amps_{name} rc_body_{name}",
+            f"print plain_amps_{name} plain_body_{name} plain_volts_{name} well_amps_{name} iso_amps_{name} rc_amps_{name} rc_body_{name}",
             f"ac lin 1 {MIM_HERTZ:g} {MIM_HERTZ:g}",
             f"let mim_{name} = mag(i(vmim)) / (2 * pi * {MIM_HERTZ:g})",
             f"print mim_{name}",
@@ -293,30 +286,26 @@ xmim mim 0 sky130_fd_pr__cap_mim_m3_1 w={mim_width} l={mim_length}"""
     return run_check(folder, header, "drift_passives", body, measures, analyses=2)
 
 
-def applied(folder, header, width, lengths, well_width, well_lengths):
-    """xr, and the n-well section where there is one, drawn at each temperature's length, at that temperature."""
+def applied(folder, header, width, lengths, section):
+    """xr drawn at each temperature's length in series with the res_high_po section, at that temperature."""
+    _, section_width, section_length = section
     lines = []
     for temperature, length in lengths.items():
         name = suffix(temperature)
         lines.append(f"vapplied{name} applied{name} 0 {RESISTOR_VOLTS}")
-        lines.append(f"xapplied{name} applied{name} 0 0 sky130_fd_pr__res_xhigh_po w={width} l={length:.6f}")
-    for temperature, length in well_lengths.items():
-        name = suffix(temperature)
-        lines.append(f"vappliedwell{name} appliedwell{name} 0 {RESISTOR_VOLTS}")
-        lines.append(f"rappliedwell{name} appliedwell{name} 0 {WELL_MODEL} w={well_width:g} l={length:.6f}")
+        lines.append(f"xapplied{name} applied{name} middle{name} 0 sky130_fd_pr__res_xhigh_po w={width} l={length:.6f}")
+        lines.append(f"xsection{name} middle{name} 0 0 sky130_fd_pr__res_high_po w={section_width} l={section_length}")
 
     def measures(temperature):
         name = suffix(temperature)
-        values = [f"applied_amps_{name}", f"applied_body_{name}"]
-        control = [
+        return [
             "op",
             f"let applied_amps_{name} = abs(i(vapplied{name}))",
             f"let applied_body_{name} = v(xapplied{name}.t1) - v(xapplied{name}.t2)",
+            f"let section_volts_{name} = v(middle{name})",
+            f"let section_body_{name} = v(xsection{name}.rb)",
+            f"print applied_amps_{name} applied_body_{name} section_volts_{name} section_body_{name}",
         ]
-        if well_lengths:
-            control.append(f"let applied_well_amps_{name} = abs(i(vappliedwell{name}))")
-            values.append(f"applied_well_amps_{name}")
-        return control + [f"print {' '.join(values)}"]
 
     return run_check(folder, header, "drift_resistor", "\n".join(lines), measures, analyses=1)
 
@@ -331,20 +320,19 @@ def close(value, expected, tolerance):
     return abs(value / expected - 1.0) <= tolerance
 
 
-def resistor_check(folder, header, width, length, well_width, well_lengths):
+def resistor_check(folder, header, width, length, section):
     """The kit's coefficients on the input resistor, checked in .op at each temperature.
 
-    Returns the drawn lengths of xr and the scale of the n-well segments that the decks apply at each
-    temperature, and the figures to print.
+    Returns the drawn length of xr that the decks apply at each temperature, and the figures to print.
     """
-    found = passives(folder, header, width, length)
+    found = passives(folder, header, width, length, section)
     sheet = need(found, f"sheet_{suffix(TRIM_TEMPERATURE)}")
     well_sheet = need(found, f"well_sheet_{suffix(TRIM_TEMPERATURE)}")
     iso_sheet = need(found, f"iso_sheet_{suffix(TRIM_TEMPERATURE)}")
     active = need(found, f"active_{suffix(TRIM_TEMPERATURE)}")
     figures = {"sheet_ohm": sheet, "body_tc1_per_k": body_tc1(sheet), "body_tc2_per_k2": BODY_TC2,
                "well_sheet_ohm": well_sheet, "iso_pw_sheet_ohm": iso_sheet, "xhigh_po_tnom_c": KIT_TNOM,
-               "well_tref_c": WELL_TREF, "iso_pw_tref_c": ISO_TREF}
+               "high_po_tnom_c": HIGH_PO_TNOM, "well_tref_c": WELL_TREF, "iso_pw_tref_c": ISO_TREF}
 
     # DEVICES AT THE DECK'S TEMPERATURE
     thresholds = [need(found, f"vth_{suffix(temperature)}") for temperature in TEMPERATURES]
@@ -359,7 +347,7 @@ def resistor_check(folder, header, width, length, well_width, well_lengths):
     for temperature in TEMPERATURES:
         amps = need(found, f"plain_amps_{suffix(temperature)}")
         body = need(found, f"plain_body_{suffix(temperature)}") / amps
-        plain[temperature] = (body, RESISTOR_VOLTS / amps - body)
+        plain[temperature] = (body, need(found, f"plain_volts_{suffix(temperature)}") / amps - body)
     body_plain, head_trim = plain[TRIM_TEMPERATURE]
     for temperature, (body, head) in plain.items():
         if not close(body, body_plain, RESISTOR_TOLERANCE):
@@ -371,23 +359,16 @@ def resistor_check(folder, header, width, length, well_width, well_lengths):
         figures[f"r_xhigh_po_{suffix(temperature)}_kohm"] = (body + head) / 1e3
         figures[f"r_xhigh_po_kit_{suffix(temperature)}_kohm"] = (body_plain * body_factor(temperature, sheet) + head) / 1e3
 
-    # PLAIN N-WELL RESISTOR
-    # ngspice must apply tc1 and tc2 about 27 C, or moving them to 30 C would count the shift twice
-    well_plain = {temperature: RESISTOR_VOLTS / need(found, f"well_amps_{suffix(temperature)}")
-                  for temperature in TEMPERATURES}
+    # PLAIN N-WELL RESISTOR AND RES_ISO_PW
+    # Printed beside the kit's formulas and not used: ngspice applies rnwell's coefficients about 27 C
+    # instead of 30 C, and res_iso_pw does not follow its drawn size.
     well_nominal = well_sheet * WELL_CHECK_LENGTH / well_width_effective(WELL_CHECK_WIDTH, active)
-    for temperature, resistance in well_plain.items():
-        expected = well_nominal * well_factor(temperature, SPICE_TNOM)
-        if not close(resistance, expected, RESISTOR_TOLERANCE):
-            raise DriftError(f"n-well resistor {resistance:.6g} ohm at {temperature} C, tc1 and tc2 about "
-                             f"{SPICE_TNOM:g} C give {expected:.6g}")
-        figures[f"r_well_{suffix(temperature)}_kohm"] = resistance / 1e3
-        figures[f"r_well_kit_{suffix(temperature)}_kohm"] = well_nominal * well_factor(temperature, WELL_TREF) / 1e3
-
-    # PLAIN RES_ISO_PW
     for temperature in TEMPERATURES:
-        figures[f"iso_pw_{suffix(temperature)}_na"] = 1e9 * need(found, f"iso_amps_{suffix(temperature)}") + 0.0
-        figures[f"r_iso_pw_kit_{suffix(temperature)}_kohm"] = iso_pw_kit(temperature, iso_sheet) / 1e3
+        name = suffix(temperature)
+        figures[f"r_well_{name}_kohm"] = RESISTOR_VOLTS / need(found, f"well_amps_{name}") / 1e3
+        figures[f"r_well_kit_{name}_kohm"] = well_nominal * well_factor(temperature, WELL_TREF) / 1e3
+        figures[f"iso_pw_{name}_na"] = 1e9 * need(found, f"iso_amps_{name}") + 0.0
+        figures[f"r_iso_pw_kit_{name}_kohm"] = iso_pw_kit(temperature, iso_sheet) / 1e3
 
     # RC AND THE MIM UNIT
     rc_trim = need(found, f"rc_body_{suffix(TRIM_TEMPERATURE)}") / need(found, f"rc_amps_{suffix(TRIM_TEMPERATURE)}")
@@ -395,7 +376,7 @@ def resistor_check(folder, header, width, length, well_width, well_lengths):
     for temperature in TEMPERATURES:
         name = suffix(temperature)
         rc_body = need(found, f"rc_body_{name}") / need(found, f"rc_amps_{name}")
-        expected = rc_trim * rc_factor(temperature) / rc_factor(TRIM_TEMPERATURE)
+        expected = rc_trim * high_po_factor(temperature) / high_po_factor(TRIM_TEMPERATURE)
         if not close(rc_body, expected, RESISTOR_TOLERANCE):
             raise DriftError(f"res_high_po body {rc_body:.6g} ohm at {temperature} C, "
                              f"the kit's coefficients give {expected:.6g}")
@@ -406,14 +387,12 @@ def resistor_check(folder, header, width, length, well_width, well_lengths):
         figures[f"mim_unit_{name}_ff"] = 1e15 * mim
 
     # INPUT RESISTOR AS APPLIED
-    # xr's body scaled by the kit's resbody coefficients, the n-well section moved to its reference
+    # xr's body scaled by the kit's resbody coefficients, the res_high_po section as ngspice gives it
     factors = {temperature: body_factor(temperature, sheet) for temperature in TEMPERATURES}
     lengths = {temperature: scaled_length(length, factors[temperature]) for temperature in TEMPERATURES}
-    well_total = sum(well_lengths)
-    scales = {temperature: well_shift(temperature) if well_lengths else 1.0 for temperature in TEMPERATURES}
-    well_applied = {temperature: well_total * scales[temperature] for temperature in TEMPERATURES} if well_lengths else {}
-    found = applied(folder, header, width, lengths, well_width, well_applied)
-    for temperature in TEMPERATURES:
+    found = applied(folder, header, width, lengths, section)
+    section_trim = None
+    for temperature in (TRIM_TEMPERATURE, COLD, HOT):
         name = suffix(temperature)
         amps = need(found, f"applied_amps_{name}")
         body = need(found, f"applied_body_{name}") / amps
@@ -421,29 +400,26 @@ def resistor_check(folder, header, width, length, well_width, well_lengths):
         if not close(body, expected, RESISTOR_TOLERANCE):
             raise DriftError(f"scaled res_xhigh_po body {body:.6g} ohm at {temperature} C, "
                              f"the kit's resbody gives {expected:.6g}")
-        resistance = RESISTOR_VOLTS / amps
-        if well_lengths:
-            section = RESISTOR_VOLTS / need(found, f"applied_well_amps_{name}")
-            expected = (well_sheet * well_total / well_width_effective(well_width, active)
-                        * well_factor(temperature, WELL_TREF))
-            if not close(section, expected, RESISTOR_TOLERANCE):
-                raise DriftError(f"scaled n-well section {section:.6g} ohm at {temperature} C, "
-                                 f"the kit's rnwell about {WELL_TREF:g} C gives {expected:.6g}")
-            figures[f"well_scale_{name}"] = scales[temperature]
-            figures[f"r_section_well_{name}_kohm"] = section / 1e3
-            figures[f"r_section_xhigh_po_{name}_kohm"] = resistance / 1e3
-            resistance += section
+        section_body = need(found, f"section_body_{name}") / amps
+        section_trim = section_trim or section_body
+        expected = section_trim * high_po_factor(temperature) / high_po_factor(TRIM_TEMPERATURE)
+        if not close(section_body, expected, RESISTOR_TOLERANCE):
+            raise DriftError(f"res_high_po section body {section_body:.6g} ohm at {temperature} C, "
+                             f"the kit's coefficients give {expected:.6g}")
+        section_volts = need(found, f"section_volts_{name}")
         figures[f"body_factor_{name}"] = factors[temperature]
-        figures[f"r_{name}_kohm"] = resistance / 1e3
-    return lengths, scales, figures
+        figures[f"r_{name}_kohm"] = RESISTOR_VOLTS / amps / 1e3
+        figures[f"r_section_xhigh_po_{name}_kohm"] = (RESISTOR_VOLTS - section_volts) / amps / 1e3
+        figures[f"r_section_high_po_{name}_kohm"] = section_volts / amps / 1e3
+    return lengths, figures
 
 
-def vtoi_copies(folder, lengths, scales):
+def vtoi_copies(folder, lengths):
     source = (ROOT / VTOI).read_text()
     copies = {}
     for temperature, length in lengths.items():
         path = folder / f"vtoi_{suffix(temperature)}.spice"
-        path.write_text(with_well_scale(with_length(source, length), scales[temperature]))
+        path.write_text(with_length(source, length))
         copies[temperature] = {VTOI: path}
     return copies
 
@@ -455,12 +431,12 @@ def main():
         folder, header, netlist = environment()
         vtoi = (ROOT / VTOI).read_text()
         name, width, length = resistor(vtoi)
-        well_width, well_lengths = well_segments(vtoi)
+        section = high_po_section(vtoi)
         others = other_instances(netlist)
         if others:
-            raise DriftError(f"res_xhigh_po or n-well resistors outside vtoi ({', '.join(others)}) would keep no correction")
-        lengths, scales, figures = resistor_check(folder, header, width, length, well_width, well_lengths)
-        copies = vtoi_copies(folder, lengths, scales)
+            raise DriftError(f"res_xhigh_po outside vtoi ({', '.join(others)}) would keep no coefficient")
+        lengths, figures = resistor_check(folder, header, width, length, section)
+        copies = vtoi_copies(folder, lengths)
 
         def read(code, vin, temperature):
             return reading(code, vin, supply, tag=f"_{suffix(temperature)}", temperature=temperature,
@@ -478,9 +454,7 @@ def main():
           f"{COLD}, {TRIM_TEMPERATURE} and {HOT} C, so SIGNOFF_TEMP ({os.environ.get('SIGNOFF_TEMP', 'unset')}) is not used")
     print(f"note: {name} carries the kit's res_xhigh_po body coefficients (tc1 {figures['body_tc1_per_k']:.4g}/K, "
           f"tc2 {BODY_TC2:g}/K2 about {KIT_TNOM:g} C) by a scaled drawn length, because ngspice drops them")
-    if well_lengths:
-        print(f"note: the n-well section ({len(well_lengths)} segments) has its tc1 and tc2 moved from about "
-              f"{SPICE_TNOM:g} C, where ngspice applies them, to the kit's {WELL_TREF:g} C by a scaled drawn length")
+    print(f"note: {section[0]} (res_high_po) takes the kit's coefficients from ngspice, about {HIGH_PO_TNOM:g} C")
     print(f"drift_pct = {drift_pct(gains[COLD], gains[TRIM_TEMPERATURE], gains[HOT]):.4g}")
     for temperature in TEMPERATURES:
         print(f"gain_{suffix(temperature)}_khz_per_v = {gains[temperature] / 1e3:.6g}")

@@ -55,6 +55,7 @@ class RampNoise:
     resistor_charge: np.ndarray     # A^2/Hz, the added 4kT/R part alone
     resistor_discharge: np.ndarray
     resistance: float               # ohm, input resistor at this operating point
+    body_resistance: float          # ohm, the res_xhigh_po body alone
     resistor_added: bool            # False when ngspice gave the resistor's body a noise source of its own
     input_current: float            # A
     charge_current: float           # A
@@ -313,7 +314,7 @@ hnet onet 0 poly(2) vsink vcharge 0 1 -1
 option sparse itl1=1000 itl6=1000
 set appendwrite
 op
-write ramp.raw v(top) v(pgate) v(ngate) i(viin) i(vcharge) i(vsink)
+write ramp.raw v(top) v(xvtoi.xr.t1) v(xvtoi.xr.t2) v(pgate) v(ngate) i(viin) i(vcharge) i(vsink)
 ac {SWEEP}
 write ramp.raw v(ocharge) v(onet) v(pgate)
 noise v(ocharge) ires {SWEEP} 1
@@ -566,13 +567,17 @@ def read_ramp(path, temperature):
         raise NoiseError(f"{path}: no transfer from the input resistor to the mirror gate")
 
     # INPUT RESISTOR
-    # The body of res_xhigh_po is a behavioural resistor, which makes no noise in ngspice. Its 4kT/R is
-    # added here through the transfer of a unit current across the whole resistor. The heads (about
-    # 0.2 kohm) keep their own noise and are counted twice, which is 0.03% of this part.
+    # The body of res_xhigh_po is a behavioural resistor, which makes no noise in ngspice; its heads and the
+    # res_high_po section below it do. The body's 4kT/Rb acts in series with the whole resistor R, so it
+    # reaches the follower as 4kT Rb / R^2, added here through the transfer of a unit current across R.
     generators = noise_generators(plots, path)
     resistor_added = not any(re.search(r"xvtoi\.xr\.rbody$", name) for name in generators)
     resistance = top / input_current
-    current_density = 4 * BOLTZMANN * (temperature + ZERO_CELSIUS) / resistance if resistor_added else 0.0
+    body_resistance = (_scalar(plots, "v(xvtoi.xr.t1)", path) - _scalar(plots, "v(xvtoi.xr.t2)", path)) / input_current
+    if not 0 < body_resistance < resistance:
+        raise NoiseError(f"{path}: res_xhigh_po body of {body_resistance:g} ohm in an input resistor of {resistance:g} ohm")
+    kelvin = temperature + ZERO_CELSIUS
+    current_density = 4 * BOLTZMANN * kelvin * body_resistance / resistance**2 if resistor_added else 0.0
     resistor = {name: current_density * transfer[name] ** 2 for name in transfer}
     total = {name: density[name] + resistor[name] for name in density}
 
@@ -582,7 +587,7 @@ def read_ramp(path, temperature):
     common = {name: total["gate"] * (transfer[name] / transfer["gate"]) ** 2 for name in ("charge", "discharge")}
     common = {name: np.minimum(common[name], total[name]) for name in common}
     return RampNoise(frequency, total["charge"], total["discharge"], common["charge"], common["discharge"],
-                     resistor["charge"], resistor["discharge"], resistance, resistor_added, input_current,
+                     resistor["charge"], resistor["discharge"], resistance, body_resistance, resistor_added, input_current,
                      charge_current, discharge_current, generators)
 
 
@@ -701,6 +706,7 @@ def main():
     emit("charge_current_na", ramp.charge_current * 1e9)
     emit("discharge_current_na", ramp.discharge_current * 1e9)
     emit("resistance_kohm", ramp.resistance / 1e3)
+    emit("body_resistance_kohm", ramp.body_resistance / 1e3)
 
     # RAMP SPECTRA
     # A^2/Hz, one-sided, with the resistor's 4kT/R
@@ -712,7 +718,7 @@ def main():
         emit(f"resistor_charge_psd_{tag}", at(ramp.frequency, ramp.resistor_charge, point))
         emit(f"resistor_discharge_psd_{tag}", at(ramp.frequency, ramp.resistor_discharge, point))
     emit("resistor_added", int(ramp.resistor_added))
-    emit("resistor_current_psd", 4 * BOLTZMANN * (temperature + ZERO_CELSIUS) / ramp.resistance)
+    emit("resistor_current_psd", 4 * BOLTZMANN * (temperature + ZERO_CELSIUS) * ramp.body_resistance / ramp.resistance**2)
     emit("ramp_noise_sources", len(ramp.generators))
 
     # COMPARATOR

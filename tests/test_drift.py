@@ -1,16 +1,14 @@
 import pytest
 
-from gosmet.drift_bench import (DriftError, body_factor, body_tc1, drift_pct, head_factor, iso_pw_kit, resistor,
-                                scaled_length, well_factor, well_segments, well_shift, well_width_effective,
-                                with_length, with_well_scale)
+from gosmet.drift_bench import (DriftError, body_factor, body_tc1, drift_pct, head_factor, high_po_factor,
+                                high_po_section, iso_pw_kit, resistor, scaled_length, well_factor,
+                                well_width_effective, with_length)
 
 # tc1 = -1.47e-3 - 5e-7 * 2000 = -2.47e-3 at the typical sheet resistance, tc2 = 2.7e-6, tnom = 25
 TYPICAL_SHEET = 2000.0
 VTOI_LINE = "xr SOURCE VSS VSS sky130_fd_pr__res_xhigh_po w=0.69 l=190.2    ; 600 kohm at tt in one strip\n"
-PAIR = """xr SOURCE WELL VSS sky130_fd_pr__res_xhigh_po w=0.69 l=72.3
-r_well1 WELL WELL1 rnwell w=2 l=54.7    ; first segment
-r_well2 WELL1 VSS rnwell w=2 l=40
-xd_well0 VSS WELL sky130_fd_pr__model__parasitic__diode_pd2nw area=54.7 perim=55.7
+PAIR = """xr SOURCE MID VSS sky130_fd_pr__res_xhigh_po w=0.69 l=31.7    ; about 100 kohm
+xr_high MID VSS VSS sky130_fd_pr__res_high_po w=0.35 l=501.7    ; about 500 kohm
 """
 
 
@@ -60,15 +58,12 @@ def test_missing_or_second_resistor_fails():
         resistor(VTOI_LINE + VTOI_LINE.replace("xr ", "xr2 "))
 
 
-# N-WELL SECTION
+# PLAIN RESISTORS
 
-def test_well_reference_moved_by_hand():
-    # rnwell: tc1 = 1.483e-3, tc2 = 7.824e-6, about 30 C in the kit and 27 C in ngspice
+def test_well_formula_by_hand():
+    # rnwell: tc1 = 1.483e-3, tc2 = 7.824e-6, about 30 C in the kit
     assert well_factor(85.0, 30.0) == pytest.approx(1 + 1.483e-3 * 55 + 7.824e-6 * 3025)
-    assert well_shift(27.0) == pytest.approx(1 - 1.483e-3 * 3 + 7.824e-6 * 9)
-    assert well_shift(85.0) == pytest.approx((1 + 1.483e-3 * 55 + 7.824e-6 * 3025) / (1 + 1.483e-3 * 58 + 7.824e-6 * 3364))
-    # moving the reference up lowers the resistance, by less when hot
-    assert well_shift(0.0) < 1.0 and well_shift(85.0) < well_shift(0.0)
+    assert well_factor(0.0, 27.0) == pytest.approx(1 - 1.483e-3 * 27 + 7.824e-6 * 729)
 
 
 def test_well_width_follows_active_cd():
@@ -83,22 +78,26 @@ def test_iso_pw_formula_by_hand():
     assert iso_pw_kit(85.0, 3816.0) == pytest.approx(3816 * 100.52 / 2.65 * (1 + 3.531e-3 * 55 + 7.238e-6 * 3025))
 
 
-def test_well_segments_read_and_scaled():
-    assert well_segments(PAIR) == (2.0, [54.7, 40.0])
-    assert well_segments(VTOI_LINE) == (0.0, [])
-    scaled = with_well_scale(PAIR, 0.5)
-    assert well_segments(scaled) == (2.0, [pytest.approx(27.35), pytest.approx(20.0)])
-    # xr and the junction diodes keep their sizes
-    assert resistor(scaled) == ("xr", 0.69, 72.3)
-    assert "area=54.7 perim=55.7" in scaled
-    assert "; first segment" in scaled
+def test_high_po_formula_by_hand():
+    # res_high_po body: tc1 = 0.514e-3, tc2 = 1.22e-6 about 30 C
+    assert high_po_factor(30.0) == 1.0
+    assert high_po_factor(85.0) == pytest.approx(1 + 0.514e-3 * 55 + 1.22e-6 * 3025)
+    assert high_po_factor(0.0) == pytest.approx(1 - 0.514e-3 * 30 + 1.22e-6 * 900)
 
 
-def test_well_segments_of_two_widths_fail():
+# SERIES PAIR
+
+def test_pair_read_and_scaled():
+    assert resistor(PAIR) == ("xr", 0.69, 31.7)
+    assert high_po_section(PAIR) == ("xr_high", 0.35, 501.7)
+    scaled = with_length(PAIR, 30.0)
+    # only the res_xhigh_po strip is redrawn
+    assert resistor(scaled) == ("xr", 0.69, 30.0)
+    assert high_po_section(scaled) == ("xr_high", 0.35, 501.7)
+
+
+def test_missing_or_second_section_fails():
     with pytest.raises(DriftError):
-        well_segments(PAIR.replace("rnwell w=2 l=40", "rnwell w=1 l=40"))
-
-
-def test_well_segment_without_width_fails():
+        high_po_section(VTOI_LINE)
     with pytest.raises(DriftError):
-        well_segments(PAIR.replace("rnwell w=2 l=40", "rnwell l=40"))
+        high_po_section(PAIR + PAIR.splitlines()[1].replace("xr_high ", "xr_high2 ") + "\n")

@@ -103,11 +103,14 @@ def test_ramp_file_with_known_answer(cases):
                           RAMP_TRANSFER)
     ramp = read_ramp(cases / "ramp_noise.raw", 27.0)
     resistance = 0.05 / 83e-9
-    added = 4 * BOLTZMANN * (27.0 + ZERO_CELSIUS) / resistance * RAMP_TRANSFER**2
-    common = (RAMP_GATE_PSD + 4 * BOLTZMANN * (27.0 + ZERO_CELSIUS) / resistance * RAMP_GATE_TRANSFER**2) \
+    body = (0.0499 - 0.0417) / 83e-9
+    # the body's 4kT/Rb in series with R reaches the follower as 4kT Rb / R^2
+    added = 4 * BOLTZMANN * (27.0 + ZERO_CELSIUS) * body / resistance**2 * RAMP_TRANSFER**2
+    common = (RAMP_GATE_PSD + 4 * BOLTZMANN * (27.0 + ZERO_CELSIUS) * body / resistance**2 * RAMP_GATE_TRANSFER**2) \
         * (RAMP_TRANSFER / RAMP_GATE_TRANSFER) ** 2
     assert ramp.resistor_added
     assert ramp.resistance == pytest.approx(resistance)
+    assert ramp.body_resistance == pytest.approx(body)
     assert (ramp.charge_current, ramp.discharge_current) == pytest.approx((166e-9, 166e-9))
     assert ramp.charge == pytest.approx(RAMP_CHARGE_PSD + added)
     assert ramp.discharge == pytest.approx(RAMP_DISCHARGE_PSD + added)

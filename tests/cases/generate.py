@@ -92,7 +92,7 @@ def ramp_noise(path, body_noise=False):
     totals.update({f"v(onoise_total.{name})" if name.startswith("m.") else f"v(onoise_total_{name})": 1e-10
                    for name in sources})
     write_plots(path, [
-        ("Operating Point", {"v(top)": 0.05, "v(pgate)": 1.3, "v(ngate)": 0.5, "i(viin)": 83e-9,
+        ("Operating Point", {"v(top)": 0.05, "v(xvtoi.xr.t1)": 0.0499, "v(xvtoi.xr.t2)": 0.0417, "v(pgate)": 1.3, "v(ngate)": 0.5, "i(viin)": 83e-9,
                              "i(vcharge)": 166e-9, "i(vsink)": 332e-9}),
         ("AC Analysis", {"frequency": RAMP_FREQUENCY + 0j, "v(ocharge)": RAMP_TRANSFER * flat + 0j,
                          "v(onet)": RAMP_TRANSFER * flat + 0j, "v(pgate)": RAMP_GATE_TRANSFER * flat + 0j}),

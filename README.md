@@ -84,7 +84,7 @@ The drift bench (`gosmet/drift_bench.py`) trims the part at 27 C and the corner'
 - Every deck sets its own temperature after signoff's header, which sets 27 C or the corner's. Every analysis in each log must report the deck's temperature, and an .op checks that the nfet_01v8 threshold moves with it.
 - ngspice drops the coefficient of the res_xhigh_po body, which is a behavioural resistor in the PDK. The bench includes a copy of vtoi in which xr is drawn at the length that scales its body by the PDK's tc1 (-1.47e-3 - 5e-7 rs, so -2.47e-3/K at the typical sheet resistance) and tc2 (2.7e-6/K2) about 25 C. The heads keep the PDK's own coefficients, which ngspice applies. An .op at each temperature checks the scaled body and the heads against those coefficients, and the product netlists are unchanged.
 - ngspice applies the coefficients of res_high_po (Rc), and cap_mim_m3_1 has none in the PDK. The same .op and a short .ac check both, so the bench adds nothing for them.
-- The same .op runs each plain kit resistor alone at 0, 27 and 85 C and prints its resistance beside the PDK's formula. The n-well resistor (rnwell, tc1 1.483e-3/K and tc2 7.824e-6/K2 about 30 C in the PDK) gets both coefficients from ngspice, but about 27 C, because ngspice ignores the model's `tref`. Its width is narrowed by the corner's sw_activecd, about 1% of 2 um at ss and ff. res_iso_pw carries no current, because its subcircuit sets its own l and w. Where vtoi holds an n-well section, the bench draws its segments at the length that moves the reference to 30 C, checked in the same way as xr.
+- The same .op runs each plain kit resistor alone at 0, 27 and 85 C and prints its resistance beside the PDK's formula. The n-well resistor (rnwell, tc1 1.483e-3/K and tc2 7.824e-6/K2 about 30 C in the PDK) gets both coefficients from ngspice, but about 27 C, because ngspice ignores the model's `tref`. Its width is narrowed by the corner's sw_activecd, about 1% of 2 um at ss and ff. res_iso_pw does not follow its drawn size, because its subcircuit sets its own l and w.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|

@@ -109,4 +109,7 @@ These were faults of the testbenches, not of the circuit, and each voided a run 
 
 ## Temperature compensation
 
-- **An n-well section ran the trim out of range.** An input resistor of 227 kohm of res_xhigh_po over 370 kohm of n-well (rnwell W=2, eight segments of 54.7 um with the well junction as pd2nw diodes at their nodes) held the drift between -1.06% and +0.39% at the three corners and at ss_lowpass, ff_highpass and ff_hot_1v62 (drift bench). The trimmed code rose to 155 at fast_hot and ff_hot_1v62 and to 145 at ss_lowpass, against a least margin of 10 codes to either end of 0 to 159. At fast_hot and 1.8 V the trim bench gave code 154, and 150 to 159 over its ten mismatch samples, so one sample sat on the last code. The PDK's res low corner lowers the n-well sheet by 27% and res_xhigh_po by 15%, so the pair's resistance there falls about 8% further than one strip's. A smaller n-well share lowers the code but leaves the first-order coefficient uncancelled, so the pair was not kept and the input resistor stays one res_xhigh_po strip.
+- **An n-well section ran the trim out of range.** An input resistor of 227 kohm of res_xhigh_po over 370 kohm of n-well (rnwell W=2, eight segments of 54.7 um with the well junction as pd2nw diodes at their nodes) held the drift between -1.06% and +0.39% at the three corners and at ss_lowpass, ff_highpass and ff_hot_1v62 (drift bench). The trimmed code rose to 155 at fast_hot and ff_hot_1v62 and to 145 at ss_lowpass, against a least margin of 10 codes to either end of 0 to 159. At fast_hot and 1.8 V the trim bench gave code 154, and 150 to 159 over its ten mismatch samples, so one sample sat on the last code. The PDK's res low corner lowers the n-well sheet by 27% and res_xhigh_po by 15%, so the pair's resistance there falls about 8% further than one strip's. A smaller n-well share lowers the code but leaves the first-order coefficient uncancelled, so the n-well pair was not kept. The positive section is res_high_po instead (tc1 +0.514e-3/K about 30 C), whose sheet moves about 14% at the passive corners, as res_xhigh_po's does. Its share is about five sixths of R, and it carries no well junction. With it the trimmed codes fell back to 28 at slow_cold and 122 at fast_hot (drift bench).
+- **The n-well resistor's reference temperature.** The PDK gives rnwell its coefficients about tref = 30 C, a parameter that ngspice 45 does not know and ignores with a warning, so it applies them about 27 C. The drift bench prints both beside each other for a plain n-well strip. It also narrows the strip by the corner's sw_activecd (dw), about 1% of a 2 um width at ss and ff; the bench's first check missed that and failed at fast_hot.
+- **res_iso_pw in ngspice.** Its subcircuit in the PDK sets l = -1 and w = 2.65 in a .param line of its own. An instance of w=2.65 l=100 reads -113 nA at 0.3 V and 27 C, against the +2 uA of the PDK's formula (drift bench, deep n-well at 1.8 V), while a copy of the subcircuit that takes l and w as its parameters follows the formula and its temperature term. It also holds a 3%/V term to its deep n-well, which would follow the supply. It was not used.
+- **False operating point at the pair's inner node.** With res_xhigh_po over res_high_po, the noise bench's operating point at 0.05 V and tt settled with MID near -1,200 V, the res_xhigh_po body negative and the follower off (5 pA). The behavioural body turns negative some hundreds of volts across it, as the one-strip resistor's inner nodes once did. The drain junctions of an idle pfet_01v8 and an idle nfet_01v8 now hold MID within a diode drop of the rails, and the same operating point converged at 0.0418 V.
