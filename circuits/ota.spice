@@ -50,6 +50,18 @@ xp_loadb TOPB MIRA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=16 ad=0.73 as=0.7
 xp_pcasa MIRA PCAS TOPA VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58    ; wide, weak inversion for output swing
 xp_pcasb OUT PCAS TOPB VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58    ; matched to xp_pcasa
 
+* FOLD CLAMPS AND SLEW BOOST
+* With a large error one input device carries more than its sink, and its folding node used to climb to TAIL
+* with the pair in triode, which took up to 20 us to undo. Each clamp takes that excess at about 0.6 V instead,
+* and four times the clamp current drives OUT in the direction that ends the error. The folding nodes sit near
+* 0.2 V in range, far under the clamps' threshold, so they draw pA there.
+xn_clampa FOLDA FOLDA VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58      ; standard Vt, off at 0.2 V at fast_hot
+xn_clampb FOLDB FOLDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58      ; matched to xn_clampa
+xn_boosta OUT FOLDA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58            ; four times xn_clampa, pulls OUT down
+xn_senseb BOOSTB FOLDB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58         ; four times xn_clampb
+xp_boostd BOOSTB BOOSTB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58        ; standard Vt, so OUT sees no lvt leakage
+xp_boostb OUT BOOSTB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58           ; 1:1, pushes OUT up
+
 * COMPENSATION
 * about 4 pF by area against the pair's 0.8 pF on the follower source, loop unity gain 90 to 180 kHz
 xc_comp OUT VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45
