@@ -14,7 +14,7 @@ xbias vdd 0 ibias nc pb pc gosmet_bias
 * the follower's full-scale drain current, drawn from the mirror input by the bench
 iref iin 0 {iref}
 rref vdd iin 100meg
-xmirror vdd 0 iin ngate gosmet_mirror
+xmirror vdd 0 iin ngate ibias pb 0 gosmet_mirror
 
 * SINK ENABLE
 * With rsinkoff at 1 ohm the sink gate is held low and the clamp carries the charging current alone.

@@ -10,7 +10,7 @@ vsrc1 src1 0 {vin}
 rin1 src1 in1 10k
 xbias1 vdd1 0 nb1 nc1 pb1 pc1 gosmet_bias
 xvtoi1 vdd1 0 in1 inn1 source1 drain1 nb1 nc1 pb1 gosmet_vtoi
-xmirror1 vdd1 0 drain1 ngate1 gosmet_mirror
+xmirror1 vdd1 0 drain1 ngate1 nb1 pb1 0 gosmet_mirror
 vinject inn1 source1 dc 0 ac 1
 
 * CURRENT INJECTION COPY
@@ -21,7 +21,7 @@ vsrc2 src2 0 {vin}
 rin2 src2 in2 10k
 xbias2 vdd2 0 nb2 nc2 pb2 pc2 gosmet_bias
 xvtoi2 vdd2 0 in2 inn2 source2 drain2 nb2 nc2 pb2 gosmet_vtoi
-xmirror2 vdd2 0 drain2 ngate2 gosmet_mirror
+xmirror2 vdd2 0 drain2 ngate2 nb2 pb2 0 gosmet_mirror
 vshort inn2 source2 dc 0
 iinject 0 source2 dc 0 ac 1
 

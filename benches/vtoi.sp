@@ -10,7 +10,7 @@ rin source in 10k
 xbias vdd 0 nb nc pb pc gosmet_bias
 xvtoi vdd 0 in top top drain nb nc pb gosmet_vtoi
 viin mirror drain 0
-xmirror vdd 0 mirror ngate gosmet_mirror
+xmirror vdd 0 mirror ngate nb pb 0 gosmet_mirror
 
 * CHARGING OUTPUT COPY
 xp_ch1 ch1 mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=20 ad=13.92 as=13.92 pd=96.58 ps=96.58

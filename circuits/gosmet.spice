@@ -4,7 +4,7 @@
 
 xbias VDD VSS IBIAS NC PB PC gosmet_bias
 xvtoi VDD VSS VIN FORCE FORCE IIN IBIAS NC PB gosmet_vtoi
-xmirror VDD VSS IIN NGATE gosmet_mirror
+xmirror VDD VSS IIN NGATE IBIAS PB VINIT gosmet_mirror
 xcore VDD VSS VH VL VINIT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 OUT IIN NGATE IBIAS NC PB PC
 + gosmet_core
 

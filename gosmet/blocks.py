@@ -50,7 +50,7 @@ rin source in 10k
 * V-TO-I WITH ITS MIRROR LOAD
 xvtoi vdd 0 in top top drain nb nc pb gosmet_vtoi
 viin mirror drain 0
-xmirror vdd 0 mirror ngate gosmet_mirror
+xmirror vdd 0 mirror ngate nb pb 0 gosmet_mirror
 
 .control
 foreach level {levels}

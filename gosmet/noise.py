@@ -290,7 +290,7 @@ vin source 0 {level}
 rin source in 10k
 xvtoi vdd 0 in top top drain nb nc pb gosmet_vtoi
 viin pgate drain 0
-xmirror vdd 0 pgate ngate gosmet_mirror
+xmirror vdd 0 pgate ngate nb pb 0 gosmet_mirror
 
 * RESISTOR NOISE TRANSFER
 * A unit AC current across the input resistor, whose body ngspice leaves noiseless.
