@@ -28,15 +28,19 @@ PLANS = {
         ("n", 10.0, ["xn_sinka_low", "xn_sinkb_low"]),
         ("n", 10.0, ["xn_sinkb", "xn_sinka"]),
         ("n", 8.0, ["xn_sref_low", "xn_sref", "xn_pcas", "xn_casa/2", "xn_casb/2", "xn_casb/2", "xn_casa/2"]),
+        ("n", 2.0, ["xn_clampa", "xn_boosta", "xn_senseb", "xn_clampb"]),
         ("p", 7.0, ["xp_inp/4", "xp_inn/4", "xp_tail1", "xp_sref", "xp_tail2", "xp_inn/4", "xp_inp/4"]),
         ("p", 7.0, ["xp_inn/4", "xp_inp/4", "xp_inp/4", "xp_inn/4"]),
         ("p", 4.0, ["xp_pcas", "xp_loada/2", "xp_loadb/2", "xp_loadb/2", "xp_loada/2",
                     "xp_pcasa/2", "xp_pcasb/2", "xp_pcasb/2", "xp_pcasa/2"]),
+        ("p", 2.0, ["xp_boostd", "xp_boostb"]),
     ]),
     "gosmet_mirror": ("mirror.spice", [
         ("n", 10.0, ["xn_refcas", "xn_ref"]),
         ("p", 12.0, ["xp_incas", "xp_in/4", "xp_copy/4", "xp_copy/4", "xp_in/4"]),
         ("p", 12.0, ["xp_copy/4", "xp_in/4", "xp_in/4", "xp_copy/4", "xp_copycas"]),
+        ("p", 8.0, ["xp_pdet", "xp_ppull", "xp_nth"]),
+        ("n", 8.0, ["xn_ithc", "xn_psw", "xn_ndet", "xn_npush", "xn_nsw"]),
     ]),
 }
 
