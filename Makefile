@@ -11,7 +11,7 @@ BLOCK_BENCHES := stability comparator trimcap
 # these read device operating points by name, which the extracted blocks renumber
 SCHEMATIC_BENCHES := bias vtoi
 
-.PHONY: main test unit layout picture plots signoff bench trim-constants split crossings mismatch records clean
+.PHONY: main test unit layout picture plots signoff bench trim-constants split crossings mismatch overload-low records clean
 
 # frequency against VIN at typical, on transistors
 main:
@@ -81,6 +81,10 @@ mismatch: layout
 	signoff sim $(CONFIG) comparator --corner tt --samples 30 -j $(JOBS) --out build/mm/blocks
 	signoff sim $(CONFIG) vtoi --schematic --corner tt --samples 30 -j $(JOBS) --out build/mm/vtoi
 	$(PYTHON) -m gosmet.records mismatch build/mm/function build/mm/linearity build/mm/blocks build/mm/vtoi > doc/mismatch.md
+
+# return to 0.05 V from 0 V and from 0.7 V, which the overload row holds at 0.6 V only
+overload-low: layout
+	signoff sim $(CONFIG) overload --at vin=0.05 --corner tt,slow_cold,fast_hot -j $(JOBS) --out build/overload_low
 
 clean:
 	rm -rf build tests/cases/*.raw

@@ -149,3 +149,80 @@ def linearity_pct(inputs, frequencies):
     deviation = frequencies - (fit.slope * inputs + fit.intercept)
     worst = np.argmax(np.abs(deviation))
     return abs(deviation[worst]) / frequencies[np.argmax(inputs)] * 100.0
+
+
+# RECOVERY
+
+def first_crossing(time, voltage, level):
+    """First time a waveform reaches level from below."""
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    above = np.flatnonzero(voltage >= level)
+    if above.size == 0:
+        raise MeasurementError(f"never reaches {level:.4g}")
+    index = above[0]
+    if index == 0:
+        return float(time[0])
+    fraction = (level - voltage[index - 1]) / (voltage[index] - voltage[index - 1])
+    return float(time[index - 1] + fraction * (time[index] - time[index - 1]))
+
+
+def last_step(time, voltage):
+    """Time of the last step of a source back to its final level, taken at the middle of the step."""
+    voltage = np.asarray(voltage, dtype=float)
+    final = voltage[-1]
+    extreme = voltage[np.argmax(np.abs(voltage - final))]
+    if abs(extreme - final) < 1e-3:
+        raise MeasurementError("the source never leaves its final level")
+    middle = 0.5 * (extreme + final)
+    steps = crossings(time, voltage, middle, rising=final > extreme)
+    if steps.size == 0:
+        raise MeasurementError("no step back to the final level")
+    return float(steps[-1])
+
+
+def least_hold(runs, limit=2.0):
+    """The passing hold of a search that tries holds in rising order and stops at the first pass.
+
+    runs maps each hold to its first-period ratio, or to None where that run had no clean first
+    period. Every hold below the returned one must have failed.
+    """
+    if not runs:
+        raise MeasurementError("no runs")
+    holds = sorted(runs)
+    passing = [hold for hold in holds if runs[hold] is not None and runs[hold] <= limit]
+    if not passing:
+        raise MeasurementError(f"no hold up to {holds[-1] * 1e6:.3g} us passes")
+    if passing[0] != holds[-1] or len(passing) != 1:
+        raise MeasurementError("the runs are not a search that stopped at its first passing hold")
+    return holds[-1], runs[holds[-1]]
+
+
+def settling_periods(rising, final_count=4, tolerance=0.01, final_spread=0.0025):
+    """Index of the first period from which every later one is within tolerance of the final period.
+
+    rising holds the rising edges after the return, and period k runs from edge k to edge k + 1,
+    counted from 1. The final period is the mean of the last final_count periods, each of which
+    must lie within final_spread of it.
+    """
+    periods = np.diff(np.asarray(rising, dtype=float))
+    if periods.size < final_count + 1:
+        raise MeasurementError(f"{periods.size} periods after the return, {final_count + 1} needed")
+    if np.any(periods <= 0):
+        raise MeasurementError("edges out of order")
+    final = periods[-final_count:].mean()
+    if np.any(np.abs(periods[-final_count:] / final - 1) > final_spread):
+        raise MeasurementError("the run ended before the frequency settled")
+    outside = np.flatnonzero(np.abs(periods / final - 1) > tolerance)
+    count = 1 if outside.size == 0 else int(outside[-1]) + 2
+    if count > periods.size - final_count + 1:
+        raise MeasurementError("the frequency settled only within the periods that set its final value")
+    return count, final
+
+
+def worst_count(counts):
+    """The largest of several settling counts."""
+    counts = list(counts)
+    if not counts:
+        raise MeasurementError("no settling counts")
+    return max(counts)

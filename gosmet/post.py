@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from . import capacitance
-from .measure import MeasurementError, first_period_ratio, linearity_pct, measure_wave, shift_pct
+from .measure import (MeasurementError, crossings, find_edges, first_crossing, first_period_ratio, last_step,
+                      least_hold, linearity_pct, measure_wave, settling_periods, shift_pct, worst_count)
 from .rawfile import RawFileError, read_plot
 
 RELEASE = 200e-9            # VINIT release in every macro bench
@@ -125,8 +126,61 @@ def core():
         emit(name, value)
 
 
+def powerup():
+    runs = {}
+    for path in sorted(folder().glob("hold*.raw")):
+        plot = read_plot(path)
+        time, vdd = plot["time"], plot["v(vdd)"]
+        supply = settled(vdd)
+        vin = settled(plot["v(vin_source)"])
+        settle = first_crossing(time, vdd, 1.62 - 1e-3)
+        release = crossings(time, plot["v(vinit)"], 0.5 * supply, rising=False)
+        if release.size != 1:
+            raise MeasurementError(f"{path.name}: {release.size} falls of VINIT, one expected")
+        release = release[0]
+
+        # OUT must stay low from the moment the supply is in range until the release
+        edges = find_edges(time, plot["v(out)"], supply)
+        early = edges.rising[(edges.rising > settle) & (edges.rising < release)]
+        if early.size:
+            raise MeasurementError(f"{path.name}: OUT rose at {early[0]:.4g} s, before the release")
+
+        hold = release - settle
+        try:
+            runs[hold] = first_period_ratio(time, plot["v(out)"], supply, release, nominal_period(vin))
+        except MeasurementError as error:
+            print(f"hold {hold * 1e6:.3g} us: {error}")
+            runs[hold] = None
+    hold, ratio = least_hold(runs)
+    for tried in sorted(runs):
+        result = "no clean first period" if runs[tried] is None else f"{runs[tried]:.4g}"
+        print(f"hold {tried * 1e6:.3g} us: first period ends {result} nominal periods after release")
+    emit("hold_us", hold * 1e6)
+    emit("first_period_ratio", ratio)
+
+
+def overload():
+    counts = []
+    for name, tag in (("from0.raw", "low"), ("from0.7.raw", "high")):
+        plot = read_plot(folder() / name)
+        time = plot["time"]
+        vdd = settled(plot["v(vdd)"])
+        back = last_step(time, plot["v(vin_source)"])
+        rising = find_edges(time, plot["v(out)"], vdd).rising
+        rising = rising[rising > back]
+        if rising.size == 0:
+            raise MeasurementError(f"{name}: no rising edge after the return")
+        count, final = settling_periods(rising)
+        counts.append(count)
+        emit(f"stall_{tag}_us", (rising[0] - back) * 1e6)
+        emit(f"settle_periods_{tag}", count)
+        emit(f"final_{tag}_khz", 1e-3 / final)
+    emit("settle_periods", worst_count(counts))
+
+
 BENCHES = {"function": function, "linearity": linearity, "supply": supply_shift, "power": power,
-           "startup": startup, "core": core}
+           "startup": startup, "core": core,
+           "powerup": powerup, "overload": overload}
 
 
 def main(argv=None):

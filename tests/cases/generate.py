@@ -106,6 +106,84 @@ def ramp_noise(path, body_noise=False):
     ])
 
 
+# POWER-UP AND OVERLOAD
+# VDD ramps to 1.8 V in 10 us, so it reaches 1.62 V at 9 us. At 0.6 V in the nominal period is 2 us.
+
+def powerup_run(path, hold, ratio):
+    """A run released hold after 1.62 V, whose first full period ends ratio nominal periods later."""
+    step = 2e-9
+    release = 9e-6 + hold
+    first_rise = release + 0.1e-6
+    period = ratio * 2e-6 - 0.1e-6
+    stop = release + 2.1 * 2e-6 + 2e-6
+    time, wave = square(period, 0.5, int(np.ceil((stop - first_rise) / period)) + 1, start=first_rise, step=step)
+    vdd = np.clip(time / 10e-6, 0.0, 1.0) * VDD
+    vinit = np.where(time < release, vdd, np.clip(1 - (time - release) / 1e-9, 0.0, 1.0) * vdd)
+    write_raw(path, {"time": time, "v(out)": wave, "v(vdd)": vdd, "v(vinit)": vinit,
+                     "v(vin_source)": np.full(time.size, 0.6)})
+
+
+def overload_run(path, away, periods):
+    """VIN leaves 0.6 V for away at 1 us and comes back at 21 us; OUT then runs the given periods."""
+    back = 21e-6
+    edges = back + 3e-6 + np.concatenate([[0.0], np.cumsum(periods)])
+    step = 2e-9
+    time = np.arange(0.0, edges[-1] + 0.5e-6, step)
+    wave = np.zeros_like(time)
+    for start, length in zip(edges[:-1], np.diff(edges)):
+        wave[(time >= start) & (time < start + 0.5 * length)] = VDD
+    vin = np.where((time >= 1e-6) & (time < back), away, 0.6)
+    write_raw(path, {"time": time, "v(out)": wave, "v(vdd)": np.full(time.size, VDD), "v(vin_source)": vin})
+
+
+def recovery(folder):
+    search = folder / "powerup_search"
+    search.mkdir(exist_ok=True)
+    powerup_run(search / "hold1u.raw", 1e-6, 2.6)
+    powerup_run(search / "hold2u.raw", 2e-6, 1.1)
+
+    # a search that went on after its first passing hold
+    overrun = folder / "powerup_overrun"
+    overrun.mkdir(exist_ok=True)
+    powerup_run(overrun / "hold1u.raw", 1e-6, 1.2)
+    powerup_run(overrun / "hold2u.raw", 2e-6, 1.1)
+
+    # no hold passes
+    failing = folder / "powerup_failing"
+    failing.mkdir(exist_ok=True)
+    powerup_run(failing / "hold1u.raw", 1e-6, 3.0)
+    powerup_run(failing / "hold2u.raw", 2e-6, 2.4)
+
+    truncated = folder / "powerup_truncated"
+    truncated.mkdir(exist_ok=True)
+    powerup_run(truncated / "hold1u.raw", 1e-6, 2.6)
+    good = (search / "hold2u.raw").read_bytes()
+    (truncated / "hold2u.raw").write_bytes(good[:len(good) // 2])
+
+    # from 0 V the fourth period is the first within 1%; from 0.7 V the third
+    slow = 2e-6 * np.array([1.5, 1.2, 1.05, 1.008] + [1.0] * 8)
+    quick = 2e-6 * np.array([0.9, 0.985] + [1.0] * 10)
+    for name, low, high in (("overload", slow, quick), ("overload_swapped", quick, slow)):
+        case = folder / name
+        case.mkdir(exist_ok=True)
+        overload_run(case / "from0.raw", 0.0, low)
+        overload_run(case / "from0.7.raw", 0.7, high)
+
+    # the run ends while the period still moves
+    unsettled = folder / "overload_unsettled"
+    unsettled.mkdir(exist_ok=True)
+    overload_run(unsettled / "from0.raw", 0.0, 2e-6 * np.array([1.5, 1.2, 1.1, 1.05, 1.03, 1.02, 1.01, 1.0]))
+    overload_run(unsettled / "from0.7.raw", 0.7, quick)
+
+    garbled = folder / "overload_garbled"
+    garbled.mkdir(exist_ok=True)
+    (garbled / "from0.raw").write_bytes((folder / "overload" / "from0.raw").read_bytes())
+    damaged = bytearray((folder / "overload" / "from0.7.raw").read_bytes())
+    head = damaged.index(b"No. Variables")
+    damaged[head:head + 13] = b"No. V\xffriables"[:13]
+    (garbled / "from0.7.raw").write_bytes(bytes(damaged))
+
+
 def generate(folder=HERE):
     folder = Path(folder)
 
@@ -139,6 +217,8 @@ def generate(folder=HERE):
     # ramp noise, with and without a noise source on the resistor's body
     ramp_noise(folder / "ramp_noise.raw")
     ramp_noise(folder / "ramp_noise_body.raw", body_noise=True)
+
+    recovery(folder)
 
     # damaged files
     good = (folder / "square_2us.raw").read_bytes()
