@@ -27,13 +27,14 @@ cwire out 0 20f
 .ic v(xdut.xcore.vcap)={vl}
 
 * Sixteen nominal periods after the return leave the last four for the final frequency at every corner.
+* Steps of at most 3 ns, because with 4 ns the settled periods scattered by 0.8% at fast_hot.
 .control
 save v(out) v(vdd) v(vin_source)
 let stop = back + 16*1.2u/input
 foreach away 0 0.7
   alterparam level = $away
   reset
-  tran 4n $&stop 0 4n
+  tran 3n $&stop 0 3n
   write from{$away}.raw v(out) v(vdd) v(vin_source)
   destroy all
 end

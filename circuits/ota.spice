@@ -57,8 +57,8 @@ xp_pcasb OUT PCAS TOPB VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 p
 * 0.2 V in range, far under the clamps' threshold, so they draw pA there.
 xn_clampa FOLDA FOLDA VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58      ; standard Vt, off at 0.2 V at fast_hot
 xn_clampb FOLDB FOLDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58      ; matched to xn_clampa
-xn_boosta OUT FOLDA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58            ; four times xn_clampa, pulls OUT down
-xn_senseb BOOSTB FOLDB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58         ; four times xn_clampb
+xn_boosta OUT FOLDA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58            ; eight times xn_clampa, pulls OUT down
+xn_senseb BOOSTB FOLDB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58         ; eight times xn_clampb
 xp_boostd BOOSTB BOOSTB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58        ; standard Vt, so OUT sees no lvt leakage
 xp_boostb OUT BOOSTB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58           ; 1:1, pushes OUT up
 
