@@ -52,11 +52,11 @@ xcounter out 0 0 vdd vdd counter_in sky130_fd_sc_hd__inv_2
 cwire out 0 20f
 
 * HOLD SEARCH
-* Every run starts from zero supply (uic), so no operating point is assumed. The holds are tried in
-* rising order and the search stops at the first one whose first full period ends within two nominal
-* periods of the release, since a longer hold only leaves the rails closer to their operating values.
-* Each run stops 5% past that limit. The post measures every run again from its raw file and fails
-* unless the runs form exactly that search.
+* Every run starts from its operating point at zero supply, so nothing is assumed of the point at
+* 1.62 V. The holds are tried in rising order and the search stops at the first one whose first full
+* period ends within two nominal periods of the release, because a longer hold only leaves the rails
+* closer to their operating values. Each run stops 5% past that limit. The post measures every run
+* again from its raw file and fails unless the runs form exactly that search.
 .control
 save v(out) v(vdd) v(vinit) v(vin_source)
 let nominal = 1.2u/input

@@ -53,12 +53,12 @@ xp_pcasb OUT PCAS TOPB VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 p
 * FOLD CLAMPS AND SLEW BOOST
 * With a large error one input device carries more than its sink, and its folding node used to climb to TAIL
 * with the pair in triode, which took up to 20 us to undo. Each clamp takes that excess at about 0.6 V instead,
-* and four times the clamp current drives OUT in the direction that ends the error. The folding nodes sit near
+* and eight times the clamp current drives OUT in the direction that ends the error. The folding nodes sit near
 * 0.2 V in range, far under the clamps' threshold, so they draw pA there.
-xn_clampa FOLDA FOLDA VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58      ; standard Vt, off at 0.2 V at fast_hot
-xn_clampb FOLDB FOLDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58      ; matched to xn_clampa
-xn_boosta OUT FOLDA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58            ; eight times xn_clampa, pulls OUT down
-xn_senseb BOOSTB FOLDB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58         ; eight times xn_clampb
+xn_clampa FOLDA FOLDA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.84 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; standard Vt, off at 0.2 V at fast_hot
+xn_clampb FOLDB FOLDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.84 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; matched to xn_clampa
+xn_boosta OUT FOLDA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58            ; eight times the W/L of xn_clampa, short to keep the folding nodes light, pulls OUT down
+xn_senseb BOOSTB FOLDB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58         ; eight times the W/L of xn_clampb
 xp_boostd BOOSTB BOOSTB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58        ; standard Vt, so OUT sees no lvt leakage
 xp_boostb OUT BOOSTB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58           ; 1:1, pushes OUT up
 
