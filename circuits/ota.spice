@@ -53,14 +53,20 @@ xp_pcasb OUT PCAS TOPB VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 p
 * FOLD CLAMPS AND SLEW BOOST
 * With a large error one input device carries more than its sink, and its folding node used to climb to TAIL
 * with the pair in triode, which took up to 20 us to undo. Each clamp takes that excess at about 0.6 V instead,
-* and eight times the clamp current drives OUT in the direction that ends the error. The folding nodes sit near
-* 0.2 V in range, far under the clamps' threshold, so they draw pA there.
-xn_clampa FOLDA FOLDA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.84 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; standard Vt, off at 0.2 V at fast_hot
-xn_clampb FOLDB FOLDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.84 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; matched to xn_clampa
-xn_boosta OUT FOLDA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58            ; eight times the W/L of xn_clampa, short to keep the folding nodes light, pulls OUT down
-xn_senseb BOOSTB FOLDB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58         ; eight times the W/L of xn_clampb
-xp_boostd BOOSTB BOOSTB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58        ; standard Vt, so OUT sees no lvt leakage
-xp_boostb OUT BOOSTB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58           ; 1:1, pushes OUT up
+* and sixteen times the clamp current drives OUT in the direction that ends the error. The folding nodes sit
+* near 0.2 V in range, far under the clamps' threshold, so the clamps and the boost draw pA there. Only the
+* clamps and two small sense devices load the folding nodes; the gain of sixteen is in mirrors away from them.
+xn_clampa FOLDA FOLDA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.84 ad=0.12 as=0.12 pd=1.42 ps=1.42     ; standard Vt, off at 0.2 V at fast_hot
+xn_clampb FOLDB FOLDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.84 ad=0.12 as=0.12 pd=1.42 ps=1.42     ; matched to xn_clampa
+xn_sensea BOOSTA FOLDA VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26    ; twice xn_clampa
+xn_senseb BOOSTB FOLDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26    ; matched to xn_sensea
+* standard-Vt PMOS, so OUT sees no lvt leakage
+xp_boostda BOOSTA BOOSTA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58        ; mirror input
+xp_boostma DOWN BOOSTA VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58        ; eight times xp_boostda
+xn_downd DOWN DOWN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58              ; turns the A side's boost around
+xn_down OUT DOWN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58               ; 1:1, pulls OUT down
+xp_boostdb BOOSTB BOOSTB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58        ; matched to xp_boostda
+xp_up OUT BOOSTB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58              ; eight times xp_boostdb, pushes OUT up
 
 * COMPENSATION
 * about 4 pF by area against the pair's 0.8 pF on the follower source, loop unity gain 90 to 180 kHz

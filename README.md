@@ -191,9 +191,9 @@ Two commands do all the work:
 | Cell | File | Contents |
 |---|---|---|
 | gosmet_bias | circuits/bias.spice, layout/blocks.py | IBIAS diode (NB), PMOS rail PB, cascode gates NC and PC; drawn |
-| gosmet_ota | circuits/ota.spice, layout/blocks.py | folded-cascode OTA, pfet_01v8_lvt pair W=140 L=4 with its well on VDD, about 4 pF compensation; drawn |
+| gosmet_ota | circuits/ota.spice, layout/blocks.py | folded-cascode OTA, pfet_01v8_lvt pair W=140 L=4 with its well on VDD, about 4 pF compensation, folding-node clamps whose current boosts the output slew on large errors; drawn |
 | gosmet_vtoi | circuits/vtoi.spice | OTA, nfet_01v8_lvt follower, one 600 kohm res_xhigh_po strip |
-| gosmet_mirror | circuits/mirror.spice, layout/blocks.py | self-cascoded mirror input, 1x copy, sink reference; drawn |
+| gosmet_mirror | circuits/mirror.spice, layout/blocks.py | self-cascoded mirror input, 1x copy, sink reference, start-up of the mirror gate and sink reference while VINIT is high; drawn |
 | gosmet_comparator | circuits/comparator.spice | NMOS and PMOS pairs, folded summing stage, sense, arm nodes, state latch, VINIT, steering and output inverters |
 | gosmet_trimcap | circuits/trimcap.spice | 59 base units, 6-bit fine and 2-bit coarse arrays of the same 25 fF unit, one bottom-plate switch a bit |
 | gosmet_core | circuits/core.spice, layout/core.py | charging output, steered sink, VINIT clamp, Rc, trim capacitor, comparator; drawn |
@@ -214,7 +214,9 @@ The constants n0 and the delay ratio come from the typical part alone (`make tri
 
 ## Measurement
 
-`gosmet/measure.py` finds the edges of OUT with hysteresis at 0.3 and 0.7 VDD, timed at VDD/2. It fails on a high or low time outside 0.5 to 1.5 times its median, on too few periods, and on a first period after release that lacks one high and one low time of an eighth of the nominal period. `gosmet/rawfile.py` reads ngspice raw files and fails on a truncated or garbled one. The tests in `tests/` generate their input waves into `tests/cases/`.
+`gosmet/measure.py` finds the edges of OUT with hysteresis at 0.3 and 0.7 VDD, timed at VDD/2. It fails on a high or low time outside 0.5 to 1.5 times its median, on too few periods, and on a first period after release that lacks one high and one low time of an eighth of the nominal period. `gosmet/rawfile.py` reads ngspice raw files and fails on a truncated or garbled one.
+
+The power-up bench ramps VDD and IBIAS from zero in 10 us with VINIT high, releases VINIT a hold after VDD reaches 1.62 V, and tries holds of 1, 2, 4, 7 and 10 us in that order until the first full period ends within two nominal periods of release. Its post measures the hold from the waveforms of VDD and VINIT and fails unless the runs form exactly that search. The overload bench holds VIN at 0 V or 0.7 V for 20 us and returns it to the row's input. Its post numbers the periods from the first rising edge after the return, takes the final period as the mean of the last four (each within 0.25% of it), and prints the index of the first period from which every later one is within 1% of the final period. The tests in `tests/` generate their input waves into `tests/cases/`.
 
 ## Open items
 
