@@ -72,7 +72,9 @@ foreach hold 1u 2u 4u 7u 10u
     write hold{$hold}.raw v(out) v(vdd) v(vinit) v(vin_source)
     let tend = 0
     let half = supply/2
-    meas tran tend when v(out)=$&half rise=2 td=$&release
+    * counted from just before the release, or a rise within the first step after it is missed
+    let before = release - 20n
+    meas tran tend when v(out)=$&half rise=2 td=$&before
     if tend > 0
       if tend - release < 2*nominal
         set passed = 1

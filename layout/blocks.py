@@ -27,8 +27,9 @@ PLANS = {
     "gosmet_ota": ("ota.spice", [
         ("n", 10.0, ["xn_sinka_low", "xn_sinkb_low"]),
         ("n", 10.0, ["xn_sinkb", "xn_sinka"]),
-        ("n", 8.0, ["xn_sref_low", "xn_sref", "xn_pcas", "xn_casa/2", "xn_casb/2", "xn_casb/2", "xn_casa/2"]),
-        ("n", 2.0, ["xn_down", "xn_downd", "xn_clampa", "xn_sensea", "xn_senseb", "xn_clampb"]),
+        ("n", 8.0, ["xn_sref_low", "xn_sref", "xn_pcas", "xn_clampa", "xn_sensea", "xn_casa/2", "xn_casb/2",
+                    "xn_casb/2", "xn_casa/2", "xn_senseb", "xn_clampb"]),
+        ("n", 2.0, ["xn_down", "xn_downd"]),
         ("p", 7.0, ["xp_inp/4", "xp_inn/4", "xp_tail1", "xp_sref", "xp_tail2", "xp_inn/4", "xp_inp/4"]),
         ("p", 7.0, ["xp_inn/4", "xp_inp/4", "xp_inp/4", "xp_inn/4"]),
         ("p", 4.0, ["xp_pcas", "xp_loada/2", "xp_loadb/2", "xp_loadb/2", "xp_loada/2",
