@@ -110,7 +110,7 @@ These were faults of the testbenches, not of the circuit, and each voided a run 
 ## Recovery
 
 - **Folding nodes at the tail after a large error.** Each folding sink carries 0.7 of the OTA tail, so with a large error the input device on one side pushed its excess into its folding node, which climbed to TAIL (0.9 to 1.3 V) with the pair in triode. At power-up both nodes climbed while the sink rail was still low. Each node then came back on the difference between its sink and its input device, tens of nA on the pair's channel capacitance: with VDD ramped in 10 us and VINIT released 2 us later at 0.3 V in, the OTA output sat near 0.27 V until 30 us and FORCE reached 0.3 V at 45 us (tt, power-up deck on the extracted blocks). After 20 us at 0 V in, the return to 0.6 V slewed the output at about 0.05 V/us, because the side in triode passed part of the tail to the other. Each folding node now has a diode clamp that takes the excess at about 0.6 V, and a copy of the clamp current drives the output toward the end of the error. In range the folding nodes sit near 0.2 V and the clamps draw pA.
-- **Boost at four and eight times the clamp current.** A boost of four times the clamp current left the return from 0.7 to 0.6 V at fast_hot with its fourth period 1.04% short, so the overload row read five periods. Eight times, with the boost devices on the folding nodes, brought it to 0.94% but cost 0.7 degrees of phase margin at fast_hot. With a short boost device (L=0.5) the margin came back and the fourth period was 1.07% short again. The gain of sixteen now sits in mirrors away from the folding nodes, which carry only the clamps and two sense devices of 0.7 um2: the fourth period is 0.76% short (overload bench on the extracted blocks).
+- **Boost gain and the folding nodes' load.** A boost of four times the clamp current left the return from 0.7 to 0.6 V at fast_hot with its fourth period 1.04% short, so the overload row read five periods. Eight times, with the boost devices' gates on the folding nodes, brought it to 0.94% short but took 0.7 degrees of phase margin at fast_hot (stability bench on the extracted OTA, 67.7 against 68.4). Short boost devices gave the margin back and lost the gain (1.07% short). The gain of sixteen now sits in mirrors away from the folding nodes, which carry only the clamps and two sense devices of 0.7 um2, and those four devices are drawn in the cascode row beside the folding nodes' own devices. A row of their own had cost 0.7 degrees through the folding nodes' extra tracks alone. The fourth period is now 0.78% short and the margin 68.3 degrees.
 - **Mirror gate carried up by the supply ramp.** The mirror gate holds its capacitance to VDD, so it followed the ramp with almost no gate drive and the mirror was off when VDD settled. By estimate, the follower's own current then needed about 5 us at 0.6 V in and about 60 us at 0.05 V to turn it on, and the sink reference, charged from the unit copy alone, about 40 us at 0.05 V. While VINIT is high a detector on each rail now pulls it toward a level near 10 nA a unit of W/L, under a third of the least operating current, and the rail's own current brings it the rest of the way from below.
 - **Sink reference start-up against the copy's current.** The first NGATE start-up compared NGATE with a 2.5% copy of the mirror current, a few nA at 0.05 V in. Its detector node took about 2 us to turn, so NGATE overshot its operating value by 70 mV during VINIT (tt). A replica stack fed from the same copy was too slow the other way and left NGATE at 0.25 V of 0.49 V at release. A fixed 10 nA from PB turns the detector fast enough.
 - **Convergence lost at ss.** The PGATE detector's reference was first two W=0.42 L=20 devices in series from NB. At slow_cold every operating point of the macro, even at VDD = 0, ended in NaN, and with a single device of that size a transient later stopped on its time step at node ibias. One W=0.5 L=20 device (about 25 nA) with a detector of W/L 2 converges at every corner.
