@@ -160,6 +160,7 @@ def powerup():
 
 
 def overload():
+    # Counted in final periods from the return, so a stall before the first edge counts as well.
     counts = []
     for name, tag in (("from0.raw", "low"), ("from0.7.raw", "high")):
         plot = read_plot(folder() / name)
@@ -170,9 +171,11 @@ def overload():
         rising = rising[rising > back]
         if rising.size == 0:
             raise MeasurementError(f"{name}: no rising edge after the return")
-        count, final = settling_periods(rising)
+        index, final = settling_periods(rising)
+        count = (rising[index - 1] - back) / final
         counts.append(count)
         emit(f"stall_{tag}_us", (rising[0] - back) * 1e6)
+        emit(f"settle_index_{tag}", index)
         emit(f"settle_periods_{tag}", count)
         emit(f"final_{tag}_khz", 1e-3 / final)
     emit("settle_periods", worst_count(counts))

@@ -61,10 +61,13 @@ def test_first_crossing():
 def test_overload_counts_in_both_orders(cases, monkeypatch, capsys, folder):
     assert run_post(monkeypatch, cases / folder, "overload") == 0
     result = figures(capsys)
-    assert result["settle_periods"] == 4
+    # from the return: a 3 us stall, then 1.5, 1.2 and 1.05 periods of 2 us before the first settled one
+    assert result["settle_periods"] == pytest.approx(5.25, abs=1e-3)
     slow, quick = ("low", "high") if folder == "overload" else ("high", "low")
-    assert result[f"settle_periods_{slow}"] == 4
-    assert result[f"settle_periods_{quick}"] == 3
+    assert result[f"settle_periods_{slow}"] == pytest.approx(5.25, abs=1e-3)
+    assert result[f"settle_periods_{quick}"] == pytest.approx(1.5 + 0.9 + 0.985, abs=1e-3)
+    assert result[f"settle_index_{slow}"] == 4
+    assert result[f"settle_index_{quick}"] == 3
     assert result[f"stall_{slow}_us"] == pytest.approx(3.0, abs=0.01)
     assert result[f"final_{slow}_khz"] == pytest.approx(500.0, rel=1e-3)
 
