@@ -24,15 +24,16 @@ xp_copycas NGATE IN PCOPY VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=
 * runs at about its saturation voltage under a narrow cascode instead.
 xn_ref NMID NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58    ; W/L of 1 over 400 um2
 xn_refcas NGATE NGATE NMID VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58    ; 16 times the W/L
-* START-UP WHILE VINIT IS HIGH
-* The mirror gate carries its capacitance to VDD and rides up with the supply ramp, so the mirror is off when
-* VDD settles, and the sink reference charges from the copy alone (about 60 us at 0.05 V in). Each rail is
-* pulled toward a level that its detector sets at about 10 nA a unit of W/L, under a third of the least operating
-* current, and its own current brings it the rest of the way from below. At release both pulls are cut by VINIT.
+* START-UP AND KEEPER
+* The mirror gate carries its capacitance to VDD and rides up with the supply ramp, and with no input current
+* (VIN at 0 V) it floats to VDD and takes the sink reference down with the copy. Coming back from there took
+* about 8 us at 0.6 V in. The mirror gate is pulled toward a level that its detector sets at about 40 nA of
+* mirror current, under half the least operating current, and is held there whenever the input carries less.
+* In range the detector output sits at VDD and the pull is off. The sink reference follows through the copy,
+* and its own pull acts only while VINIT is high, so both rails start from below their operating values.
 xn_ithc PDET NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58             ; about 25 nA from NB; a stack of two W=0.42 L=20 lost convergence at ss
-xp_pdet PDET IN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58          ; W/L of 2, trips with the mirror near 30 nA
-xp_ppull PSW PDET IN VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42          ; follower that pulls IN down while PDET is low
-xn_psw PSW VINIT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42            ; VINIT switch
+xp_pdet PDET IN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58          ; W/L of 2, trips with the mirror near 40 nA
+xp_ppull VSS PDET IN VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42          ; follower that pulls IN down while PDET is low
 xp_nth NDET PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42           ; about 10 nA from PB
 xn_ndet NDET NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58             ; W/L of 1, trips with the reference near 10 nA
 xn_npush NSW NDET NGATE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42           ; follower that pushes NGATE up while NDET is high

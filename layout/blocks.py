@@ -41,7 +41,7 @@ PLANS = {
         ("p", 12.0, ["xp_incas", "xp_in/4", "xp_copy/4", "xp_copy/4", "xp_in/4"]),
         ("p", 12.0, ["xp_copy/4", "xp_in/4", "xp_in/4", "xp_copy/4", "xp_copycas"]),
         ("p", 8.0, ["xp_pdet", "xp_ppull", "xp_nth"]),
-        ("n", 8.0, ["xn_ithc", "xn_psw", "xn_ndet", "xn_npush", "xn_nsw"]),
+        ("n", 8.0, ["xn_ithc", "xn_ndet", "xn_npush", "xn_nsw"]),
     ]),
 }
 

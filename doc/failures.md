@@ -122,3 +122,7 @@ These were faults of the testbenches, not of the circuit, and each voided a run 
 - **Sink reference start-up against the copy's current.** The first NGATE start-up compared NGATE with a 2.5% copy of the mirror current, a few nA at 0.05 V in. Its detector node took about 2 us to turn, so NGATE overshot its operating value by 70 mV during VINIT (tt). A replica stack fed from the same copy was too slow the other way and left NGATE at 0.25 V of 0.49 V at release. A fixed 10 nA from PB turns the detector fast enough.
 - **Convergence lost at ss.** The PGATE detector's reference was first two W=0.42 L=20 devices in series from NB. At slow_cold every operating point of the macro, even at VDD = 0, ended in NaN, and with a single device of that size a transient later stopped on its time step at node ibias. One W=0.5 L=20 device (about 25 nA) with a detector of W/L 2 converges at every corner.
 - **Overload deck's time step.** With steps of up to 4 ns the settled periods at fast_hot scattered by 0.8%, so the 1% count could not be read, and a larger step with a tighter truncation limit was worse. At 3 ns they scatter by under 0.05%.
+- **Recovery from 0 V counted in time.** Counted from the first edge after the return, the overload row read 2 to 3 periods, but from 0 V the output stalls about 8 us first. Counted in final periods from the return, it reads 5.03 at tt, 4.24 at slow_cold and 7.45 at fast_hot (overload bench, code 64), so the row is unmet. The waveforms at tt show where the time goes: the loop brings FORCE to 0.6 V about 4 us after the return, the mirror gate (about 30 pF) and the sink reference (about 17 pF) then move on the input current alone, and the sink lags the charging mirror, so VCAP runs up to 1.18 V during the discharge phase before the first edge. Three attempts:
+  - Fold clamps with a slew boost of four, eight and then sixteen times the clamp current, and start-ups on both mirror rails while VINIT is high. The return from 0.7 V settles in 1.3 to 2.7 periods, and the return from 0 V in 4.2 to 7.4.
+  - The mirror gate's pull left on outside VINIT as a keeper, so that it holds the mirror at about 40 nA whatever the input does (a bit under half the least operating current). It made no difference to a 20 us overload, because in that time the mirror gate drifts only from 1.20 to 1.42 V at tt, but it bounds the state for longer overloads and was kept.
+  - A boost of thirty-two times the clamp current: 5.08, 4.11 and 7.18, so the loop's own bandwidth (unity gain at 100 to 170 kHz) and the mirror gates set the time, not the slew. It was not kept.
