@@ -1,5 +1,6 @@
 """Block runs behind the model: the V-to-I sweep and the core's ramps, through signoff's header and netlist."""
 
+import os
 import re
 import subprocess
 from dataclasses import dataclass, field
@@ -11,7 +12,7 @@ from .capacitance import clamp_current
 from .measure import MeasurementError, crossings
 from .post import CORE_RELEASE
 from .rawfile import read_plot
-from .spice import ROOT, SimulationError, parents, subcircuits
+from .spice import ROOT, SimulationError, parents, reference_runs, subcircuits
 from .trim import word_to_code
 
 VTOI_LEVELS = (0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6)
@@ -21,6 +22,9 @@ REFERENCE_SHUNT = 100e6     # rref of the core deck, from VDD into the mirror in
 INSET = 0.1                 # ramps are fitted this far inside the window
 BIT_WORDS = (0, 1, 2, 4, 8, 16, 32, 64, 128)
 NOMINAL_WORD = 128          # code 64
+
+# whole VCAP capacitance at code 0 and per step of the code, extracted core, by the MIM corner (core bench)
+CAPACITANCE = {"high": (2.61e-12, 28.8e-15), "typ": (2.32e-12, 24.4e-15), "low": (2.07e-12, 20.4e-15)}
 
 
 class BlockError(Exception):
@@ -101,8 +105,10 @@ def core_circuit(netlist):
 
 
 def run_length(code, current):
-    """Release, a rise, a fall and well into the next rise, at 10% above the capacitance at slow_cold."""
-    capacitance = 1.1 * (2.61e-12 + code * 28.8e-15)
+    """Release, a rise, a fall and well into the next rise, at 10% above the capacitance of the corner's MIM."""
+    corner = "high" if reference_runs() else os.environ.get("SIGNOFF_CAP", "high")
+    base, step = CAPACITANCE.get(corner, CAPACITANCE["high"])
+    capacitance = 1.1 * (base + code * step)
     rise = capacitance * 0.5 / (2 * current)
     return CORE_RELEASE + 2.6 * rise + 0.3e-6
 

@@ -12,10 +12,9 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .measure import MeasurementError, crossings, measure_wave
-from .post import RELEASE, nominal_period
-from .rawfile import RawFileError, read_plot
-from .spice import SimulationError, environment, reading_deck, run_deck
+from .measure import MeasurementError, crossings
+from .rawfile import RawFileError
+from .spice import SimulationError, environment, read_wave
 from .trim import NOMINAL_CODE, SECOND_CODE, TRIM_VIN, FULL_SCALE_VIN
 
 VCAP = "v(xdut.xcore.vcap)"
@@ -34,12 +33,9 @@ class Phases:
 
 
 def phases(code, vin, vdd, vh, vl):
-    folder, header, netlist = environment()
     name = f"characterize_n{code}_v{vin * 1000:.0f}_s{vdd * 100:.0f}"
-    plot = read_plot(run_deck(folder, name, reading_deck(header, netlist, code, vin, vdd, PERIODS, (VCAP,))))
+    plot, wave = read_wave(name, code, vin, vdd, PERIODS, (VCAP,))
     time, vcap = plot["time"], plot[VCAP]
-    start = RELEASE + 0.5 * nominal_period(vin)
-    wave = measure_wave(time, plot["v(out)"], vdd, start=start, periods=PERIODS)
     end = wave.start + wave.periods.sum()
 
     low, high = vl + INSET, vh - INSET

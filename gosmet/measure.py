@@ -10,6 +10,10 @@ class MeasurementError(Exception):
     pass
 
 
+class ShortRun(MeasurementError):
+    """The wave ends before the periods that the measurement counts."""
+
+
 LOW_FRACTION = 0.3
 HIGH_FRACTION = 0.7
 SPREAD = (0.5, 1.5)     # high and low times against their median
@@ -86,7 +90,7 @@ def measure_wave(time, voltage, vdd, start=0.0, periods=None, min_periods=3, inv
     rising = edges.rising[edges.rising >= start]
     needed = periods if periods is not None else min_periods
     if rising.size < needed + 1:
-        raise MeasurementError(f"{max(rising.size - 1, 0)} whole periods after {start:.4g} s, {needed} needed")
+        raise ShortRun(f"{max(rising.size - 1, 0)} whole periods after {start:.4g} s, {needed} needed")
     if periods is not None:
         rising = rising[:periods + 1]
 

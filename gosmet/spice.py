@@ -5,13 +5,28 @@ import re
 import subprocess
 from pathlib import Path
 
-from .measure import measure_wave
+from .measure import ShortRun, measure_wave
 from .post import RELEASE, nominal_period
 from .rawfile import read_plot
-from .trim import code_to_word
+from .trim import code_to_word, load_constants
 
 ROOT = Path(__file__).resolve().parents[1]
 PARENTS = ("circuits/vtoi.spice", "circuits/core.spice", "circuits/gosmet.spice")
+
+# RUN LENGTH AND STEP
+# A part's first reading allows for the slowest period that its corner can give at code 64. Each later
+# reading is cut to the part's own period at the same temperature, scaled by the code's capacitance and
+# by the input. A reading that still ends short runs again at the slow allowance.
+# The step is that of the earlier full-length readings (1/734 of the nominal period, 3.7 ns at 0.3 V),
+# because at fast_hot a longer one moves the period by up to 0.7%.
+POINTS_PER_PERIOD = 734
+STEP_CEILING = 3.7e-9
+SLOW_ALLOWANCE = 1.45       # period over the nominal one with the passives high, 1.31 at slow_cold
+ALLOWANCE = 1.15            # the same at the other corners, 1.07 at 0 C
+MARGIN = 1.05               # over a period predicted from the part's own readings
+
+# periods that this process has read, all of one part: (code, vin, temperature, period)
+history = []
 
 
 class SimulationError(Exception):
@@ -48,13 +63,41 @@ def included_parents(netlist, replacements=None):
     return files
 
 
-def reading_deck(header, netlist, code, vin, vdd, periods, extra_saves=(), temperature=None, replacements=None):
+def reference_runs():
+    """True where the comparison of run settings asks for the long runs that these replaced."""
+    return float(os.environ.get("SIGNOFF_REFERENCE_RUNS", "0")) > 0
+
+
+def first_allowance():
+    slow = "high" in (os.environ.get("SIGNOFF_RES", ""), os.environ.get("SIGNOFF_CAP", ""))
+    return SLOW_ALLOWANCE if slow else ALLOWANCE
+
+
+def expected_period(code, vin, temperature):
+    """The period that a reading should find, and the allowance to run beyond it."""
+    capacitance = load_constants().capacitance
+    for seen_code, seen_vin, seen_temperature, period in reversed(history):
+        if seen_temperature == temperature:
+            return period * capacitance(code) / capacitance(seen_code) * seen_vin / vin, MARGIN
+    return nominal_period(vin), first_allowance()
+
+
+def run_length(code, vin, periods, temperature=None, slow=False):
+    """Stop time and step of a reading: release, the settling period and the counted ones."""
+    period = nominal_period(vin)
+    if reference_runs():
+        stop = RELEASE + (periods + 2.5) * 1.3 * period
+        return stop, min(stop / 12000, 4e-9)
+    expected, allowance = (period, SLOW_ALLOWANCE) if slow else expected_period(code, vin, temperature)
+    stop = RELEASE + (periods + 1) * allowance * expected
+    return stop, min(period / POINTS_PER_PERIOD, STEP_CEILING)
+
+
+def reading_deck(header, netlist, code, vin, vdd, stop, step, extra_saves=(), temperature=None, replacements=None):
     """A transient of the whole macro at one code, input and supply.
 
     With a temperature, the deck sets its own in place of the header's.
     """
-    period = nominal_period(vin)
-    stop = RELEASE + (periods + 2.5) * 1.3 * period
     saves = " ".join(("v(out)", "v(vin_source)", "v(vdd)", *extra_saves))
     includes = "\n".join(f".include {parent}" for parent in included_parents(netlist, replacements))
     # reset reloads the circuit with the header's .temp, so the option must follow it
@@ -70,7 +113,7 @@ def reading_deck(header, netlist, code, vin, vdd, periods, extra_saves=(), tempe
 alterparam vdd = {vdd}
 reset
 {temperature_option}save {saves}
-tran {min(stop / 12000, 4e-9):.4g} {stop:.4g}
+tran {step:.4g} {stop:.4g}
 write reading.raw {saves}
 .endc
 .end
@@ -107,12 +150,30 @@ def run_deck(folder, name, text, temperature=None, raw_name="reading.raw"):
     return target
 
 
+def read_wave(name, code, vin, vdd, periods, extra_saves=(), temperature=None, replacements=None):
+    """The plot of one reading and its wave over the counted periods after the first one."""
+    folder, header, netlist = environment()
+    start = RELEASE + 0.5 * nominal_period(vin)
+
+    def run(tag, stop, step):
+        deck = reading_deck(header, netlist, code, vin, vdd, stop, step, extra_saves, temperature, replacements)
+        plot = read_plot(run_deck(folder, name + tag, deck, temperature))
+        return plot, measure_wave(plot["time"], plot["v(out)"], vdd, start=start, periods=periods)
+
+    stop, step = run_length(code, vin, periods, temperature)
+    slow_stop, _ = run_length(code, vin, periods, temperature, slow=True)
+    try:
+        plot, wave = run("", stop, step)
+    except ShortRun:
+        if stop >= slow_stop:
+            raise
+        plot, wave = run("_slow", slow_stop, step)
+    history.append((code, vin, temperature, wave.period))
+    return plot, wave
+
+
 def reading(code, vin, vdd, periods=10, tag="", temperature=None, replacements=None):
     """Mean frequency of ten periods after the first one, as the tester reads it."""
-    folder, header, netlist = environment()
     name = f"reading{tag}_n{code}_v{vin * 1000:.0f}_s{vdd * 100:.0f}"
-    deck = reading_deck(header, netlist, code, vin, vdd, periods, temperature=temperature, replacements=replacements)
-    raw = run_deck(folder, name, deck, temperature)
-    plot = read_plot(raw)
-    start = RELEASE + 0.5 * nominal_period(vin)
-    return measure_wave(plot["time"], plot["v(out)"], vdd, start=start, periods=periods).frequency
+    _, wave = read_wave(name, code, vin, vdd, periods, temperature=temperature, replacements=replacements)
+    return wave.frequency
