@@ -1,5 +1,15 @@
 * gosmet linearity: ten inputs from 0.05 to 0.6 V with the nominal trim code
 .param vin=0.05 word=128 release=200n
+
+* RUN LENGTHS AND STEPS
+* Each run holds the settling period and three measured ones at slow_cold, in nominal periods. The
+* step follows the period, so the step's share of every period is the same and what it moves is a gain
+* error, which the best-fit line takes out.
+.param run_periods=6 run_points=4500 step_ceiling=8n
+.csparam run_periods={run_periods}
+.csparam run_points={run_points}
+.csparam step_ceiling={step_ceiling}
+
 .include $ROOT/circuits/vtoi.spice
 .include $ROOT/circuits/core.spice
 .include $ROOT/circuits/gosmet.spice
@@ -10,10 +20,8 @@ save v(out) v(vin_source) v(vdd)
 foreach input 0.05 0.1111 0.1722 0.2333 0.2944 0.3556 0.4167 0.4778 0.5389 0.6
   alterparam vin = $input
   reset
-  * one settling period and at least three measured at slow corners, 2 us at 0.6 V
-  let stop = 0.2u + 6.2 * 1.2u / $input
-  * at most 4 ns a step, or a trip of the latch can be stepped over at 0.05 V
-  let step = min(stop / 11000, 4n)
+  let stop = 0.2u + run_periods * 1.2u / $input
+  let step = min(stop / run_points, step_ceiling)
   tran $&step $&stop
   write vin{$input}.raw v(out) v(vin_source) v(vdd)
   destroy all
