@@ -11,7 +11,7 @@ BLOCK_BENCHES := stability comparator trimcap
 # these read device operating points by name, which the extracted blocks renumber
 SCHEMATIC_BENCHES := bias vtoi
 
-.PHONY: main test unit layout picture plots signoff bench trim-constants split crossings mismatch records clean
+.PHONY: main test unit layout picture plots signoff bench trim-constants split crossings mismatch records compare-runs clean
 
 # frequency against VIN at typical, on transistors
 main:
@@ -81,6 +81,11 @@ mismatch: layout
 	signoff sim $(CONFIG) comparator --corner tt --samples 30 -j $(JOBS) --out build/mm/blocks
 	signoff sim $(CONFIG) vtoi --schematic --corner tt --samples 30 -j $(JOBS) --out build/mm/vtoi
 	$(PYTHON) -m gosmet.records mismatch build/mm/function build/mm/linearity build/mm/blocks build/mm/vtoi > doc/mismatch.md
+
+# CI's run settings against the long runs that they replaced, every row's bench at its own corners and
+# samples, with the CPU time of each; gosmet/comparison.py prints the table into build/comparison/table.md
+compare-runs: layout
+	$(PYTHON) -m gosmet.comparison --jobs $(JOBS) --out build/comparison
 
 clean:
 	rm -rf build tests/cases/*.raw
