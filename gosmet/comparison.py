@@ -38,6 +38,7 @@ DECK_REFERENCE = {
     "startup": {"run_periods": 3.5, "run_points": 8000, "step_ceiling": 4e-9},
 }
 COMMAND_REFERENCE = {"reference_runs": 1}
+COMMAND_BENCHES = ("trim", "model", "model_trim", "drift")
 OVERRIDES = set(COMMAND_REFERENCE).union(*DECK_REFERENCE.values())
 
 READING = re.compile(r"^reading.*_n(\d+)_v(\d+)_s(\d+)(_slow)?\.raw$")
@@ -51,7 +52,7 @@ class ComparisonError(Exception):
 # RUNS
 
 def reference_arguments(bench):
-    values = DECK_REFERENCE.get(bench, COMMAND_REFERENCE)
+    values = COMMAND_REFERENCE if bench in COMMAND_BENCHES else DECK_REFERENCE.get(bench, {})
     arguments = []
     for name, value in values.items():
         arguments += ["--at", f"{name}={value:g}"]
@@ -71,11 +72,18 @@ def timing_wrapper(folder):
 
 
 def run_bench(config, bench, setting, out, jobs, wrapper):
-    """One signoff sim of one bench at its rows' corners and samples; returns its command and CPU seconds."""
+    """One signoff sim of one bench at its rows' corners and samples; returns its command and CPU seconds.
+
+    A bench that an earlier call of the comparison finished is not run again, and its CPU seconds are
+    those recorded then, or None where none were.
+    """
     folder = out / setting / f"{config}_{bench}"
     command = ["signoff", "sim", CONFIGS[config], bench, "-j", str(jobs), "--out", str(folder)]
     if setting == "reference":
         command += reference_arguments(bench)
+    finished = out / setting / f"{config}_{bench}.cpu"
+    if (folder / "spec" / "values.csv").exists():
+        return " ".join(command), float(finished.read_text()) if finished.exists() else None
     environment = dict(os.environ, PATH=f"{wrapper}{os.pathsep}{os.environ['PATH']}")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(out / setting / f"{config}_{bench}.log", "w") as log:
@@ -85,6 +93,7 @@ def run_bench(config, bench, setting, out, jobs, wrapper):
     # a missed row exits 1 and still leaves its figures, so only a run without a table is lost
     if not (folder / "spec" / "values.csv").exists():
         raise ComparisonError(f"{' '.join(command)} exited {done.returncode} and wrote no values.csv")
+    finished.write_text(f"{seconds:.1f}\n")
     return " ".join(command), seconds
 
 
@@ -315,7 +324,7 @@ def report(reference, candidate, commands, out):
             lines.append(f"| {key[0]} | {key[1]} | {before.get(key, 0):.0f} | {after.get(key, 0):.0f} |")
     if commands:
         lines += ["", "| Command | CPU s |", "|---|---|"]
-        lines += [f"| `{command}` | {seconds:.0f} |" for command, seconds in commands]
+        lines += [f"| `{command}` | {'not timed' if seconds is None else f'{seconds:.0f}'} |" for command, seconds in commands]
     text = "\n".join(lines) + "\n"
     (out / "table.md").write_text(text)
     return text
