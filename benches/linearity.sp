@@ -2,9 +2,9 @@
 .param vin=0.05 word=128 release=200n
 
 * RUN LENGTHS AND STEPS
-* Each run holds the settling period and three measured ones at slow_cold, in nominal periods. The
-* step follows the period, so the step's share of every period is the same and what it moves is a gain
-* error, which the best-fit line takes out.
+* Each run holds the settling period and three measured ones at slow_cold, in nominal periods. The step
+* follows the period up to 8 ns. At fast_hot the middle inputs then read up to 0.9% fast, nearly as a
+* gain error, and the row's figure moved 0.04% FS.
 .param run_periods=6 run_points=4500 step_ceiling=8n
 .csparam run_periods={run_periods}
 .csparam run_points={run_points}
