@@ -73,7 +73,7 @@ Every trim figure is within the 0.6% aim, at every corner, supply and sample, wi
 
 The model's period matches each of those core runs within 0.31% (fit_residual_max_pct). The model bench then reads the whole macro at 0.3 V on transistors. model_trim runs the production trim on each sample's model, each reading a count over a 2 ms gate that starts at a seeded random phase. Each block run draws its own mismatch, so a sample's parameters are one draw of each block, not the devices of one macro run.
 
-The planted circuit fault for the model (tests/faults/resistor_digits_swapped.patch) writes the input resistor 109.2 um long in place of 190.2 um. R falls to about 345 kohm, no code brings a part back to 500 kHz, and trim_population missed by 19 to 22% on the two samples of a run outside CI, on the OTA before its tail was made of units. The other two faults are the OTA's compensation at a tenth of its area (stability) and a trim unit on the wrong plate (LVS of the drawn core).
+The planted circuit fault for the model (tests/faults/resistor_digits_swapped.patch) writes the input resistor 109.2 um long in place of 190.2 um. R falls to about 347 kohm in the model's own V-to-I sweep, its frequency at code 64 rises by 74 to 76%, and no code brings a part back to 500 kHz (trim_population 17.7 and 19.7% on two samples, a run outside CI). CI catches it on function_typical, which reads 885 kHz at tt, because that row is one transient while trim_population reruns all 30 samples. The other two faults are the OTA's compensation at a tenth of its area (stability) and a trim unit on the wrong plate (LVS of the drawn core).
 
 ### Drift
 
@@ -92,7 +92,7 @@ The drift bench (`gosmet/drift_bench.py`) trims the part at 27 C and the corner'
 | trim code and error at 27 C | 65, 0.03% | 24, -0.08% | 131, -0.16% |
 | drift | 22.96% | 23.66% | 22.43% |
 
-These come from run A. A corner takes about 3 minutes of one core (five or six transients).
+These come from run A. A corner takes about 2.3 minutes of one core (five or six transients).
 
 ### Block benches
 
@@ -170,7 +170,7 @@ Two commands do all the work:
     make main    # the converter at typical: frequency against VIN at ten inputs
     make test    # the measurement tests, the drawn core, then signoff run of both configurations
 
-`.ci/run` installs what they use and calls `make test`. `make bench BENCH=comparator CORNER=tt` runs one bench, `make trim-constants` characterises the typical part and rewrites `gosmet/trim_constants.json`, and `make plots` draws the datasheet's plots from runs A and P.
+`.ci/run` installs what they use and calls `make test`. `make bench BENCH=comparator CORNER=tt` runs one bench, `make trim-constants` characterises the typical part and rewrites `gosmet/trim_constants.json`, and `make plots` draws the datasheet's plots from runs A and P. `make compare-runs` runs every row's bench with CI's run lengths and steps and again with the longer ones that they replaced, and prints each row's worst figure for both with its CPU time (doc/failures.md, Simulation time).
 
 ## Pins
 

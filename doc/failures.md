@@ -106,3 +106,80 @@ These were faults of the testbenches, not of the circuit, and each voided a run 
 - **Rc from the mean drop.** The first fit took Rc as the mean drop across it over the ramp current, 14.5 kohm at tt against about 17.5 kohm drawn. The model's period then missed the core runs' own by up to 0.72%, more at the larger codes. The drop shrinks as the slope rises, because the comparator's inputs, the drains, the clamp and their wiring charge on VCAP's side of Rc and their current does not pass through it. A fit of drop = Rc (I - Cp S) over every run gives 17.4 kohm and 0.44 pF, and the largest residual fell to 0.21% at tt.
 - **Low-current run cut short at slow_cold.** The 83 nA core run was sized for 3.9 pF and ended before the second rise at slow_cold, so the model bench failed there. The runs are now sized for 5 pF.
 - **Coarser time step for the core runs.** To fit CI's time, the core runs were tried with a 4 ns maximum step in place of 2 ns. The delays then scattered by about 3 ns from one run to the next, and the model's period missed the core runs' own by up to 0.92% at fast_hot. The runs keep 2 ns and are cut to length from the capacitance at each code.
+
+## Simulation time
+
+The whole of `.ci/run` took 9,046 CPU seconds (user and system) and 65 minutes on three cores of this machine at commit 10e9587, against a budget of 9,000 for a two-core machine. About 2,500 of them went to the 19 trim runs, 1,200 to the 30 model_trim samples and another 1,200 to the resistor fault, which reran those 30 samples one after another. A transient of the whole macro costs about 1 CPU second per simulated microsecond at full scale, most of it in device evaluation.
+
+- **Readings ran five periods past their count.** Every trim, drift and model reading ran 16.25 nominal periods after release, which covers the slowest part at code 64 (1.31 nominal periods at slow_cold) at every code and corner, while the reading counts 11 (the settling period and ten). A part's first reading now allows 1.45 nominal periods where the corner's passives are high and 1.15 elsewhere (1.07 at 0 C). Each later reading at the same temperature runs to 1.05 times the part's own period, scaled by the code's capacitance and by the input, and a reading that still ends short runs once more at the slow allowance. The step stays that of the long readings (1/734 of the nominal period, at most 3.7 ns), so the trimmed figures are the same to the last digit and no reading at the same code moved by more than 0.05%.
+- **A longer step shortens the period at fast_hot.** At tt and slow_cold, steps of 4 ns at full scale moved the period by 0.03 to 0.05% against 1 ns. At fast_hot the period fell by 0.29% at 3.27 ns and 0.69% at 4 ns (code 64, 0.6 V), the supply bench's shift went from 0.49% to 0.27% at 3.5 ns and to 0.01% at 4 ns, because the periods at 1.8 and 1.98 V read short, and the middle inputs of the linearity bench read 0.6 to 0.9% fast at 4.6 to 8 ns. The supply bench now steps 2.5 ns, the full-scale run of the function bench 3 ns and the readings as before. The linearity bench keeps steps of up to 8 ns, because its figure moved 0.04% FS at fast_hot against an allowance of 0.18%.
+- **A longer step costs more per point.** At full scale the points fell by 30% from 2.72 to 4 ns, but the CPU time by only 11 to 32%, because each point took more Newton iterations and more steps were rejected. Run lengths, not steps, are the saving for the readings.
+- **Latch trip at 0.05 V.** The 4 ns limit in the long runs came from a runt at fast_hot with a 12 ns step on an earlier comparator. On the present one the 0.05 V run showed no runt at 8, 12 or 16 ns at the three corners, nor at 8 ns on ten samples at each corner, and the frequency moved by at most 0.16% at 8 ns and 0.27% at 12 ns against 4 ns. The function and linearity benches step at most 8 ns there, and the start-up bench, whose allowed move is 0.067 of a nominal period, 16 ns.
+- **Core runs of the model at a longer step.** The 4 ns scatter of the core runs' delays was confirmed on sample 1 of model_trim: a 3 ns step moved the trimmed error by 0.055% (allowed 0.046%), and 4 ns moved the code by one (-0.25%), for 11% and 21% less CPU time. The core runs keep 2 ns, and only their length now follows the capacitance of the corner's MIM (the core bench's C(0) and step at high, typical and low).
+- **Resistor fault on 30 samples.** The digit-swap fault of the input resistor reran trim_population, all 30 samples on one core, for 1,244 s of the 65 minutes. It is now caught on function_typical, one transient at tt, which reads 885 kHz under the fault. The fault still moves the model, which reads R from the V-to-I sweep of the same netlist: on two model_trim samples under the fault, R fell from 603 to 347 kohm and the model's frequency at code 64 rose by 74 and 76%.
+
+### Comparison
+
+Each row's worst figure with the long run settings (before) and with CI's (after). Both were run by `make compare-runs JOBS=4` (build/comparison) on commit 8e61c26, four cores, each bench at its rows' own corners and samples. The reference runs gave every figure of the run of `.ci/run` at commit 10e9587 exactly. The margin is the distance of the worst figure before from its limit, and a stretch row's is negative where it is unmet.
+
+| Row | Worst before | Worst after | Margin | Allowed move | Largest move at one run |
+|---|---|---|---|---|---|
+| function_typical | 500.33 kHz (tt) | 500.53 kHz (tt) | 24.67 | 2.47 | 0.205 |
+| function | 11.904 (fast_hot) | 11.896 (fast_hot) | 1.104 | 0.110 | 0.008 |
+| function_mismatch | 11.521 (tt sample 6) | 11.517 (tt sample 6) | 0.721 | 0.072 | 0.011 |
+| trim | 0.2969% (slow_cold, 1.8 V) | 0.2969% | 0.703 | 0.070 | 0 |
+| trim_mismatch | 0.2505% (tt sample 8) | 0.2505% | 0.750 | 0.075 | 0 |
+| trim_population | 0.5375% (tt sample 17) | 0.5375% | 0.463 | 0.046 | 0 |
+| linearity | 0.1614% FS (fast_hot) | 0.1980% FS (fast_hot) | 1.839 | 0.184 | 0.037 |
+| power | 24.241 uW (tt) | 24.241 uW | 5.759 | 0.576 | 0.0001 |
+| supply | 0.4868% (fast_hot) | 0.4918% (fast_hot) | 1.013 | 0.101 | 0.005 |
+| stability | 68.37 deg (fast_hot, 0.6 V) | 68.37 deg | 13.37 | 1.34 | 0 |
+| startup | 1.3283 (slow_cold, 0.6 V) | 1.3282 | 0.672 | 0.067 | 0.003 |
+| model_agreement | -0.1347% (fast_hot) | -0.1347% | 1.865 | 0.187 | 0.00001 |
+| jitter (stretch) | 0.2170% (fast_hot) | 0.2170% | -0.117 | 0.012 | 0 |
+| drift (stretch) | 23.66% (slow_cold) | 23.66% | -21.66 | 2.17 | 0 |
+| trim_extracted | 0.1033% (tt, 1.8 V) | 0.1033% | 0.897 | 0.090 | 0 |
+
+At each corner, and over the samples that the row uses (all at tt):
+
+| Row | tt | slow_cold | fast_hot | tt samples, worst and largest move |
+|---|---|---|---|---|
+| function_typical | 500.33 to 500.53 kHz | | | |
+| function | 11.982 to 11.985 | 11.959 to 11.962 | 11.904 to 11.896 | |
+| function_mismatch | | | | 11.521 to 11.517, 0.011 |
+| trim (worst of 1.62, 1.8, 1.98 V) | 0.0945 to 0.0945% | 0.2969 to 0.2969% | -0.2568 to -0.2568% | |
+| trim_mismatch | | | | 0.2505 to 0.2505%, 0 |
+| trim_population | | | | 0.5375 to 0.5375%, 0 |
+| linearity | 0.134 to 0.118% FS | 0.156 to 0.144% FS | 0.161 to 0.198% FS | |
+| power | 24.241 to 24.241 uW | | | |
+| supply | 0.464 to 0.462% | 0.320 to 0.320% | 0.487 to 0.492% | |
+| stability (worst of 0.05, 0.6 V) | 71.86 to 71.86 deg | 73.38 to 73.38 deg | 68.37 to 68.37 deg | |
+| startup (worst of 0.05, 0.6 V) | 1.0158 to 1.0156 | 1.3283 to 1.3282 | 0.7608 to 0.7605 | |
+| model_agreement | -0.0129 to -0.0129% | -0.0473 to -0.0473% | -0.1347 to -0.1347% | |
+| jitter (stretch) | 0.1032 to 0.1032% | 0.0751 to 0.0751% | 0.2170 to 0.2170% | |
+| drift (stretch) | 22.96 to 22.96% | 23.66 to 23.66% | 22.43 to 22.43% | |
+| trim_extracted (worst of three supplies) | 0.1033 to 0.1033% | | | |
+
+The trim rows are compared twice, as a figure moves by a whole code once a reading moves a code decision. Every trimmed code stayed the same, and the readings at the same code moved by at most 0.042% in the trim bench (tt sample 5, code 32 at 0.5 V), 0.049% in the drift bench (fast_hot, code 64 at 0.5 V), 0.006% on the extracted core and not at all in the model bench. model_trim gave the same code, readings and error on every sample.
+
+The commands, with the reference's overrides (`--at`, each deck's long settings, and `reference_runs=1` for the command benches):
+
+- Before: `signoff sim signoff/gosmet.toml BENCH -j 4 --out build/comparison/reference/gosmet_BENCH --at ...` for function, linearity, power, supply, startup, stability, trim, model, model_trim and drift, and `signoff sim signoff/gosmet_core.toml trim -j 4 --out build/comparison/reference/gosmet_core_trim --at reference_runs=1`.
+- After: the same commands into build/comparison/candidate without `--at`.
+
+| Bench | CPU s before | after |
+|---|---|---|
+| function (3 corners, 10 samples) | 1,487 | 782 |
+| linearity | 1,016 | 539 |
+| power | 43 | 11 |
+| supply | 256 | 210 |
+| startup | 194 | 73 |
+| stability | 4 | 5 |
+| trim (9 runs, 10 samples) | 2,455 | 1,638 |
+| model | 270 | 242 |
+| model_trim (30 samples) | 1,163 | 973 |
+| drift | 600 | 418 |
+| trim on the extracted core | 375 | 239 |
+| total | 7,863 | 5,130 |
+
+These are the ngspice runs' own user and system seconds, four at a time on four cores. With the resistor fault on one function run in place of 30 model_trim samples (about 1,150 s less), `.ci/run` should take about 5,200 CPU seconds, so the 9,000 budget is met and the aim of 3,600 is not. Most of what remains is the ten-period trim readings (about 100 of them, 2,300 s with drift) and the 30 samples of model_trim, whose core runs need their 2 ns step; both counts are the specification's.
