@@ -13,7 +13,7 @@ SCHEMATIC_BENCHES := bias vtoi
 # series-resistor cancellation is strongest where the passives are high and the devices fast
 LINEARITY_CROSSINGS := ff_highpass
 
-.PHONY: main test unit layout picture plots signoff bench trim-constants split crossings mismatch overload-low records clean
+.PHONY: main test unit layout picture plots signoff bench trim-constants split crossings mismatch overload-low records compare-runs clean
 
 # frequency against VIN at typical, on transistors
 main:
@@ -88,6 +88,11 @@ mismatch: layout
 # return to 0.05 V from 0 V and from 0.7 V, which the overload row holds at 0.6 V only
 overload-low: layout
 	signoff sim $(CONFIG) overload --at vin=0.05 --corner tt,slow_cold,fast_hot -j $(JOBS) --out build/overload_low
+
+# CI's run settings against the long runs that they replaced, every row's bench at its own corners and
+# samples, with the CPU time of each; gosmet/comparison.py prints the table into build/comparison/table.md
+compare-runs: layout
+	$(PYTHON) -m gosmet.comparison --jobs $(JOBS) --out build/comparison
 
 clean:
 	rm -rf build tests/cases/*.raw
