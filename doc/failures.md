@@ -203,3 +203,25 @@ The commands, with the reference's overrides (`--at`, each deck's long settings,
 | total | 7,863 | 5,130 |
 
 These are the ngspice runs' own user and system seconds, four at a time on four cores. With the resistor fault on one function run in place of 30 model_trim samples (about 1,150 s less), `.ci/run` should take about 5,200 CPU seconds, so the 9,000 budget is met and the aim of 3,600 is not. Most of what remains is the ten-period trim readings (about 100 of them, 2,300 s with drift) and the 30 samples of model_trim, whose core runs need their 2 ns step; both counts are the specification's.
+
+### Comparison on the series resistor and the recovery circuits
+
+The comparison ran again by `make compare-runs JOBS=7` on commit b2048b0, after the input resistor became a series pair, the OTA gained its fold clamps and slew boost, the mirror its start-ups and keeper, and the trim constants were regenerated. Every row's worst figure moved by less than a tenth of its margin, every trimmed code stayed the same, and the readings at the same code moved by at most 0.024% in the trim bench, 0.114% in the drift bench (fast_hot, code 32 at 0.5 V), 0.008% on the extracted core and not at all in the model bench. The ngspice runs of the row benches took 8,368 CPU seconds with the long settings and 5,722 with CI's, seven at a time, and the whole of each half 8,546 and 5,891 with signoff's own share.
+
+| Row | Worst before | Worst after | Margin | Tenth | Worst moved | Largest move at one run | Runs |
+|---|---|---|---|---|---|---|---|
+| function_typical | 500.43 (tt) | 500.57 (tt) | 24.57 | 2.46 | 0.148 | 0.148 | 1 |
+| function | 11.914 (fast_hot) | 11.905 (fast_hot) | 1.114 | 0.111 | 0.0094 | 0.0094 | 3 |
+| function_mismatch | 12.443 (tt sample 1) | 12.437 (tt sample 1) | 0.7571 | 0.0757 | 0.0059 | 0.0084 | 10 |
+| trim | 0.2233 (slow_cold temp=27 vdd=1.8) | 0.2233 (slow_cold temp=27 vdd=1.8) | 0.7767 | 0.0777 | 0 | 0 | 9 |
+| trim_mismatch | 0.216 (tt temp=27 sample 9) | 0.216 (tt temp=27 sample 9) | 0.784 | 0.0784 | 0 | 0 | 10 |
+| trim_population | 0.32803 (tt temp=27 sample 23) | 0.32803 (tt temp=27 sample 23) | 0.672 | 0.0672 | 0 | 0 | 30 |
+| linearity | 0.17003 (slow_cold) | 0.16156 (slow_cold) | 1.83 | 0.183 | 0.00847 | 0.0158 | 3 |
+| power | 24.324 (tt) | 24.316 (tt) | 5.676 | 0.568 | 0.0085 | 0.0085 | 1 |
+| supply | 0.493 (fast_hot) | 0.50038 (fast_hot) | 1.007 | 0.101 | 0.00738 | 0.00738 | 3 |
+| stability | 68.152 (fast_hot vin=0.6) | 68.152 (fast_hot vin=0.6) | 13.15 | 1.32 | 0 | 0 | 6 |
+| startup | 1.2683 (slow_cold vin=0.6) | 1.2682 (slow_cold vin=0.6) | 0.7317 | 0.0732 | 4e-05 | 0.00391 | 6 |
+| model_agreement | -0.043242 (slow_cold) | -0.043242 (slow_cold) | 1.957 | 0.196 | 0 | 1.08e-05 | 3 |
+| jitter (stretch) | 0.21694 (fast_hot) | 0.21694 (fast_hot) | -0.1169 | 0.0117 | 0 | 0 | 3 |
+| drift (stretch) | 0.2816 (slow_cold) | 0.2816 (slow_cold) | 1.718 | 0.172 | 0 | 0 | 3 |
+| trim_extracted | 0.1183 (tt temp=27 vdd=1.8) | 0.1183 (tt temp=27 vdd=1.8) | 0.8817 | 0.0882 | 0 | 0 | 3 |
