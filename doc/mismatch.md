@@ -8,15 +8,15 @@ build/mm/function:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Full-scale frequency at 0.6 V with the nominal trim code, before trim | at least 475, at most 525 | 500.33 | kHz | tt | 500.33 | 500.33 | met on the schematic |
-| Frequency at 0.6 V over frequency at 0.05 V with the nominal trim code (ideal 12) | at least 10.8, at most 13.2 | 11.982 |  | tt | 11.982 | 11.982 | met on the schematic |
-| Frequency at 0.6 V over frequency at 0.05 V with the nominal trim code, with transistor mismatch, at typical | at least 10.8, at most 13.2 | 11.521 |  | tt sample 6 | 11.521 | 12.409 | met on the schematic |
+| Full-scale frequency at 0.6 V with the nominal trim code, before trim | at least 475, at most 525 | 500.57 | kHz | tt | 500.57 | 500.57 | met on the schematic |
+| Frequency at 0.6 V over frequency at 0.05 V with the nominal trim code (ideal 12) | at least 10.8, at most 13.2 | 11.981 |  | tt | 11.981 | 11.981 | met on the schematic |
+| Frequency at 0.6 V over frequency at 0.05 V with the nominal trim code, with transistor mismatch, at typical | at least 10.8, at most 13.2 | 12.437 |  | tt sample 1 | 11.754 | 12.437 | met on the schematic |
 
 build/mm/linearity:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Largest deviation from the best-fit line over ten inputs from 0.05 to 0.6 V, of the full-scale frequency | at most 2 | 0.13417 | % FS | tt | 0.13417 | 0.13417 | met on the schematic |
+| Largest deviation from the best-fit line over ten inputs from 0.05 to 0.6 V, of the full-scale frequency | at most 2 | 0.12183 | % FS | tt | 0.12183 | 0.12183 | met on the schematic |
 
 build/mm/blocks:
 
@@ -32,27 +32,27 @@ build/mm/vtoi:
 
 | Figure | Least | Greatest | Mean | Sigma |
 |---|---|---|---|---|
-| f_fs_khz | 486.5 | 515.1 | 501.8 | 7.592 |
-| f_low_khz | 40.05 | 43.69 | 41.95 | 0.8968 |
-| span_ratio | 11.52 | 12.41 | 11.97 | 0.2129 |
-| duty_pct | 48.43 | 49.74 | 49.04 | 0.3423 |
-| duty_low_pct | 48.06 | 49.96 | 48.93 | 0.4531 |
+| f_fs_khz | 490.5 | 522.3 | 503 | 5.729 |
+| f_low_khz | 40.6 | 43.19 | 41.81 | 0.6928 |
+| span_ratio | 11.75 | 12.44 | 12.03 | 0.1819 |
+| duty_pct | 48.43 | 49.69 | 49.05 | 0.3159 |
+| duty_low_pct | 47.93 | 50.01 | 48.92 | 0.4525 |
 
 ## linearity, 30 samples
 
 | Figure | Least | Greatest | Mean | Sigma |
 |---|---|---|---|---|
-| f_50mv_khz | 40.05 | 43.69 | 41.95 | 0.8968 |
-| f_111mv_khz | 89.47 | 95.28 | 92.75 | 1.367 |
-| f_172mv_khz | 139 | 146.9 | 143.5 | 1.928 |
-| f_233mv_khz | 188.5 | 198.7 | 194.3 | 2.545 |
-| f_294mv_khz | 238.3 | 250.7 | 245.3 | 3.223 |
-| f_356mv_khz | 288.3 | 302.7 | 296.4 | 3.959 |
-| f_417mv_khz | 338.5 | 354.9 | 347.5 | 4.749 |
-| f_478mv_khz | 387.9 | 407.4 | 398.7 | 5.631 |
-| f_539mv_khz | 437.1 | 460.9 | 450.1 | 6.584 |
-| f_600mv_khz | 486.5 | 515.2 | 501.8 | 7.603 |
-| inl_pct | 0.02569 | 0.447 | 0.1692 | 0.09565 |
+| f_50mv_khz | 40.6 | 43.19 | 41.81 | 0.693 |
+| f_111mv_khz | 90.81 | 95.32 | 92.84 | 1.081 |
+| f_172mv_khz | 141 | 147.6 | 144 | 1.49 |
+| f_233mv_khz | 190.1 | 200.3 | 195.2 | 2.035 |
+| f_294mv_khz | 241.5 | 253.5 | 246.3 | 2.469 |
+| f_356mv_khz | 289.9 | 306.1 | 296.8 | 3.164 |
+| f_417mv_khz | 339.9 | 358.8 | 347.9 | 3.598 |
+| f_478mv_khz | 390 | 412.9 | 399.4 | 4.242 |
+| f_539mv_khz | 440.2 | 467.2 | 451 | 4.938 |
+| f_600mv_khz | 490.4 | 522.2 | 503 | 5.733 |
+| inl_pct | 0.07452 | 0.4299 | 0.1934 | 0.08066 |
 
 ## comparator, 30 samples
 
@@ -185,88 +185,88 @@ build/mm/vtoi:
 
 | Figure | Least | Greatest | Mean | Sigma |
 |---|---|---|---|---|
-| charge_ratio_50 | 1.976 | 2.051 | 2.009 | 0.01771 |
-| sink_ratio_50 | 3.955 | 4.099 | 4.034 | 0.03687 |
-| mismatch_pct_50 | -3.26 | 4.101 | 0.8409 | 1.622 |
-| follower_gate_v_50 | 0.4437 | 0.4614 | 0.4501 | 0.004054 |
-| follower_vds_v_50 | 1.319 | 1.325 | 1.321 | 0.00147 |
-| offset_mv_50 | -1.157 | 1.39 | 0.1467 | 0.6417 |
-| resistor_kohm_50 | 596.4 | 607.4 | 600.9 | 2.646 |
-| supply_ua_50 | 2.991 | 3.788 | 3.304 | 0.1829 |
-| ota_supply_ua_50 | 0.8694 | 1.38 | 1.065 | 0.1139 |
+| charge_ratio_50 | 1.988 | 2.039 | 2.015 | 0.01406 |
+| sink_ratio_50 | 3.942 | 4.133 | 4.041 | 0.03974 |
+| mismatch_pct_50 | -2.389 | 3.897 | 0.6075 | 1.899 |
+| follower_gate_v_50 | 0.4428 | 0.461 | 0.4512 | 0.003763 |
+| follower_vds_v_50 | 1.319 | 1.324 | 1.321 | 0.001307 |
+| offset_mv_50 | -1.157 | 1.387 | 0.1459 | 0.6413 |
+| resistor_kohm_50 | 598 | 601.9 | 599.9 | 1.141 |
+| supply_ua_50 | 3.031 | 3.835 | 3.349 | 0.1843 |
+| ota_supply_ua_50 | 0.8695 | 1.38 | 1.065 | 0.1139 |
 | fold_excess_pct_50 | 32.5 | 41.49 | 37.06 | 2.078 |
 | margin_mv_xp_tail1_50 | 1028 | 1068 | 1051 | 9.157 |
 | margin_mv_xp_tail2_50 | 1027 | 1068 | 1051 | 9.356 |
-| margin_mv_xp_inp_50 | 374.2 | 388.6 | 380 | 3.709 |
-| margin_mv_xp_inn_50 | 383 | 397.5 | 388.9 | 3.86 |
+| margin_mv_xp_inp_50 | 374.2 | 388.6 | 380 | 3.708 |
+| margin_mv_xp_inn_50 | 382.9 | 397.5 | 388.8 | 3.859 |
 | margin_mv_xp_sref_50 | 1020 | 1076 | 1053 | 12.62 |
-| margin_mv_xp_loada_50 | 89.62 | 130.2 | 109.7 | 11.75 |
-| margin_mv_xp_loadb_50 | 101.8 | 149.9 | 122 | 12.01 |
-| margin_mv_xp_pcasa_50 | 278.3 | 334.9 | 304.9 | 15.26 |
-| margin_mv_xp_pcasb_50 | 1012 | 1045 | 1026 | 7.908 |
-| margin_mv_xn_sinka_50 | 77.57 | 95.06 | 87.94 | 4.4 |
-| margin_mv_xn_sinkb_50 | 68.01 | 85.67 | 79.14 | 4.509 |
+| margin_mv_xp_loada_50 | 89.6 | 130.2 | 109.7 | 11.75 |
+| margin_mv_xp_loadb_50 | 101.8 | 149.9 | 122 | 12 |
+| margin_mv_xp_pcasa_50 | 278.4 | 335 | 304.9 | 15.26 |
+| margin_mv_xp_pcasb_50 | 1007 | 1046 | 1025 | 8.923 |
+| margin_mv_xn_sinka_50 | 77.56 | 95.06 | 87.93 | 4.4 |
+| margin_mv_xn_sinkb_50 | 68.03 | 85.69 | 79.15 | 4.505 |
 | margin_mv_xn_pcas_50 | 979.1 | 1025 | 1004 | 11.52 |
 | margin_mv_xn_casa_50 | 889.8 | 956.2 | 929.6 | 14.28 |
-| margin_mv_xn_casb_50 | 196.1 | 216.3 | 205.5 | 5.584 |
-| ota_margin_min_mv_50 | 68.01 | 85.67 | 79.05 | 4.514 |
-| margin_mv_follower_50 | 1275 | 1281 | 1277 | 1.519 |
-| margin_mv_xp_in_50 | 87.18 | 101.5 | 96.76 | 3.067 |
-| margin_mv_xp_incas_50 | 226.6 | 241.9 | 232.1 | 3.256 |
-| margin_mv_xp_copy_50 | 118.5 | 129.1 | 123.4 | 2.5 |
-| margin_mv_xp_copycas_50 | 1082 | 1094 | 1088 | 2.606 |
-| margin_mv_xn_ref_50 | 7.08 | 9.595 | 8.053 | 0.6201 |
-| margin_mv_xn_refcas_50 | 389.3 | 393 | 391.5 | 0.8363 |
-| mirror_margin_min_mv_50 | 87.18 | 101.5 | 96.76 | 3.067 |
-| charge_margin_min_mv_50 | 107 | 118.4 | 111.8 | 2.951 |
-| sink_margin_min_mv_50 | 251.3 | 253.8 | 252.3 | 0.5636 |
-| charge_ratio_100 | 1.979 | 2.047 | 2.009 | 0.01632 |
-| sink_ratio_100 | 3.96 | 4.091 | 4.032 | 0.03378 |
-| mismatch_pct_100 | -3.195 | 3.73 | 0.7424 | 1.531 |
-| charge_ratio_200 | 1.983 | 2.043 | 2.009 | 0.01443 |
-| sink_ratio_200 | 3.969 | 4.082 | 4.031 | 0.0297 |
-| mismatch_pct_200 | -3.103 | 3.226 | 0.6377 | 1.417 |
-| charge_ratio_300 | 1.987 | 2.04 | 2.01 | 0.01313 |
-| sink_ratio_300 | 3.976 | 4.077 | 4.031 | 0.02705 |
-| mismatch_pct_300 | -3.047 | 2.851 | 0.5518 | 1.342 |
-| charge_ratio_450 | 1.99 | 2.037 | 2.011 | 0.01174 |
-| sink_ratio_450 | 3.982 | 4.07 | 4.03 | 0.02443 |
-| mismatch_pct_450 | -2.996 | 2.415 | 0.4345 | 1.263 |
-| charge_ratio_600 | 1.993 | 2.034 | 2.012 | 0.01074 |
-| sink_ratio_600 | 3.986 | 4.065 | 4.03 | 0.02266 |
-| mismatch_pct_600 | -2.966 | 2.122 | 0.3287 | 1.203 |
-| charge_ratio_change_pct | -0.8099 | 0.8503 | 0.1529 | 0.3613 |
-| sink_ratio_change_pct | -0.8318 | 0.7926 | -0.1007 | 0.4656 |
-| balance_change_pct | -1.946 | 0.8058 | -0.5003 | 0.6563 |
-| follower_gate_v_600 | 1.2 | 1.217 | 1.206 | 0.004019 |
-| follower_vds_v_600 | 0.6032 | 0.6075 | 0.6051 | 0.0009561 |
-| offset_mv_600 | -1.351 | 1.235 | -0.03395 | 0.6482 |
-| resistor_kohm_600 | 596.4 | 607.4 | 601 | 2.647 |
-| supply_ua_600 | 4.829 | 5.62 | 5.14 | 0.1847 |
+| margin_mv_xn_casb_50 | 195.9 | 217.2 | 206.6 | 5.647 |
+| ota_margin_min_mv_50 | 68.03 | 85.69 | 79.06 | 4.51 |
+| margin_mv_follower_50 | 1275 | 1280 | 1277 | 1.356 |
+| margin_mv_xp_in_50 | 88.43 | 102.1 | 95.21 | 3.705 |
+| margin_mv_xp_incas_50 | 227.2 | 240.4 | 233.9 | 3.769 |
+| margin_mv_xp_copy_50 | 117.2 | 132 | 124.5 | 3.22 |
+| margin_mv_xp_copycas_50 | 1079 | 1094 | 1087 | 3.259 |
+| margin_mv_xn_ref_50 | 6.926 | 10.12 | 8.014 | 0.7147 |
+| margin_mv_xn_refcas_50 | 389.4 | 393.7 | 391.6 | 1.019 |
+| mirror_margin_min_mv_50 | 88.43 | 102.1 | 95.21 | 3.705 |
+| charge_margin_min_mv_50 | 104.1 | 120.3 | 111.9 | 3.821 |
+| sink_margin_min_mv_50 | 250.7 | 254 | 252.3 | 0.7574 |
+| charge_ratio_100 | 1.99 | 2.037 | 2.014 | 0.01294 |
+| sink_ratio_100 | 3.945 | 4.126 | 4.039 | 0.03793 |
+| mismatch_pct_100 | -2.304 | 3.531 | 0.5158 | 1.824 |
+| charge_ratio_200 | 1.992 | 2.035 | 2.014 | 0.01145 |
+| sink_ratio_200 | 3.951 | 4.118 | 4.037 | 0.03573 |
+| mismatch_pct_200 | -2.252 | 3.061 | 0.42 | 1.733 |
+| charge_ratio_300 | 1.995 | 2.034 | 2.015 | 0.01044 |
+| sink_ratio_300 | 3.955 | 4.113 | 4.037 | 0.03421 |
+| mismatch_pct_300 | -2.385 | 2.757 | 0.3421 | 1.668 |
+| charge_ratio_450 | 1.997 | 2.033 | 2.016 | 0.009385 |
+| sink_ratio_450 | 3.96 | 4.107 | 4.036 | 0.03248 |
+| mismatch_pct_450 | -2.561 | 2.576 | 0.2362 | 1.591 |
+| charge_ratio_600 | 1.999 | 2.033 | 2.016 | 0.008666 |
+| sink_ratio_600 | 3.964 | 4.102 | 4.035 | 0.03109 |
+| mismatch_pct_600 | -2.669 | 2.414 | 0.1412 | 1.527 |
+| charge_ratio_change_pct | -0.4309 | 0.608 | 0.07798 | 0.3015 |
+| sink_ratio_change_pct | -0.7474 | 0.5606 | -0.153 | 0.334 |
+| balance_change_pct | -1.779 | 0.7582 | -0.4559 | 0.5799 |
+| follower_gate_v_600 | 1.199 | 1.216 | 1.207 | 0.003616 |
+| follower_vds_v_600 | 0.6032 | 0.6062 | 0.6047 | 0.000743 |
+| offset_mv_600 | -1.351 | 1.231 | -0.03598 | 0.6478 |
+| resistor_kohm_600 | 598 | 601.9 | 599.9 | 1.141 |
+| supply_ua_600 | 4.877 | 5.669 | 5.189 | 0.1839 |
 | ota_supply_ua_600 | 0.8697 | 1.381 | 1.065 | 0.114 |
 | fold_excess_pct_600 | 33.87 | 42.99 | 38.48 | 2.1 |
 | margin_mv_xp_tail1_600 | 564.7 | 604.7 | 588.1 | 9.144 |
 | margin_mv_xp_tail2_600 | 564.1 | 605 | 588.3 | 9.345 |
-| margin_mv_xp_inp_600 | 840 | 854.2 | 845.6 | 3.652 |
-| margin_mv_xp_inn_600 | 839.1 | 853.3 | 844.9 | 3.81 |
+| margin_mv_xp_inp_600 | 840 | 854.2 | 845.6 | 3.651 |
+| margin_mv_xp_inn_600 | 839 | 853.3 | 844.9 | 3.809 |
 | margin_mv_xp_sref_600 | 1020 | 1076 | 1053 | 12.62 |
-| margin_mv_xp_loada_600 | 86.53 | 127 | 106.6 | 11.72 |
-| margin_mv_xp_loadb_600 | 86.08 | 133.9 | 106.1 | 11.95 |
+| margin_mv_xp_loada_600 | 86.51 | 127 | 106.6 | 11.72 |
+| margin_mv_xp_loadb_600 | 86.03 | 133.9 | 106.1 | 11.94 |
 | margin_mv_xp_pcasa_600 | 282.5 | 338.9 | 308.9 | 15.2 |
-| margin_mv_xp_pcasb_600 | 269.4 | 301.4 | 282.8 | 7.872 |
-| margin_mv_xn_sinka_600 | 76.64 | 94 | 86.95 | 4.366 |
-| margin_mv_xn_sinkb_600 | 76.68 | 94.19 | 87.68 | 4.473 |
+| margin_mv_xp_pcasb_600 | 265 | 302.1 | 281.6 | 8.847 |
+| margin_mv_xn_sinka_600 | 76.64 | 93.99 | 86.95 | 4.365 |
+| margin_mv_xn_sinkb_600 | 76.69 | 94.21 | 87.69 | 4.47 |
 | margin_mv_xn_pcas_600 | 979.1 | 1025 | 1004 | 11.52 |
-| margin_mv_xn_casa_600 | 887.6 | 954.2 | 927.5 | 14.33 |
-| margin_mv_xn_casb_600 | 944.3 | 964 | 953.3 | 5.458 |
-| ota_margin_min_mv_600 | 76.64 | 92.23 | 85.63 | 4.456 |
-| margin_mv_follower_600 | 523.1 | 527.7 | 525.1 | 1.028 |
-| margin_mv_xp_in_600 | 52.14 | 66.38 | 61.72 | 3.051 |
-| margin_mv_xp_incas_600 | 339.5 | 354.5 | 344.8 | 3.226 |
-| margin_mv_xp_copy_600 | 77.33 | 87.9 | 82.25 | 2.463 |
-| margin_mv_xp_copycas_600 | 914.6 | 924.6 | 919.9 | 2.556 |
-| margin_mv_xn_ref_600 | -25.97 | -23.38 | -25.01 | 0.6205 |
-| margin_mv_xn_refcas_600 | 488.4 | 491.3 | 490.2 | 0.6941 |
-| mirror_margin_min_mv_600 | 52.14 | 66.38 | 61.72 | 3.051 |
-| charge_margin_min_mv_600 | 66.38 | 77.6 | 71.15 | 2.897 |
-| sink_margin_min_mv_600 | 226 | 228.5 | 226.9 | 0.5901 |
+| margin_mv_xn_casa_600 | 887.6 | 954.1 | 927.5 | 14.33 |
+| margin_mv_xn_casb_600 | 943.7 | 964.3 | 954.4 | 5.449 |
+| ota_margin_min_mv_600 | 76.64 | 92.19 | 85.63 | 4.456 |
+| margin_mv_follower_600 | 522.9 | 526.2 | 524.7 | 0.7861 |
+| margin_mv_xp_in_600 | 53.42 | 67.01 | 60.14 | 3.681 |
+| margin_mv_xp_incas_600 | 339.5 | 353.8 | 346.6 | 3.794 |
+| margin_mv_xp_copy_600 | 76.21 | 90.69 | 83.22 | 3.141 |
+| margin_mv_xp_copycas_600 | 910.6 | 926.4 | 918.5 | 3.365 |
+| margin_mv_xn_ref_600 | -26.25 | -22.88 | -25.12 | 0.7974 |
+| margin_mv_xn_refcas_600 | 487.9 | 491.7 | 490.4 | 0.935 |
+| mirror_margin_min_mv_600 | 53.42 | 67.01 | 60.14 | 3.681 |
+| charge_margin_min_mv_600 | 63.48 | 79.23 | 71.13 | 3.702 |
+| sink_margin_min_mv_600 | 225.1 | 228.3 | 226.8 | 0.739 |
