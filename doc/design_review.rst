@@ -92,8 +92,9 @@ Review of the as-built circuit
 
 A second review ran the schematic against mismatch samples and against crossings of the
 specification's ranges that the locked corners do not hold (R1 to R9). The figures below come
-from ``signoff sim`` runs of 2026-12-24 on the drawn and extracted cells (build/rows) unless the
-schematic is named, and the records in doc/crossings.md and doc/mismatch.md.
+from ``signoff sim`` runs of 2026-12-24 on commit aff8747, on the drawn and extracted cells
+(build/rows) unless the schematic is named. Later changes to the V-to-I left these rows' fixes as
+they were; the current figures are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -179,3 +180,75 @@ schematic is named, and the records in doc/crossings.md and doc/mismatch.md.
      - None in the circuit. The trim procedure writes codes under VINIT and waits after each VIN
        change.
      - gosmet/trim.py and the trim procedure in doc/datasheet.md.
+
+Review of the model landing
+---------------------------
+
+A third review ran the whole sign-off, the row benches at eight crossings, and cases that no
+bench held then: a supply ramp with VINIT held, an input held out of range and returned, an input
+step, VINIT mid-ramp and IBIAS 20% off (R10 to R16). The figures below come from the runs of
+2026-12-24 on commit b2048b0 that the README names (runs A, B and S, the records and the
+comparison of run settings), unless another commit is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 32 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10. After a supply ramp of 10 us with VINIT held, the V-to-I took about 28 us to settle
+       at 0.3 V in, so the first period after release came many nominal periods late.
+     - serious
+     - A diode clamp on each OTA folding node at about 0.6 V, whose current, sixteen times over,
+       drives the output toward the end of a large error. While VINIT is high the sink reference
+       is pulled toward a level under its least operating current, and the mirror gate is held
+       there whenever the input carries less, so both rails settle from below.
+     - powerup_hold row, a row of the project's own configuration: least VINIT hold after VDD
+       reaches 1.62 V of 1.0 / 2.0 us at tt, 1.0 / 4.0 us at slow_cold and 1.0 / 1.0 us at
+       fast_hot (0.05 / 0.6 V in, limit 10 us, run B).
+   * - R11. An input held at 0 V for 20 us and returned to 0.3 V gave its first edge about 14 us
+       later.
+     - serious
+     - The same clamps and boost, and the mirror gate's keeper. Three attempts are recorded in
+       doc/failures.md (Recovery).
+     - overload_recovery row: the return from 0.7 V settles 1.3 to 2.7 final periods after the
+       input returns. The return from 0 V settles 5.03 at tt, 4.24 at slow_cold and 7.45 at
+       fast_hot against 4 (run B), so the row is unmet and listed in signoff/pending. The
+       return to 0.05 V is ``make overload-low``, outside CI.
+   * - R12. CI took about 22,400 CPU seconds, three times what two cores give in 120 minutes.
+     - serious
+     - Readings cut to the part's own period at the same step, deck lengths and steps set from a
+       comparison run, the resistor fault on function_typical.
+     - ``make compare-runs`` (doc/failures.md, Simulation time): no row's worst figure moved by
+       a tenth of its margin on commit b2048b0. The CPU time of ``.ci/run`` is in the README.
+   * - R13. The drift figure might count the res_xhigh_po coefficient twice.
+     - serious
+     - None needed. The drift bench runs each plain kit resistor alone at 0, 27 and 85 C and
+       prints it beside the kit's formula. ngspice holds the res_xhigh_po body fixed, and the
+       kit's tc1 is -1.47e-3 - 5e-7 rs, so -2.47e-3/K at 2,000 ohm/sq. The uncompensated figure
+       of 22.4 to 23.7% stood (drift bench on commit e4bee53).
+     - drift bench: the check fails if ngspice moves the body by itself. With the input resistor
+       as res_xhigh_po over res_high_po the drift is -0.05% at tt, 0.28% at slow_cold and -0.05%
+       at fast_hot (run A).
+   * - R14. A 375 kohm n-well section would hang about 0.6 pF of junction on the loop.
+     - serious
+     - The n-well section, drawn with its junction as kit diodes in eight segments, cost at most
+       1.2 degrees, but its sheet moves 27% at the passive corners against 15% for
+       res_xhigh_po, and the trimmed code rose to 155 at fast_hot (150 to 159 over ten samples).
+       The positive section is res_high_po instead, which moves with res_xhigh_po and has no
+       well junction.
+     - stability row: 68.2 degrees at worst (fast_hot, 0.6 V, run A), against 68.4 before.
+       Trimmed codes 64, 28 and 121 at the three corners (trim bench, run A).
+   * - R15. Series-resistor cancellation reads 0.69% FS of linearity at ff with high passives,
+       hot and at 1.98 V.
+     - minor
+     - None required; the case is kept in the crossings record.
+     - ``make crossings`` runs linearity at ff_highpass (doc/crossings.md).
+   * - R16. The sign-off labels every macro row "on the schematic", while the README called the
+       figures extracted.
+     - minor
+     - The README says which cells are extracted and why the label reads so: vtoi's follower,
+       input resistor and clamps are not drawn.
+     - README, Results.
