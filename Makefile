@@ -40,8 +40,8 @@ picture: layout
 	$(LAYOUT_PYTHON) layout/picture.py build/layout/gosmet_core.gds doc/layout.png 900
 
 # the datasheet's plots from the runs that made its figures
-RUN ?= build/rows
-POPULATION ?= build/rows_population
+RUN ?= build/comparison/candidate/gosmet_linearity
+POPULATION ?= build/comparison/candidate/gosmet_model_trim
 plots:
 	$(PYTHON) -m gosmet.plots $(RUN)/spec $(POPULATION)/spec doc
 

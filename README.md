@@ -2,14 +2,14 @@
 
 Gosmet is a micropower voltage-to-frequency converter macro for SKY130. It turns a sensor voltage of 0.05 to 0.6 V into a square wave of up to 500 kHz, whose pulses a microcontroller or link MAC counts. The gain is trimmed in production to 1% by a capacitor code. The macro runs from 1.62 to 1.98 V over 0 to 85 C and draws about 13 uA at full scale.
 
-An OTA and an nfet_01v8_lvt follower force VIN across 600 kohm of res_xhigh_po, so Iin = VIN/R. A self-cascoded PMOS mirror charges the timing capacitor with 2 Iin and a steered NMOS sink of 4 Iin discharges it, so both ramps carry 2 Iin. An all-MOS window comparator turns the ramp around at VH (0.9 V) and VL (0.4 V), with an NMOS pair against VH and a PMOS pair against VL that the output state enables in turn. A resistor Rc of 17.5 kohm (res_high_po) in series with the trim capacitor makes the comparator see each crossing Rc C early, which takes back most of the comparator's delay. The period is
+An OTA and an nfet_01v8_lvt follower force VIN across R = 600 kohm, so Iin = VIN/R. R is about 100 kohm of res_xhigh_po over 500 kohm of res_high_po, whose temperature coefficients cancel. A self-cascoded PMOS mirror charges the timing capacitor with 2 Iin and a steered NMOS sink of 4 Iin discharges it, so both ramps carry 2 Iin. An all-MOS window comparator turns the ramp around at VH (0.9 V) and VL (0.4 V), with an NMOS pair against VH and a PMOS pair against VL that the output state enables in turn. A resistor Rc of 17.5 kohm (res_high_po) in series with the trim capacitor makes the comparator see each crossing Rc C early, which takes back most of the comparator's delay. The period is
 
     T = R C (VH - VL) / VIN + 2 (tdH + tdL) - 4 Rc C
 
 where tdH and tdL are the comparator's decision delays. The technique follows "A high-sensitivity voltage-to-frequency converter using an all-MOS voltage window comparator" (Sections 2.1 to 2.4), with a 1:2 mirror and a 4x sink in place of the paper's ratios.
 
 ```
-VIN ─► OTA ─► lvt follower ─► R 600k ─► VSS           IBIAS ─► bias ─► NB, NC, PB, PC
+VIN ─► OTA ─► lvt follower ─► xhigh_po 100k ─► high_po 500k ─► VSS     IBIAS ─► bias ─► NB, NC, PB, PC
          ▲          │ drain (Iin)
          └──────────┤ source
                     ▼
@@ -27,42 +27,47 @@ VIN ─► OTA ─► lvt follower ─► R 600k ─► VSS           IBIAS ─�
   └─────────────────────────────────────────────────────────────────┘
 ```
 
+Two additions keep the V-to-I quick to recover. Each OTA folding node has a diode clamp at about 0.6 V, which it reaches only on a large error, and sixteen times the clamp's current then drives the OTA output toward the end of that error. In range the folding nodes sit near 0.2 V and the clamps draw pA. The mirror gate is pulled toward a level of about 40 nA of mirror current whenever the input carries less, and the sink reference toward a level under its least operating current while VINIT is high, so after a power-up or an input out of range both rails come to their operating values from below.
+
 The comparator's two pairs share one folded summing stage and one sense path (X against Y1, sense output TN). Each side's trip path is armed only once TN has fallen after that side's pair was enabled, so a path never acts on the sense output of the trip that ended the last phase. The bench prints this hand-over margin as a time.
 
 ## Results
 
 The datasheet, with every figure's least, typical and greatest value and its source, is [doc/datasheet.md](doc/datasheet.md).
 
-The row figures are on the drawn and extracted cells (gosmet_core, gosmet_bias, gosmet_ota and gosmet_mirror, drawn by layout/core.py and layout/blocks.py and extracted by the sign-off flow). vtoi's follower, input resistor and clamp come from its schematic, and the macro keeps its estimated wire loads outside the core. Each figure comes from one of these runs of 2026-12-24 on commit aff8747. The model bench in run A also printed vtoi_residual_mv, a line that the next commit adds. The core runs of the model were shortened after these runs to fit CI's time, and two samples rerun that way gave the same codes and errors as run P:
+The bias, OTA, mirror and core are drawn (layout/core.py and layout/blocks.py) and every row simulates their extracted netlists. vtoi's follower, the two sections of its input resistor and its three junction clamps are not drawn, and vtoi is a parent that the decks take from its schematic. The sign-off therefore labels every row of the macro "met on the schematic", and that label is correct for those devices. The macro keeps its estimated wire loads outside the core. Each figure comes from one of these runs of 2026-12-24 on commit b2048b0:
 
-- Run A: `signoff sim signoff/gosmet.toml comparator core function linearity power stability startup supply trim trimcap model drift noise --corner tt,slow_cold,fast_hot -j 4 --out build/rows`, which also ran the ten fixed-seed samples of the mismatch rows at each corner.
-- Run P: `signoff sim signoff/gosmet.toml model_trim --corner tt -j 4 --out build/rows_population`, the 30 samples of trim_population.
-- Run S: `signoff sim signoff/gosmet.toml bias vtoi --schematic --corner tt,slow_cold,fast_hot -j 4 --out build/rows_schematic`.
-- Run C: `signoff sim signoff/gosmet_core.toml trim --corner tt --out build/rows_core`.
+- Run A: `make compare-runs JOBS=7`, whose CI half is `signoff sim signoff/gosmet.toml BENCH -j 7 --out build/comparison/candidate/gosmet_BENCH` for function, linearity, power, supply, startup, stability, trim, model, model_trim and drift, and `signoff sim signoff/gosmet_core.toml trim` likewise. Each bench runs at its rows' own corners and samples (the mismatch rows at tt, ten samples, and trim_population's thirty).
+- Run B: `signoff sim signoff/gosmet.toml comparator core trimcap noise powerup overload --corner tt,slow_cold,fast_hot -j 1 --out build/rows_blocks`.
+- Run S: `signoff sim signoff/gosmet.toml bias vtoi --schematic --corner tt,slow_cold,fast_hot -j 1 --out build/rows_schematic`.
 
 `.ci/run` runs the whole sign-off of both configurations, and only a last line of SIGNOFF PASS is a sign-off. The rows that are not met or not built stand in `signoff/pending`, which CI prints.
 
 | Row | Figure | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|---|
-| function_typical | f at 0.6 V, code 64 | 475 to 525 kHz | 500.3 kHz | (382.2 kHz) | (670.6 kHz) | A |
-| function | f(0.6 V) / f(0.05 V), code 64 | 10.8 to 13.2 | 11.98 | 11.96 | 11.90 | A |
-| function_mismatch | the same, ten fixed-seed samples | 10.8 to 13.2 | 11.52 to 12.17 | 11.45 to 12.17 | 11.47 to 12.09 | A |
-| trim | error at 0.6 V at 1.62 / 1.8 / 1.98 V, trimmed once at 1.8 V and 27 C | -1 to 1% | 0.06 / 0.09 / 0.02% (code 64) | 0.13 / 0.30 / 0.24% (code 23) | -0.23 / -0.15 / -0.26% (code 130) | A |
-| trim_mismatch | the same at the corner's supply, ten fixed-seed samples | -1 to 1% | -0.18 to 0.25% | -0.53 to 0.14% | -0.29 to 0.07% | A |
-| linearity | deviation from the best-fit line, ten inputs | 2% FS | 0.13% | 0.16% | 0.16% | A |
-| power | at 0.6 V, 1.8 V, 27 C | 30 uW | 24.2 uW | | | A |
-| supply | f change at 0.3 V, 1.62 to 1.98 V | 1.5% | 0.46% | 0.32% | 0.49% | A |
-| stability | phase margin at 0.05 / 0.6 V | 55 deg | 72.1 / 71.9 deg | 73.4 / 74.3 deg | 70.6 / 68.4 deg | A |
-| startup | end of first period after release, at 0.05 / 0.6 V | 2 nominal periods | 1.00 / 1.02 | 1.30 / 1.33 | 0.74 / 0.76 | A |
-| trim_extracted | trim at tt in signoff/gosmet_core.toml, at 1.8 V | -1 to 1% | 0.10% (code 64), met on extracted netlists | | | C |
-| trim_population | model, 2 ms gate, 30 fixed-seed samples | -1 to 1% | -0.28 to 0.54% (codes 57 to 70) | | | P |
-| model_agreement | model against transistors at 0.3 V, code 64 | -2 to 2% | -0.01% | -0.05% | -0.13% | A |
+| function_typical | f at 0.6 V, code 64 | 475 to 525 kHz | 500.6 kHz | (400.7 kHz) | (632.5 kHz) | A |
+| function | f(0.6 V) / f(0.05 V), code 64 | 10.8 to 13.2 | 11.98 | 11.97 | 11.90 | A |
+| function_mismatch | the same, ten fixed-seed samples at tt | 10.8 to 13.2 | 11.75 to 12.44 | | | A |
+| trim | error at 0.6 V at 1.62 / 1.8 / 1.98 V, trimmed once at 1.8 V and 27 C | -1 to 1% | 0.07 / 0.12 / 0.04% (code 64) | 0.03 / 0.22 / 0.18% (code 28) | 0.05 / 0.13 / 0.01% (code 121) | A |
+| trim_mismatch | the same at 1.8 V, ten fixed-seed samples at tt | -1 to 1% | -0.19 to 0.22% | | | A |
+| linearity | deviation from the best-fit line, ten inputs | 2% FS | 0.12% | 0.16% | 0.14% | A |
+| power | at 0.6 V, 1.8 V, 27 C | 30 uW | 24.3 uW | | | A |
+| supply | f change at 0.3 V, 1.62 to 1.98 V | 1.5% | 0.45% | 0.29% | 0.50% | A |
+| stability | phase margin at 0.05 / 0.6 V | 55 deg | 72.1 / 71.8 deg | 73.7 / 74.4 deg | 70.0 / 68.2 deg | A |
+| startup | end of first period after release, at 0.05 / 0.6 V | 2 nominal periods | 1.00 / 1.02 | 1.24 / 1.27 | 0.78 / 0.81 | A |
+| trim_extracted | trim at tt in signoff/gosmet_core.toml, at 1.62 / 1.8 / 1.98 V | -1 to 1% | 0.07 / 0.12 / 0.05% (code 64) | | | A |
+| trim_population | model, 2 ms gate, 30 fixed-seed samples | -1 to 1% | -0.20 to 0.33% (codes 58 to 74) | | | A |
+| model_agreement | model against transistors at 0.3 V, code 64 | -2 to 2% | 0.02% | -0.04% | -0.03% | A |
+| powerup_hold | least VINIT hold after VDD reaches 1.62 V, at 0.05 / 0.6 V | 10 us | 1.0 / 2.0 us | 1.0 / 4.0 us | 1.0 / 1.0 us | B |
+| overload_recovery | final periods from VIN's return to 0.6 V until within 1%, from 0 / 0.7 V | 4 | 5.03 / 1.90, not met | 4.24 / 1.34, not met | 7.45 / 2.72, not met | B |
 | jitter (stretch) | model estimate at 0.05 V, code 64 | 0.1% | 0.103%, not met | 0.075% | 0.217%, not met | A |
-| drift (stretch) | gain change 0 to 85 C after a 27 C trim | -2 to 2% | 22.96% (code 65), not met | 23.66% (code 24), not met | 22.43% (code 131), not met | A |
+| drift (stretch) | gain change 0 to 85 C after a 27 C trim | -2 to 2% | -0.05% (code 64) | 0.28% (code 28) | -0.05% (code 121) | A |
 
-The slow_cold and fast_hot frequencies in parentheses are untrimmed and are not judged, because function_typical holds at tt only, as power does. trim_population runs its samples at tt. The duty cycle at 0.6 V is 49.0% at tt (49.4% and 48.6% at the two extremes). The trim rows run the corners' process, resistor and capacitor models at 27 C.
+powerup_hold and overload_recovery are rows of the project's own configuration (signoff/gosmet.toml), with the plan's aims as their limits, and every other row is the specification's. The slow_cold and fast_hot frequencies in parentheses are untrimmed and are not judged, because function_typical holds at tt only, as power does. trim_population runs its samples at tt. The duty cycle at 0.6 V is 49.0% at tt (49.4% and 48.6% at the two extremes). The trim rows run the corners' process, resistor and capacitor models at 27 C.
 
-Every trim figure is within the 0.6% aim, at every corner, supply and sample, with least margin on sample 8 at slow_cold (-0.53%) and on the model's sample with +0.54%. The delay term net of the series resistor, taken from the span alone as (12 - span) / (span - 1) with the offset in it, is 0.16% of the full-scale period at tt, 0.37% at slow_cold and 0.88% at fast_hot (aim 3%).
+Every trim figure is within the 0.6% aim, at every corner, supply and sample, with least margin on the model's sample 23 (+0.33%). The delay term net of the series resistor, taken from the span alone as (12 - span) / (span - 1) with the offset in it, is 0.17% of the full-scale period at tt, 0.25% at slow_cold and 0.87% at fast_hot (aim 3%).
+
+The overload row is not met from 0 V. The loop brings the forced node back about 4 us after the input returns, and then the mirror gate (about 30 pF) and the sink reference (about 17 pF) move on the input current alone, with the sink behind the charging mirror, so the output stalls for about 8 us before its first edge. The three attempts are in doc/failures.md (Recovery), and the row stands in signoff/pending. The return from 0.7 V settles in 1.3 to 2.7 final periods.
 
 ### Model
 
@@ -71,33 +76,34 @@ Every trim figure is within the 0.6% aim, at every corner, supply and sample, wi
 - an .op sweep of the V-to-I chain with the mirror as load, from 0.05 to 0.6 V, which gives R and the input offset by a line fit;
 - ramps of the extracted core fed from the mirror at 1 uA at every bit's word, and at code 64 at 83, 250 and 500 nA (500 nA only for the model_trim samples). From these come the charging and net discharge ratios at each current (from the clamp currents during reset and the slopes), C(n) bit by bit in both directions, and Rc with the 0.44 pF of C that sits on VCAP's side of it (from the drop across Rc against current and slope). They also give the high and low delays, fitted to td(S) = a + b S0/S + c ln(S/S0) over every run's slope.
 
-The model's period matches each of those core runs within 0.31% (fit_residual_max_pct). The model bench then reads the whole macro at 0.3 V on transistors. model_trim runs the production trim on each sample's model, each reading a count over a 2 ms gate that starts at a seeded random phase. Each block run draws its own mismatch, so a sample's parameters are one draw of each block, not the devices of one macro run.
+The model's period matches each of those core runs within 0.30% at the three corners (fit_residual_max_pct, run A). The model_trim samples run their core at 0.5 and 1 uA only, and there the residual reached 1.48% on sample 10, whose high-side delay law took a trip offset of 44 mV; its trimmed error is 0.08%, and signoff/pending lists the fit. The model bench then reads the whole macro at 0.3 V on transistors. model_trim runs the production trim on each sample's model, each reading a count over a 2 ms gate that starts at a seeded random phase. Each block run draws its own mismatch, so a sample's parameters are one draw of each block, not the devices of one macro run.
 
-The planted circuit fault for the model (tests/faults/resistor_digits_swapped.patch) writes the input resistor 109.2 um long in place of 190.2 um. R falls to about 347 kohm in the model's own V-to-I sweep, its frequency at code 64 rises by 74 to 76%, and no code brings a part back to 500 kHz (trim_population 17.7 and 19.7% on two samples, a run outside CI). CI catches it on function_typical, which reads 885 kHz at tt, because that row is one transient while trim_population reruns all 30 samples. The other two faults are the OTA's compensation at a tenth of its area (stability) and a trim unit on the wrong plate (LVS of the drawn core).
+The planted circuit fault for the model (tests/faults/resistor_digits_swapped.patch) writes the input resistor's res_high_po section 105.7 um long in place of 501.7 um. R falls to about 200 kohm, which the model reads from its own V-to-I sweep as it reads every R, and no code brings a part back to 500 kHz. CI catches it on function_typical, one transient at tt, because trim_population would rerun all 30 samples. The other two faults are the OTA's compensation at a tenth of its area (stability) and a trim unit on the wrong plate (LVS of the drawn core).
 
 ### Drift
 
-The gain rises by 22 to 24% from 0 to 85 C after a trim at 27 C, at every corner, so the drift stretch row is not met. Almost all of it comes from the input resistor, whose res_xhigh_po body has a temperature coefficient of about -2.5e-3/K. The gain follows 1/R, so R alone gives 21.9% at tt, 23.5% at slow_cold and 20.4% at fast_hot, and the rest of the circuit, Rc's own coefficient among it, adds 0.2 to 2% (split computed from the printed figures, not simulated apart). The row stays unmet until the resistor is compensated.
+The gain follows 1/R, and R is a series pair whose temperature coefficients cancel: about 100 kohm of res_xhigh_po (body tc1 -2.47e-3/K at the typical sheet) over about 500 kohm of res_high_po (+0.514e-3/K). Both sheets move about 15% at the kit's passive corners, so the split holds there as well. The share was set from the drift bench of the whole macro, which leaves the drift within 0.3% at the three corners. An n-well section was tried first, whose sheet moves 27% at those corners; it held the drift within 1.1% but ran the trimmed code up to 155 at fast_hot (doc/failures.md, Temperature compensation). The pair's inner node has drain-junction clamps to both rails, because an operating point once settled there near -1,200 V with the res_xhigh_po body negative.
 
 The drift bench (`gosmet/drift_bench.py`) trims the part at 27 C and the corner's supply with the production trim, then reads f(0.6 V) at the trimmed code at 0 and 85 C. The gain at 27 C is the trim's own verify reading.
 
 - Every deck sets its own temperature after signoff's header, which sets 27 C or the corner's. Every analysis in each log must report the deck's temperature, and an .op checks that the nfet_01v8 threshold moves with it.
-- ngspice drops the coefficient of the res_xhigh_po body, which is a behavioural resistor in the PDK. The bench includes a copy of vtoi in which xr is drawn at the length that scales its body by the PDK's tc1 (-1.47e-3 - 5e-7 rs, so -2.47e-3/K at the typical sheet resistance) and tc2 (2.7e-6/K2) about 25 C. The heads keep the PDK's own coefficients, which ngspice applies. An .op at each temperature checks the scaled body and the heads against those coefficients, and the product netlists are unchanged.
-- ngspice applies the coefficients of res_high_po (Rc), and cap_mim_m3_1 has none in the PDK. The same .op and a short .ac check both, so the bench adds nothing for them.
-- The same .op runs each plain kit resistor alone at 0, 27 and 85 C and prints its resistance beside the PDK's formula. The n-well resistor (rnwell, tc1 1.483e-3/K and tc2 7.824e-6/K2 about 30 C in the PDK) gets both coefficients from ngspice, but about 27 C, because ngspice ignores the model's `tref`. Its width is narrowed by the corner's sw_activecd, about 1% of 2 um at ss and ff. res_iso_pw does not follow its drawn size, because its subcircuit sets its own l and w.
+- An .op runs each plain kit resistor alone at 0, 27 and 85 C and prints it beside the PDK's formula. ngspice holds the res_xhigh_po body fixed (it is a behavioural resistor) and applies the heads' coefficients, so the kit's body tc1 of -1.47e-3 - 5e-7 rs is counted once. The n-well resistor gets its coefficients about 27 C instead of the PDK's 30 C, because ngspice ignores the model's `tref`. res_iso_pw does not follow its drawn size, because its subcircuit sets its own l and w.
+- The bench includes a copy of vtoi in which the res_xhigh_po section is drawn at the length that scales its body by the PDK's tc1 and tc2 (2.7e-6/K2) about 25 C, and checks the scaled body in .op against them. ngspice applies the coefficients of res_high_po (the lower section and Rc) about 30 C, and cap_mim_m3_1 has none in the PDK; the same .op and a short .ac check both, so the bench adds nothing for them. The product netlists are unchanged.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| gain at 0 / 27 / 85 C | 778.8 / 833.6 / 970.2 kHz/V | 774.5 / 832.7 / 971.6 kHz/V | 777.7 / 832.0 / 964.4 kHz/V |
-| R as applied at 0 / 27 / 85 C | 638.0 / 597.0 / 516.9 kohm | 736.3 / 686.4 / 588.3 kohm | 540.4 / 507.6 / 444.0 kohm |
-| trim code and error at 27 C | 65, 0.03% | 24, -0.08% | 131, -0.16% |
-| drift | 22.96% | 23.66% | 22.43% |
+| gain at 0 / 27 / 85 C | 833.5 / 835.0 / 833.1 kHz/V | 830.0 / 834.4 / 832.4 kHz/V | 832.8 / 834.1 / 832.4 kHz/V |
+| R as applied at 0 / 27 / 85 C | 600.0 / 599.6 / 603.0 kohm | 666.4 / 665.2 / 667.3 kohm | 525.6 / 525.7 / 529.9 kohm |
+| trim code and error at 27 C | 64, 0.20% | 28, 0.13% | 121, 0.10% |
+| drift | -0.05% | 0.28% | -0.05% |
 
-These come from run A. A corner takes about 2.3 minutes of one core (five or six transients).
+At tt the res_xhigh_po section reads 106.3 / 99.5 / 86.1 kohm as applied and the res_high_po section 493.7 / 500.1 / 516.9 kohm. These come from run A. A corner takes about 2.5 minutes of one core (five or six transients).
+
+The kit's corners move every sheet together, so no corner shows a shift of one section against the other. From the sections' coefficients, a res_high_po sheet 10% high against res_xhigh_po's raises the pair's tc1 by about 3.9e-5/K, which moves the drift by about -0.33% (and 10% of res_xhigh_po by about +0.35%). This is an estimate, not a simulation.
 
 ### Block benches
 
-These run on the schematics of the comparator and trim capacitor alone, with the extracted bias, except the core bench, which measures the whole capacitance on VCAP on the extracted core. Figures from run A.
+These run on the schematics of the comparator and trim capacitor alone, with the extracted bias, except the core bench, which measures the whole capacitance on VCAP on the extracted core. Figures from run B; the core is unchanged since the runs of commit aff8747 and gave the same figures.
 
 | Bench | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -117,24 +123,24 @@ The T sources' headroom is the least source-drain voltage over one full-scale pe
 
 ### Jitter estimate
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the period jitter is an estimate from .noise, made by `gosmet/noise.py`. The model bench calls it at 0.05 V with the model's own ramps, and the noise bench, which no row uses, prints its parts at C = 3.88 pF. The figures below are the noise bench's from run A, and the last row is the model's jitter row.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the period jitter is an estimate from .noise, made by `gosmet/noise.py`. The model bench calls it at 0.05 V with the model's own ramps, and the noise bench, which no row uses, prints its parts at C = 3.88 pF. The figures below are the noise bench's from run B, and the last row is the model's jitter row from run A.
 
 - The ramp currents are sensed at 0.05 V in on copies of the core's charging and sink output devices, with their drains held at mid-ramp. Bias, OTA and mirror are the extracted cells, and vtoi's follower and resistor come from its schematic.
-- The body of res_xhigh_po is a behavioural resistor and makes no noise in ngspice (its heads, the MOS devices and the bench resistors do). The estimate adds 4kT/R through the transfer of a unit current across the resistor, which is about a third of the charging current's noise at 1 kHz.
+- The body of res_xhigh_po is a behavioural resistor and makes no noise in ngspice (its heads, the res_high_po section, the MOS devices and the bench resistors do). Its 4kT/Rb acts in series with the whole R, so the estimate adds 4kT Rb / R^2 through the transfer of a unit current across R, about 5% of the charging current's noise at 1 kHz.
 - Each ramp's charge error is the integral of S(f) (sin(pi f Tr) / (pi f))^2 from 500 Hz, the counter's 2 ms gate, since flicker noise grows without bound below it.
 - The comparator runs on its schematic, because the extracted core is flat. Its input-referred noise is the whole noise at TN over the DC gain from VCAP, at the point 5 mV of X before the trip.
 - The parts are combined as an upper bound, as the docstring of `period_jitter` states. The noise that reaches both ramps through the mirror gate adds linearly, and a late trip lengthens both ramps next to it.
 
 | Figure (C = 3.88 pF, 0.5 V window) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| charging current noise at 1 / 100 kHz (1e-26 A^2/Hz) | 36.5 / 4.58 | 28.2 / 3.43 | 52.5 / 6.47 |
-| net discharge current noise at 1 / 100 kHz (1e-26 A^2/Hz) | 147 / 22.5 | 120 / 17.6 | 193 / 29.9 |
-| rise / fall ramp sigma | 6.1 / 12.4 ns | 6.7 / 13.9 ns | 5.5 / 10.9 ns |
+| charging current noise at 1 / 100 kHz (1e-26 A^2/Hz) | 36.5 / 4.44 | 30.2 / 3.61 | 49.2 / 5.68 |
+| net discharge current noise at 1 / 100 kHz (1e-26 A^2/Hz) | 147 / 21.9 | 127 / 18.6 | 180 / 26.3 |
+| rise / fall ramp sigma | 6.1 / 12.3 ns | 6.4 / 13.2 ns | 5.8 / 11.4 ns |
 | comparator input noise at VH / VL | 294 / 328 uV | 132 / 127 uV | 885 / 768 uV |
 | X - Y1 at the trip | -9.1 mV | -0.2 mV | -29.3 mV |
-| thresholds' share of the period sigma | 17.1 ns | 8.5 ns | 40.2 ns |
-| period sigma over the period | 23.5 ns / 22.7 us | 19.8 ns / 26.0 us | 42.7 ns / 19.3 us |
-| jitter, noise bench | 0.103% | 0.076% | 0.221% |
+| thresholds' share of the period sigma | 17.1 ns | 8.1 ns | 42.7 ns |
+| period sigma over the period | 23.4 ns / 22.8 us | 18.8 ns / 24.9 us | 45.3 ns / 20.6 us |
+| jitter, noise bench | 0.103% | 0.076% | 0.220% |
 | jitter, model bench (its own ramps at code 64) | 0.103% | 0.075% | 0.217% |
 
 The estimate misses the stretch row's 0.1% at tt and fast_hot. The comparator sets most of it: at fast_hot the sense trips while X is still 29 mV under Y1, where the link loads X and the gain from VCAP to TN is low. Of the ramps, the net discharge current is the larger part, and about a fifth of its noise comes through the mirror gate.
@@ -146,8 +152,8 @@ layout/core.py draws gosmet_core, and layout/blocks.py draws gosmet_bias, gosmet
 | Cell | Area (bounding box, um2) | Matching |
 |---|---|---|
 | gosmet_core | 30,209 | trim array in common centroid inside a ring of dummy units, each fine bit's plate wiring balanced to its weight; sink and charging copies in two-row common centroid; the comparator's pairs, T sources and folded mirror as ABBA BAAB or ABBA |
-| gosmet_ota | 12,326 | input pair ABBA over two mirrored rows, common centroid in both axes; the two tail units either side of the PMOS sink reference; sinks in whole fingers crossed between two rows; loads and cascodes ABBA; 45 x 45 um compensation MIM beside the rows |
-| gosmet_mirror | 4,185 | input and copy ABBA over two rows, cascodes at the ends |
+| gosmet_ota | 14,452 | input pair ABBA over two mirrored rows, common centroid in both axes; the two tail units either side of the PMOS sink reference; sinks in whole fingers crossed between two rows; loads and cascodes ABBA; fold clamps and their sense devices in the cascode row beside the folding nodes' own devices, the boost mirrors in a row of their own; 45 x 45 um compensation MIM beside the rows |
+| gosmet_mirror | 6,463 | input and copy ABBA over two rows, cascodes at the ends; start-up and keeper devices in rows of their own |
 | gosmet_bias | 577 | the NB and PB diodes as single fingers of the schematic's width |
 
 Every device on the comparator's sense nodes X and TN stands at the left end of the core's logic rows, next to the arm capacitors. The mirror's stacks are drawn in the same finger widths as their copies in the core, because the kit's models are binned by width. `make picture` draws doc/layout.png from the built core.
@@ -156,7 +162,13 @@ Every device on the comparator's sense nodes X and TN stands at the left end of 
 
 ### Records outside CI
 
-`make crossings` runs the block benches at slow_cold, fast_hot and eight crossings of the specification's ranges, and doc/crossings.md holds every figure (runs of 2026-12-24 on commit aff8747). Stability, the comparator and the trim capacitor run with the drawn cells extracted; bias and vtoi read device operating points by name and run on the schematic. The phase margin is 68.4 degrees or more at every crossing. `make mismatch` runs function, linearity, the comparator and vtoi at 30 fixed-seed samples at tt, and doc/mismatch.md holds the spreads (runs of 2026-12-24 on commit aff8747): the span runs from 11.52 to 12.41, the linearity error up to 0.45% FS, the input offset from -1.16 to 1.39 mV (0.64 mV sigma), the folding sinks' excess over the OTA tail from 32.5 to 41.5%, and every sample of every bench ran to its end. Both files are written by gosmet/records.py from the runs, which lists any run that failed. A first 30-sample run, on an earlier Rc of res_xhigh_po, lost sample 27 to a false solution of that resistor's model (doc/failures.md).
+`make crossings` runs the block benches at slow_cold, fast_hot and eight crossings of the specification's ranges, and linearity at ff_highpass, where the series resistor cancels most, and doc/crossings.md holds every figure (runs of 2026-12-24 on commit b2048b0). Stability, the comparator, the trim capacitor and linearity run with the drawn cells extracted; bias and vtoi read device operating points by name and run on the schematic. The phase margin is 68.2 degrees or more at every crossing, and linearity at ff_highpass is 0.58% FS. `make mismatch` runs function, linearity, the comparator and vtoi at 30 fixed-seed samples at tt, and doc/mismatch.md holds the spreads (same day and commit): the span runs from 11.75 to 12.44, the linearity error up to 0.43% FS, the input offset from -1.16 to 1.39 mV (0.64 mV sigma), the folding sinks' excess over the OTA tail from 32.5 to 41.5%, and every sample of every bench ran to its end. Both files are written by gosmet/records.py from the runs, which lists any run that failed. A first 30-sample run, on an earlier Rc of res_xhigh_po, lost sample 27 to a false solution of that resistor's model (doc/failures.md).
+
+`make overload-low` returns VIN to 0.05 V from 0 V and from 0.7 V at the three corners on commit b2048b0: the frequency is within 1% 1.97 / 1.95 final periods after the return from 0 V / 0.7 V at tt, 1.00 / 1.10 at slow_cold and 2.71 / 2.09 at fast_hot, within the overload row's 4 periods, while the output stalls 22.6, 30.0 and 8.4 us after a return from 0 V. The mismatch samples of a macro row are drawn in the order of the netlist's devices, so they changed with the devices added here, and no sample is the same part as before.
+
+### CPU time
+
+`.ci/run` took CPU_CI CPU seconds (user and system) and WALL_CI minutes on eight cores of this machine on commit CI_COMMIT, against 9,046 CPU seconds (65 minutes on three cores) on commit 10e9587, before the series resistor and the recovery circuits, on the same machine. The budget is 9,000 CPU seconds, so that CI lands within 120 minutes on two cores, and the aim of 3,600 is not met. Readings are cut to the part's own period, and each deck's length and step were set by `make compare-runs` (doc/failures.md, Simulation time).
 
 ## Tools
 
@@ -171,7 +183,7 @@ Two commands do all the work:
     make main    # the converter at typical: frequency against VIN at ten inputs
     make test    # the measurement tests, the drawn core, then signoff run of both configurations
 
-`.ci/run` installs what they use and calls `make test`. `make bench BENCH=comparator CORNER=tt` runs one bench, `make trim-constants` characterises the typical part and rewrites `gosmet/trim_constants.json`, and `make plots` draws the datasheet's plots from runs A and P. `make compare-runs` runs every row's bench with CI's run lengths and steps and again with the longer ones that they replaced, and prints each row's worst figure for both with its CPU time (doc/failures.md, Simulation time).
+`.ci/run` installs what they use and calls `make test`. `make bench BENCH=comparator CORNER=tt` runs one bench, `make trim-constants` characterises the typical part and rewrites `gosmet/trim_constants.json`, and `make plots` draws the datasheet's plots from run A (`make compare-runs` leaves its runs in build/comparison/candidate). `make compare-runs` runs every row's bench with CI's run lengths and steps and again with the longer ones that they replaced, and prints each row's worst figure for both with its CPU time (doc/failures.md, Simulation time).
 
 ## Pins
 
@@ -193,8 +205,8 @@ Two commands do all the work:
 |---|---|---|
 | gosmet_bias | circuits/bias.spice, layout/blocks.py | IBIAS diode (NB), PMOS rail PB, cascode gates NC and PC; drawn |
 | gosmet_ota | circuits/ota.spice, layout/blocks.py | folded-cascode OTA, pfet_01v8_lvt pair W=140 L=4 with its well on VDD, about 4 pF compensation, folding-node clamps whose current boosts the output slew on large errors; drawn |
-| gosmet_vtoi | circuits/vtoi.spice | OTA, nfet_01v8_lvt follower, one 600 kohm res_xhigh_po strip |
-| gosmet_mirror | circuits/mirror.spice, layout/blocks.py | self-cascoded mirror input, 1x copy, sink reference, start-up of the mirror gate and sink reference while VINIT is high; drawn |
+| gosmet_vtoi | circuits/vtoi.spice | OTA, nfet_01v8_lvt follower, input resistor of res_xhigh_po over res_high_po (600 kohm), drain-junction clamps on SOURCE and on the resistor's inner node |
+| gosmet_mirror | circuits/mirror.spice, layout/blocks.py | self-cascoded mirror input, 1x copy, sink reference, keeper of the mirror gate near 40 nA, start-up of the sink reference while VINIT is high; drawn |
 | gosmet_comparator | circuits/comparator.spice | NMOS and PMOS pairs, folded summing stage, sense, arm nodes, state latch, VINIT, steering and output inverters |
 | gosmet_trimcap | circuits/trimcap.spice | 59 base units, 6-bit fine and 2-bit coarse arrays of the same 25 fF unit, one bottom-plate switch a bit |
 | gosmet_core | circuits/core.spice, layout/core.py | charging output, steered sink, VINIT clamp, Rc, trim capacitor, comparator; drawn |
@@ -217,8 +229,8 @@ The constants n0 and the delay ratio come from the typical part alone (`make tri
 
 `gosmet/measure.py` finds the edges of OUT with hysteresis at 0.3 and 0.7 VDD, timed at VDD/2. It fails on a high or low time outside 0.5 to 1.5 times its median, on too few periods, and on a first period after release that lacks one high and one low time of an eighth of the nominal period. `gosmet/rawfile.py` reads ngspice raw files and fails on a truncated or garbled one.
 
-The power-up bench ramps VDD and IBIAS from zero in 10 us with VINIT high, releases VINIT a hold after VDD reaches 1.62 V, and tries holds of 1, 2, 4, 7 and 10 us in that order until the first full period ends within two nominal periods of release. Its post measures the hold from the waveforms of VDD and VINIT and fails unless the runs form exactly that search. The overload bench holds VIN at 0 V or 0.7 V for 20 us and returns it to the row's input. Its post numbers the periods from the first rising edge after the return, takes the final period as the mean of the last four (each within 0.25% of it), and prints the index of the first period from which every later one is within 1% of the final period. The tests in `tests/` generate their input waves into `tests/cases/`.
+The power-up bench ramps VDD and IBIAS from zero in 10 us with VINIT high, releases VINIT a hold after VDD reaches 1.62 V, and tries holds of 1, 2, 4, 7 and 10 us in that order until the first full period ends within two nominal periods of release. Its post measures the hold from the waveforms of VDD and VINIT and fails unless the runs form exactly that search. The overload bench holds VIN at 0 V or 0.7 V for 20 us and returns it to the row's input. Its post takes the final period as the mean of the last four (each within 0.25% of it), finds the first period from which every later one is within 1% of it, and prints the time from the input's return to the start of that period in final periods, so a stall before the first edge counts. The output stalls after a return from 0 V, and the stall is printed on its own. The tests in `tests/` generate their input waves into `tests/cases/`.
 
 ## Open items
 
-Everything of the specification is built. The rows and aims that stay unmet stand in `signoff/pending` with their reasons and best figures, and CI prints that list: the drift and jitter stretch rows, the comparator's T sources below saturation, tdL's supply shift at one crossing, three comparator nodes just beyond 0.1 V under VSS, the mirror's input cascode at one crossing, the mirror's references drawn apart from the core's copies, and vtoi's undrawn devices.
+Everything of the specification is built. The rows and aims that stay unmet stand in `signoff/pending` with their reasons and best figures, and CI prints that list: the overload row's return from 0 V, the jitter stretch row, the comparator's T sources below saturation, tdL's supply shift at one crossing, three comparator nodes just beyond 0.1 V under VSS, the mirror's input cascode at one crossing, the mirror's references drawn apart from the core's copies, vtoi's undrawn devices and the model's delay fit on one model_trim sample.

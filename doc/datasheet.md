@@ -2,7 +2,7 @@
 
 Gosmet is a micropower voltage-to-frequency converter macro for SKY130. It turns a sensor voltage of 0.05 to 0.6 V into a square wave whose frequency is proportional to it, 500 kHz at 0.6 V once trimmed, for a microcontroller or link MAC to count. The gain is trimmed in production to 1% by an 8-bit capacitor code. The macro runs from one supply of 1.62 to 1.98 V over 0 to 85 C and draws about 13 uA at full scale.
 
-An OTA and an nfet_01v8_lvt follower force VIN across R = 600 kohm of res_xhigh_po. A PMOS mirror charges the timing capacitor C(n) with 2 Iin, and a steered NMOS sink of 4 Iin discharges it. An all-MOS window comparator turns the ramp around at VH and VL. A resistor Rc in series with the capacitor lets the comparator see each crossing early, which takes back most of its own delay. To first order
+An OTA and an nfet_01v8_lvt follower force VIN across R = 600 kohm, about 100 kohm of res_xhigh_po over 500 kohm of res_high_po, whose temperature coefficients cancel. A PMOS mirror charges the timing capacitor C(n) with 2 Iin, and a steered NMOS sink of 4 Iin discharges it. An all-MOS window comparator turns the ramp around at VH and VL. A resistor Rc in series with the capacitor lets the comparator see each crossing early, which takes back most of its own delay. To first order
 
     f = VIN / (R C(n) (VH - VL))
 
@@ -38,40 +38,42 @@ Every figure below was simulated with these source impedances and this load.
 
 Each figure gives its least and greatest value over the corners tt (27 C, 1.8 V), slow_cold (ss, high R and C, 0 C, 1.62 V) and fast_hot (ff, low R and C, 85 C, 1.98 V), and its value at tt, unless the row says otherwise. The source column names the view and the run.
 
-- **extracted**: the macro on transistors, with the drawn core, OTA, mirror and bias extracted by the sign-off flow (vtoi's follower, resistor and clamp from the schematic).
+- **extracted**: the macro on transistors, with the drawn core, OTA, mirror and bias extracted by the sign-off flow (vtoi's follower, input resistor and clamps from the schematic, which is why the sign-off labels these rows "on the schematic").
 - **model**: the Python model, whose parameters come from block runs on the extracted cells at the same corner and sample.
-- Run A: `signoff sim signoff/gosmet.toml comparator core function linearity power stability startup supply trim trimcap model drift noise --corner tt,slow_cold,fast_hot -j 4 --out build/rows`, 2026-12-24, commit aff8747.
-- Run P: `signoff sim signoff/gosmet.toml model_trim --corner tt -j 4 --out build/rows_population`, the same day and commit.
-- Run S: `signoff sim signoff/gosmet.toml bias vtoi --schematic --corner tt,slow_cold,fast_hot -j 4 --out build/rows_schematic`, the same day and commit.
-- Run C: `signoff sim signoff/gosmet_core.toml trim --corner tt --out build/rows_core`, the same day and commit.
+- Run A: `make compare-runs JOBS=7`, whose CI half is `signoff sim signoff/gosmet.toml BENCH -j 7 --out build/comparison/candidate/gosmet_BENCH` for every row's bench at its rows' own corners and samples, and `signoff sim signoff/gosmet_core.toml trim` likewise, 2026-12-24, commit b2048b0.
+- Run B: `signoff sim signoff/gosmet.toml comparator core trimcap noise powerup overload --corner tt,slow_cold,fast_hot -j 1 --out build/rows_blocks`, the same day and commit.
 - Mismatch record: `make mismatch`, 30 fixed-seed samples at tt, doc/mismatch.md, the same day and commit.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Frequency, untrimmed | 0.6 V, code 64 | 382.2 | 500.3 | 670.6 | kHz | extracted, run A |
+| Frequency, untrimmed | 0.6 V, code 64 | 400.7 | 500.6 | 632.5 | kHz | extracted, run A |
 | Span f(0.6 V) / f(0.05 V) | code 64 | 11.90 | 11.98 | 11.98 | | extracted, run A |
-| Span over mismatch | code 64, 10 samples at each corner | 11.45 | | 12.17 | | extracted, run A |
+| Span over mismatch | code 64, 30 samples at tt | 11.75 | 12.03 | 12.44 | | extracted, mismatch record |
 | Duty cycle | 0.6 V, code 64 | 48.6 | 49.0 | 49.4 | % | extracted, run A |
-| Gain error before trim | 0.6 V, code 64, 27 C at tt, corner temperature elsewhere | -23.6 | 0.07 | 34.1 | % | extracted, run A |
-| Gain error before trim, population | 0.6 V, code 64, 30 samples at tt | -1.74 | | 3.17 | % | model, run P |
-| Gain error after trim | 0.6 V, 27 C, trimmed at 1.8 V, read at 1.62, 1.8 and 1.98 V | -0.26 | 0.09 | 0.30 | % | extracted, run A |
-| Gain error after trim, mismatch | 0.6 V, 27 C, 10 samples at each corner | -0.53 | | 0.25 | % | extracted, run A |
-| Gain error after trim, population | 0.6 V, 27 C, 2 ms gate, 30 samples at tt | -0.28 | | 0.54 | % | model, run P |
-| Gain error after trim, drawn core alone | tt, 1.8 V | | 0.10 | | % | extracted, run C |
-| Trim code | 27 C | 23 | 64 | 130 | | extracted, run A |
-| Linearity | largest deviation from the best-fit line, ten inputs, code 64 | 0.13 | 0.13 | 0.16 | % FS | extracted, run A |
-| Supply shift | f at 0.3 V from 1.62 to 1.98 V | 0.32 | 0.46 | 0.49 | % | extracted, run A |
-| Power | 0.6 V, supply and IBIAS | 19.3 | 24.2 | 32.7 | uW | extracted, run A |
-| Energy per cycle | 0.6 V, code 64 | 48.4 | 48.4 | 50.4 | pJ | extracted, run A |
-| Start-up | VINIT release to the end of the first period, 0.05 and 0.6 V | 0.74 | 1.02 | 1.33 | nominal periods | extracted, run A |
-| Phase margin | OTA and follower loop, 0.05 and 0.6 V | 68.4 | 71.9 | 74.3 | deg | extracted, run A |
-| Input offset | V-to-I chain, referred to VIN | 0.12 | 0.18 | 0.31 | mV | model's V-to-I sweep, run A |
+| Gain error before trim | 0.6 V, code 64, 27 C at tt, corner temperature elsewhere | -19.9 | 0.11 | 26.5 | % | extracted, run A |
+| Gain error before trim, population | 0.6 V, code 64, 30 samples at tt | -2.41 | | 5.76 | % | model, run A |
+| Gain error after trim | 0.6 V, 27 C, trimmed at 1.8 V, read at 1.62, 1.8 and 1.98 V | 0.01 | 0.12 | 0.22 | % | extracted, run A |
+| Gain error after trim, mismatch | 0.6 V, 27 C, 1.8 V, 10 samples at tt | -0.19 | | 0.22 | % | extracted, run A |
+| Gain error after trim, population | 0.6 V, 27 C, 2 ms gate, 30 samples at tt | -0.20 | | 0.33 | % | model, run A |
+| Gain error after trim, drawn core alone | tt, 1.62 to 1.98 V | 0.05 | 0.12 | 0.12 | % | extracted, run A |
+| Trim code | 27 C | 28 | 64 | 121 | | extracted, run A |
+| Linearity | largest deviation from the best-fit line, ten inputs, code 64 | 0.12 | 0.12 | 0.16 | % FS | extracted, run A |
+| Supply shift | f at 0.3 V from 1.62 to 1.98 V | 0.29 | 0.45 | 0.50 | % | extracted, run A |
+| Power | 0.6 V, 1.8 V, 27 C, supply and IBIAS | | 24.3 | | uW | extracted, run A |
+| Energy per cycle | 0.6 V, code 64, 1.8 V, 27 C | | 48.6 | | pJ | extracted, run A |
+| Start-up | VINIT release to the end of the first period, 0.05 and 0.6 V | 0.78 | 1.02 | 1.27 | nominal periods | extracted, run A |
+| VINIT hold after power-up | least hold after VDD reaches 1.62 V, VDD and IBIAS ramped from zero in 10 us, 0.05 and 0.6 V | 1.0 | 2.0 | 4.0 | us | extracted, run B |
+| Recovery from 0.7 V | VIN at 0.7 V for 20 us, back to 0.6 V: time to within 1% | 1.34 | 1.90 | 2.72 | final periods | extracted, run B |
+| Recovery from 0 V | VIN at 0 V for 20 us, back to 0.6 V: time to within 1% | 4.24 | 5.03 | 7.45 | final periods | extracted, run B |
+| Stall after 0 V | the same, return to the first edge | 8.0 | 8.0 | 8.5 | us | extracted, run B |
+| Phase margin | OTA and follower loop, 0.05 and 0.6 V | 68.2 | 71.8 | 74.4 | deg | extracted, run A |
+| Input offset | V-to-I chain, referred to VIN | 0.11 | 0.17 | 0.20 | mV | model's V-to-I sweep, run A |
 | Input offset over mismatch | 0.05 V, 30 samples at tt | -1.16 | 0.15 | 1.39 | mV | schematic vtoi, mismatch record (sigma 0.64 mV) |
 | Period jitter, estimate | 0.05 V, code 64, 2 ms gate | 0.075 | 0.103 | 0.217 | % of the period | model and .noise, run A |
-| Gain drift | 0 to 85 C after a 27 C trim | 22.4 | 23.0 | 23.7 | % | extracted, run A |
-| Model against transistors | f at 0.3 V, code 64 | -0.13 | -0.01 | -0.01 | % | model and extracted, run A |
+| Gain drift | 0 to 85 C after a 27 C trim | -0.05 | -0.05 | 0.28 | % | extracted, run A |
+| Model against transistors | f at 0.3 V, code 64 | -0.04 | 0.02 | 0.02 | % | model and extracted, run A |
 
-The specification holds power at typical only (30 uW); the fast_hot figure is at 1.98 V and 85 C. The gain error before trim at slow_cold and fast_hot is mostly the kit's passive corners, which move R by about 15% and C by about 17% together.
+The specification holds power at typical only (30 uW). The gain error before trim at slow_cold and fast_hot is mostly the kit's passive corners, which move R by about 15% and C by about 17% together.
 
 ![Frequency against VIN at the three corners, code 64](frequency.png)
 
@@ -91,35 +93,41 @@ Every code is written with VINIT asserted, because a code written while the part
 
 ![Gain error at 0.6 V before trim (code 64) and after trim, 30 mismatch samples at tt, model with a 2 ms counting gate](trim_population.png)
 
+## Power-up and input overload
+
+VDD and IBIAS may come up together with VINIT held high. Hold VINIT for at least 4 us after VDD reaches 1.62 V; the first full period then ends within 1.6 nominal periods of release at 0.05 and 0.6 V (run B, holds of 1 to 4 us at the three corners). While VINIT is high the sink reference is pulled toward a level under its least operating current, and the mirror gate is held near 40 nA of mirror current whenever the input carries less, so both come to their operating values from below.
+
+An input taken above the range (0.7 V) and returned to 0.6 V brings the frequency within 1% in 1.3 to 2.7 periods of the final frequency. From 0 V the output stalls for about 8 us and is within 1% only 4.2 to 7.5 final periods after the return (run B), more than the 4 periods that the design aims at. While the input is below the range the output keeps running slowly on the mirror keeper's current. A return to 0.05 V settles within 1% in 1.0 to 2.7 final periods from either side (`make overload-low`, outside CI, the same commit), since each period there is about 24 us.
+
 ## Temperature
 
-The gain follows 1/R of the res_xhigh_po input resistor, whose coefficient is about -2.5e-3/K. A part trimmed at 27 C reads about 7% low at 0 C and about 16% high at 85 C, a drift of 22 to 24% across the range. The trim removes the error at 27 C only, so the drift remains until the resistor is temperature-compensated. ngspice drops the coefficient of that resistor's body, so the drift bench applies the kit's tc1 and tc2 to it and checks them in an operating point at each temperature. Rc (res_high_po) and the MIM capacitors keep their own coefficients in ngspice, and the kit gives the MIM none.
+The gain follows 1/R. The input resistor is a series pair whose first-order coefficients cancel: about 100 kohm of res_xhigh_po, whose body has a tc1 of about -2.47e-3/K, over about 500 kohm of res_high_po at +0.51e-3/K. A part trimmed at 27 C moves by -0.05 to 0.28% from 0 to 85 C (run A). ngspice drops the coefficient of the res_xhigh_po body, so the drift bench applies the kit's tc1 and tc2 to it and checks them in an operating point at each temperature; res_high_po and the MIM capacitors keep their own in ngspice, and the kit gives the MIM none. The kit's corners move both sheets together. By estimate from the sections' coefficients, a res_high_po sheet 10% high against the res_xhigh_po sheet moves the drift by about -0.33%, and a res_xhigh_po sheet 10% high by about +0.35%.
 
 ## Noise
 
-ngspice has no periodic noise analysis, so the jitter is an estimate from small-signal .noise runs at fixed operating points. The ramp currents' noise is integrated over each ramp from 500 Hz (the 2 ms gate) upward, and the comparator's input-referred noise at each threshold is taken over the ramp's slope. The body of res_xhigh_po is silent in ngspice, so the estimate adds 4kT/R for it. The parts are combined as an upper bound. At 0.05 V the ramps give about 14 to 21 ns and the thresholds 10 to 36 ns of period sigma (run A), the thresholds most at fast_hot, where the comparator runs at a low gain.
+ngspice has no periodic noise analysis, so the jitter is an estimate from small-signal .noise runs at fixed operating points. The ramp currents' noise is integrated over each ramp from 500 Hz (the 2 ms gate) upward, and the comparator's input-referred noise at each threshold is taken over the ramp's slope. The body of res_xhigh_po is silent in ngspice, so the estimate adds its 4kT/Rb, which reaches the follower as 4kT Rb / R^2 because it acts in series with the whole R. The parts are combined as an upper bound. At 0.05 V the ramps give about 17 ns and the thresholds 8 to 43 ns of period sigma (run B), the thresholds most at fast_hot, where the comparator runs at a low gain.
 
 ## Model
 
-`gosmet/model.py` computes the period from R and the input offset, the charging and discharging current ratios at the input current, C(n) bit by bit in both ramp directions, Rc and the part of C on the comparator's side of it, and two delay laws td(S) = a + b S0/S + c ln(S/S0) for the high and low turns. The model bench takes every parameter from an .op sweep of the V-to-I chain and from ramps of the extracted core at the same corner and sample, and its period matches each of those core runs within 0.31% (run A). Each block run draws its own mismatch, so a sample's parameters are one draw of each block, not of one macro run.
+`gosmet/model.py` computes the period from R and the input offset, the charging and discharging current ratios at the input current, C(n) bit by bit in both ramp directions, Rc and the part of C on the comparator's side of it, and two delay laws td(S) = a + b S0/S + c ln(S/S0) for the high and low turns. The model bench takes every parameter from an .op sweep of the V-to-I chain and from ramps of the extracted core at the same corner and sample, and its period matches each of those core runs within 0.30% at the three corners (run A). On the model_trim samples, whose core runs cover 0.5 and 1 uA only, it missed by up to 1.48% (sample 10). Each block run draws its own mismatch, so a sample's parameters are one draw of each block, not of one macro run.
 
 ## Layout
 
 | Cell | Area (um2) |
 |---|---|
 | gosmet_core (comparator, trim array, charging and sink copies, Rc, clamp) | 30,209 |
-| gosmet_ota | 12,326 |
-| gosmet_mirror | 4,185 |
+| gosmet_ota | 14,452 |
+| gosmet_mirror | 6,463 |
 | gosmet_bias | 577 |
 
-The four drawn cells take 47,297 um2 by their bounding boxes. vtoi's follower, its 190 um input resistor strip and its clamp are not drawn yet.
+The four drawn cells take 51,701 um2 by their bounding boxes. vtoi's follower, its two input resistor sections (31.7 um of res_xhigh_po and 501.7 um of res_high_po) and its clamps are not drawn yet.
 
 ![The drawn core](layout.png)
 
 ## Open items
 
-- Gain drift of 22 to 24% against the 2% stretch aim, from the input resistor's coefficient.
+- Recovery from an input held at 0 V takes 4.2 to 7.5 final periods against the aim of 4.
 - Period jitter estimate of 0.10% at tt and 0.22% at fast_hot against the 0.1% stretch aim.
 - The items of `signoff/pending`: among them the comparator's T sources below saturation, tdL's supply shift at one crossing, and vtoi's undrawn devices.
 
-The plots are drawn by `make plots` (`python3 -m gosmet.plots build/rows/spec build/rows_population/spec doc`) from runs A and P, and doc/layout.png by `make picture`.
+The plots are drawn by `make plots` (`make plots`) from run A, and doc/layout.png by `make picture`.
