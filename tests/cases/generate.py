@@ -137,22 +137,13 @@ def overload_run(path, away, periods):
 
 
 def recovery(folder):
+    # a clean search, one that went on after its first passing hold, and one where no hold passes
+    for name, ratios in (("powerup_search", (2.6, 1.1)), ("powerup_overrun", (1.2, 1.1)), ("powerup_failing", (3.0, 2.4))):
+        runs = folder / name
+        runs.mkdir(exist_ok=True)
+        for hold, ratio in zip((1e-6, 2e-6), ratios):
+            powerup_run(runs / f"hold{hold * 1e6:.0f}u.raw", hold, ratio)
     search = folder / "powerup_search"
-    search.mkdir(exist_ok=True)
-    powerup_run(search / "hold1u.raw", 1e-6, 2.6)
-    powerup_run(search / "hold2u.raw", 2e-6, 1.1)
-
-    # a search that went on after its first passing hold
-    overrun = folder / "powerup_overrun"
-    overrun.mkdir(exist_ok=True)
-    powerup_run(overrun / "hold1u.raw", 1e-6, 1.2)
-    powerup_run(overrun / "hold2u.raw", 2e-6, 1.1)
-
-    # no hold passes
-    failing = folder / "powerup_failing"
-    failing.mkdir(exist_ok=True)
-    powerup_run(failing / "hold1u.raw", 1e-6, 3.0)
-    powerup_run(failing / "hold2u.raw", 2e-6, 2.4)
 
     truncated = folder / "powerup_truncated"
     truncated.mkdir(exist_ok=True)
