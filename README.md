@@ -41,7 +41,7 @@ The bias, OTA, mirror and core are drawn (layout/core.py and layout/blocks.py) a
 - Run B: `signoff sim signoff/gosmet.toml comparator core trimcap noise powerup overload --corner tt,slow_cold,fast_hot -j 1 --out build/rows_blocks`.
 - Run S: `signoff sim signoff/gosmet.toml bias vtoi --schematic --corner tt,slow_cold,fast_hot -j 1 --out build/rows_schematic`.
 
-`.ci/run` runs the whole sign-off of both configurations, and only a last line of SIGNOFF PASS is a sign-off. The rows that are not met or not built stand in `signoff/pending`, which CI prints.
+`.ci/run` runs the whole sign-off of both configurations, and only a last line of SIGNOFF PASS is a sign-off. The rows that are not met or not built stand in `signoff/pending`, which CI prints. On commit 3a37e24 the core's configuration ends SIGNOFF PASS and the macro's SIGNOFF OPEN, because the overload row is unmet, so the macro is not signed off.
 
 | Row | Figure | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|---|
@@ -168,7 +168,7 @@ Every device on the comparator's sense nodes X and TN stands at the left end of 
 
 ### CPU time
 
-`.ci/run` took CPU_CI CPU seconds (user and system) and WALL_CI minutes on eight cores of this machine on commit CI_COMMIT, against 9,046 CPU seconds (65 minutes on three cores) on commit 10e9587, before the series resistor and the recovery circuits, on the same machine. The budget is 9,000 CPU seconds, so that CI lands within 120 minutes on two cores, and the aim of 3,600 is not met. Readings are cut to the part's own period, and each deck's length and step were set by `make compare-runs` (doc/failures.md, Simulation time).
+`.ci/run` took 6,423 CPU seconds (6,356 user and 68 system) and 19.5 minutes on six cores of this machine (taskset 2-7), from a clean clone with an empty HOME, on commit 3a37e24, against 9,046 CPU seconds (65 minutes on three cores) on commit 10e9587, before the series resistor and the recovery circuits, on the same machine. The budget is 9,000 CPU seconds, so that CI lands within 120 minutes on two cores, and the aim of 3,600 is not met. Readings are cut to the part's own period, and each deck's length and step were set by `make compare-runs` (doc/failures.md, Simulation time).
 
 ## Tools
 

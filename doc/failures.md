@@ -126,6 +126,7 @@ These were faults of the testbenches, not of the circuit, and each voided a run 
   - Fold clamps with a slew boost of four, eight and then sixteen times the clamp current, and start-ups on both mirror rails while VINIT is high. The return from 0.7 V settles in 1.3 to 2.7 periods, and the return from 0 V in 4.2 to 7.4.
   - The mirror gate's pull left on outside VINIT as a keeper, so that it holds the mirror at about 40 nA whatever the input does (a bit under half the least operating current). It made no difference to a 20 us overload, because in that time the mirror gate drifts only from 1.20 to 1.42 V at tt, but it bounds the state for longer overloads and was kept.
   - A boost of thirty-two times the clamp current: 5.08, 4.11 and 7.18, so the loop's own bandwidth (unity gain at 100 to 170 kHz) and the mirror gates set the time, not the slew. It was not kept.
+  - By estimate the mirror gate alone needs 0.22 V x 30 pF / 1 uA, about 6.6 us or 3.3 final periods, to come back from the keeper's level to the level of full scale, on top of the loop's 4 us (2 periods), about 5.3 periods against the 5.03 read at tt. Even a loop with no delay would leave those 3.3 periods and the mirror's own settling against the row's 4 while the input current alone drives the mirror gates, so the row stays open until they have a buffered drive, which needs the headroom that the mirror's input cascode lacks at fs_hot_1v62.
 
 ## Simulation time
 
