@@ -2,7 +2,8 @@
 .param vin=0.6 word=128 release=200n
 
 * RUN LENGTHS AND STEPS
-* Each run holds the settling period and three measured ones at slow_cold, with about 15% to spare.
+* Each run holds the settling period and three measured ones at slow_cold, with about a fifth to spare: the
+* runs end 1.22 (0.6 V) and 1.25 (0.05 V) times the time of the last rising edge counted (.ci/run, commit 3a37e24).
 * The 0.05 V run steps at most 8 ns, which moved no frequency by more than 0.2% against 4 ns.
 .param full_step=3n full_stop=12.5u low_step=8n low_stop=150u
 .csparam full_step={full_step}

@@ -78,7 +78,7 @@ The overload row is not met from 0 V. The loop brings the forced node back about
 
 The model's period matches each of those core runs within 0.30% at the three corners (fit_residual_max_pct, run A). The model_trim samples run their core at 0.5 and 1 uA only, and there the residual reached 1.48% on sample 10, whose high-side delay law took a trip offset of 44 mV; its trimmed error is 0.08%, and signoff/pending lists the fit. The model bench then reads the whole macro at 0.3 V on transistors. model_trim runs the production trim on each sample's model, each reading a count over a 2 ms gate that starts at a seeded random phase. Each block run draws its own mismatch, so a sample's parameters are one draw of each block, not the devices of one macro run.
 
-The planted circuit fault for the model (tests/faults/resistor_digits_swapped.patch) writes the input resistor's res_high_po section 105.7 um long in place of 501.7 um. R falls to about 200 kohm, which the model reads from its own V-to-I sweep as it reads every R, and no code brings a part back to 500 kHz. CI catches it on function_typical, one transient at tt, because trim_population would rerun all 30 samples. The other two faults are the OTA's compensation at a tenth of its area (stability) and a trim unit on the wrong plate (LVS of the drawn core).
+The planted circuit fault for the model (tests/faults/resistor_digits_swapped.patch) writes the input resistor's res_high_po section 105.7 um long in place of 501.7 um. R falls to about 206 kohm, which the model reads from its own V-to-I sweep as it reads every R (model bench at tt under the patch, commit 903c18b). The frequency at 0.05 V nearly triples, which no code takes back, and at 0.6 V the macro runs out of headroom and reads 470.0 kHz (function bench at tt under the patch), 5 kHz under the row's least limit. CI catches it on function_typical, one transient at tt, because trim_population would rerun all 30 samples. The other two faults are the OTA's compensation at a tenth of its area (stability) and a trim unit on the wrong plate (LVS of the drawn core).
 
 ### Drift
 

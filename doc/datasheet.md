@@ -130,4 +130,4 @@ The four drawn cells take 51,701 um2 by their bounding boxes. vtoi's follower, i
 - Period jitter estimate of 0.10% at tt and 0.22% at fast_hot against the 0.1% stretch aim.
 - The items of `signoff/pending`: among them the comparator's T sources below saturation, tdL's supply shift at one crossing, and vtoi's undrawn devices.
 
-The plots are drawn by `make plots` (`make plots`) from run A, and doc/layout.png by `make picture`.
+The plots are drawn by `make plots` (gosmet/plots.py) from run A. The committed files were drawn again with their generator's name in them, from the run folders of `.ci/run` on commit 3a37e24 (same design and run settings), and match the files drawn from run A pixel for pixel. doc/layout.png is drawn by `make picture` (layout/picture.py) from the GDS of `make layout` on commit 903c18b.

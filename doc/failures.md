@@ -137,7 +137,7 @@ The whole of `.ci/run` took 9,046 CPU seconds (user and system) and 65 minutes o
 - **A longer step costs more per point.** At full scale the points fell by 30% from 2.72 to 4 ns, but the CPU time by only 11 to 32%, because each point took more Newton iterations and more steps were rejected. Run lengths, not steps, are the saving for the readings.
 - **Latch trip at 0.05 V.** The 4 ns limit in the long runs came from a runt at fast_hot with a 12 ns step on an earlier comparator. On the present one the 0.05 V run showed no runt at 8, 12 or 16 ns at the three corners, nor at 8 ns on ten samples at each corner, and the frequency moved by at most 0.16% at 8 ns and 0.27% at 12 ns against 4 ns. The function and linearity benches step at most 8 ns there, and the start-up bench, whose allowed move is 0.067 of a nominal period, 16 ns.
 - **Core runs of the model at a longer step.** The 4 ns scatter of the core runs' delays was confirmed on sample 1 of model_trim: a 3 ns step moved the trimmed error by 0.055% (allowed 0.046%), and 4 ns moved the code by one (-0.25%), for 11% and 21% less CPU time. The core runs keep 2 ns, and only their length now follows the capacitance of the corner's MIM (the core bench's C(0) and step at high, typical and low).
-- **Resistor fault on 30 samples.** The digit-swap fault of the input resistor reran trim_population, all 30 samples on one core, for 1,244 s of the 65 minutes. It is now caught on function_typical, one transient at tt, which reads 885 kHz under the fault. The fault still moves the model, which reads R from the V-to-I sweep of the same netlist: on two model_trim samples under the fault, R fell from 603 to 347 kohm and the model's frequency at code 64 rose by 74 and 76%.
+- **Resistor fault on 30 samples.** The digit-swap fault of the input resistor reran trim_population, all 30 samples on one core, for 1,244 s of the 65 minutes. It is now caught on function_typical, one transient at tt. Under the fault that bench reads 470.0 kHz at 0.6 V with a duty of 26.6%, because the input of about 2.9 uA runs the macro out of headroom, and 121.6 kHz at 0.05 V, 2.9 times the part's own (function bench at tt on commit 903c18b with the patch applied). So the row misses its least limit of 475 kHz by 5 kHz only, while the span of the same run, 3.87, misses by far. The model bench under the same patch reads R as 206 kohm from the V-to-I sweep (tt). An earlier version of this note gave 885 kHz and an R of 347 kohm on two model_trim samples, which the present netlist does not give. The patch's context also no longer matched the V-to-I file, which had gained the clamps on MID, and `patch` applied it with fuzz 2; it is now written against the present file.
 
 ### Comparison
 
