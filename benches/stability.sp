@@ -26,13 +26,13 @@ vshort inn2 source2 dc 0
 iinject 0 source2 dc 0 ac 1
 
 * CHARGING OUTPUT LOAD ON THE MIRROR GATE
-xp_ch1 ch1 drain1 vdd1 vdd1 sky130_fd_pr__pfet_01v8_lvt w=48 l=20 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xp_ch1 ch1 drain1 vdd1 vdd1 sky130_fd_pr__pfet_01v8_lvt w=28.8 l=12 ad=8.352 as=8.352 pd=58.18 ps=58.18
 xp_cc1 chout drain1 ch1 vdd1 sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xp_ch2 ch2 drain1 vdd1 vdd1 sky130_fd_pr__pfet_01v8_lvt w=48 l=20 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xp_ch2 ch2 drain1 vdd1 vdd1 sky130_fd_pr__pfet_01v8_lvt w=28.8 l=12 ad=8.352 as=8.352 pd=58.18 ps=58.18
 xp_cc2 chout drain1 ch2 vdd1 sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xp_ch3 ch3 drain2 vdd2 vdd2 sky130_fd_pr__pfet_01v8_lvt w=48 l=20 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xp_ch3 ch3 drain2 vdd2 vdd2 sky130_fd_pr__pfet_01v8_lvt w=28.8 l=12 ad=8.352 as=8.352 pd=58.18 ps=58.18
 xp_cc3 chout drain2 ch3 vdd2 sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xp_ch4 ch4 drain2 vdd2 vdd2 sky130_fd_pr__pfet_01v8_lvt w=48 l=20 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xp_ch4 ch4 drain2 vdd2 vdd2 sky130_fd_pr__pfet_01v8_lvt w=28.8 l=12 ad=8.352 as=8.352 pd=58.18 ps=58.18
 xp_cc4 chout drain2 ch4 vdd2 sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 vcharge chout 0 0.65
 

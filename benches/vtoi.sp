@@ -13,21 +13,21 @@ viin mirror drain 0
 xmirror vdd 0 mirror ngate nb pb 0 gosmet_mirror
 
 * CHARGING OUTPUT COPY
-xp_ch1 ch1 mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=20 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xp_ch1 ch1 mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28.8 l=12 ad=8.352 as=8.352 pd=58.18 ps=58.18
 xp_cc1 chout mirror ch1 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xp_ch2 ch2 mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=20 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xp_ch2 ch2 mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28.8 l=12 ad=8.352 as=8.352 pd=58.18 ps=58.18
 xp_cc2 chout mirror ch2 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 vcharge chout 0 0.65
 
 * SINK OUTPUT COPY
 xn_sc1 sink ngate sm1 0 sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xn_s1 sm1 ngate 0 0 sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xn_s1 sm1 ngate 0 0 sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xn_sc2 sink ngate sm2 0 sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xn_s2 sm2 ngate 0 0 sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xn_s2 sm2 ngate 0 0 sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xn_sc3 sink ngate sm3 0 sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xn_s3 sm3 ngate 0 0 sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xn_s3 sm3 ngate 0 0 sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xn_sc4 sink ngate sm4 0 sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xn_s4 sm4 ngate 0 0 sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xn_s4 sm4 ngate 0 0 sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 vsink sinkout sink 0
 vsinkbias sinkout 0 0.65
 

@@ -5,21 +5,23 @@
 
 * CHARGING OUTPUT
 * two copies of the mirror's input stack give 2 Iin, always on
-xp_chg0  chg0 PGATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=20 ad=13.92 as=13.92 pd=96.58 ps=96.58     ; mirror device
+* The mirror devices are sized with the mirror's input stack; see the mirror's netlist for W, L and area.
+xp_chg0  chg0 PGATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=28.8 l=12 ad=8.352 as=8.352 pd=58.18 ps=58.18  ; mirror device, as xp_in
 xp_chgc0 VCAP PGATE chg0 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58     ; self-cascode top
-xp_chg1  chg1 PGATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=20 ad=13.92 as=13.92 pd=96.58 ps=96.58     ; mirror device
+xp_chg1  chg1 PGATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=28.8 l=12 ad=8.352 as=8.352 pd=58.18 ps=58.18  ; mirror device, as xp_in
 xp_chgc1 VCAP PGATE chg1 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58     ; self-cascode top
 
 * DISCHARGING SINK
 * four copies of the sink reference give 4 Iin into SINK
+* The sink devices are sized with the sink reference; see the mirror's netlist.
 xn_sinkc0 SINK NGATE sink0 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58         ; self-cascode top
-xn_sink0  sink0 NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58           ; sink device
+xn_sink0  sink0 NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58           ; sink device, as xn_ref
 xn_sinkc1 SINK NGATE sink1 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58         ; copy of xn_sinkc0
-xn_sink1  sink1 NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58           ; copy of xn_sink0
+xn_sink1  sink1 NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58           ; copy of xn_sink0
 xn_sinkc2 SINK NGATE sink2 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58         ; copy of xn_sinkc0
-xn_sink2  sink2 NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58           ; copy of xn_sink0
+xn_sink2  sink2 NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58           ; copy of xn_sink0
 xn_sinkc3 SINK NGATE sink3 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58         ; copy of xn_sinkc0
-xn_sink3  sink3 NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58           ; copy of xn_sink0
+xn_sink3  sink3 NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58           ; copy of xn_sink0
 
 * STEERING
 * The sink never stops: while charging it is steered to VDD, so its cascode node does not
