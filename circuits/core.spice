@@ -14,13 +14,13 @@ xp_chgc1 VCAP PGATE chg1 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3
 * DISCHARGING SINK
 * four copies of the sink reference give 4 Iin into SINK
 * The sink devices are sized with the sink reference; see the mirror's netlist.
-xn_sinkc0 SINK NGATE sink0 VSS sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58         ; self-cascode top, as xn_refcas
+xn_sinkc0 SINK NGATE sink0 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58         ; self-cascode top
 xn_sink0  sink0 NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58           ; sink device, as xn_ref
-xn_sinkc1 SINK NGATE sink1 VSS sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58         ; copy of xn_sinkc0
+xn_sinkc1 SINK NGATE sink1 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58         ; copy of xn_sinkc0
 xn_sink1  sink1 NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58           ; copy of xn_sink0
-xn_sinkc2 SINK NGATE sink2 VSS sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58         ; copy of xn_sinkc0
+xn_sinkc2 SINK NGATE sink2 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58         ; copy of xn_sinkc0
 xn_sink2  sink2 NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58           ; copy of xn_sink0
-xn_sinkc3 SINK NGATE sink3 VSS sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58         ; copy of xn_sinkc0
+xn_sinkc3 SINK NGATE sink3 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58         ; copy of xn_sinkc0
 xn_sink3  sink3 NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58           ; copy of xn_sink0
 
 * STEERING

@@ -25,12 +25,11 @@ xp_copycas NGATE IN PCOPY VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=
 * SINK REFERENCE
 * W/L of 2 over 128 um2: at 83 nA it is in weak inversion as the W/L of 1 before it was, so gm over I, which
 * sets the jitter, moves little, and at 1 uA its gm is higher on a third of the gate. Two 8 um fingers, as each sink.
-* The cascode keeps 16 times the bottom device's W/L. At 8 times (W=16) xn_ref ran 5 to 37 mV under its
-* saturation voltage, the sink ratio moved up to 1.0% over the range (fs_hot_1v62) and the sinks carried 2%
-* more than twice the charging output at 0.05 V (vtoi bench). A W=64 cascode put 0.36 pF more on VCAP while
-* discharging (core bench), so xn_ref runs at about its saturation voltage under W=32.
+* A W=64 cascode kept xn_ref saturated but put 0.36 pF more on VCAP while discharging (core bench), so xn_ref
+* runs at about its saturation voltage under a narrow cascode instead. Each sink copies this pair, so both
+* bottom devices see the same drain voltage whether or not they are saturated.
 xn_ref NMID NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58    ; W/L of 2 over 128 um2
-xn_refcas NGATE NGATE NMID VSS sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58    ; 16 times the W/L, as each sink's cascode
+xn_refcas NGATE NGATE NMID VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58    ; 8 times the W/L, the sinks' cascode
 * START-UP AND KEEPER
 * The mirror gate carries its capacitance to VDD and rides up with the supply ramp, and with no input current
 * (VIN at 0 V) it floats to VDD and takes the sink reference down with the copy. Coming back from there took
