@@ -12,8 +12,10 @@ BLOCK_BENCHES := stability comparator trimcap
 SCHEMATIC_BENCHES := bias vtoi
 # series-resistor cancellation is strongest where the passives are high and the devices fast
 LINEARITY_CROSSINGS := ff_highpass
+# a real power-up and a return from out of range, at every crossing as at the three corners
+RECOVERY_BENCHES := powerup overload
 
-.PHONY: main test unit layout picture plots signoff bench trim-constants split crossings mismatch overload-low records compare-runs clean
+.PHONY: main test unit layout picture plots signoff bench trim-constants split crossings mismatch overload-low recovery-samples records compare-runs clean
 
 # frequency against VIN at typical, on transistors
 main:
@@ -76,7 +78,8 @@ crossings:
 	signoff sim $(CROSSINGS) $(BLOCK_BENCHES) --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/crossings
 	signoff sim $(CROSSINGS) $(SCHEMATIC_BENCHES) --schematic --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/crossings_schematic
 	signoff sim $(CROSSINGS) linearity --corner $(LINEARITY_CROSSINGS) -j $(JOBS) --out build/crossings_linearity
-	$(PYTHON) -m gosmet.records crossings build/crossings build/crossings_schematic build/crossings_linearity > doc/crossings.md
+	signoff sim $(CROSSINGS) $(RECOVERY_BENCHES) --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/crossings_recovery
+	$(PYTHON) -m gosmet.records crossings build/crossings build/crossings_schematic build/crossings_linearity build/crossings_recovery > doc/crossings.md
 
 mismatch: layout
 	signoff sim $(CONFIG) function --corner tt --samples 30 -j $(JOBS) --out build/mm/function
@@ -88,6 +91,12 @@ mismatch: layout
 # return to 0.05 V from 0 V and from 0.7 V, which the overload row holds at 0.6 V only
 overload-low: layout
 	signoff sim $(CONFIG) overload --at vin=0.05 --corner tt,slow_cold,fast_hot -j $(JOBS) --out build/overload_low
+
+# the power-up and overload rows on ten mismatch samples, at the corners where the return from 0 V is slowest
+RECOVERY_SAMPLE_CORNERS := tt,fast_hot,ss_lowpass
+recovery-samples: layout
+	signoff sim benches/recovery_samples.toml overload powerup --corner $(RECOVERY_SAMPLE_CORNERS) --samples 10 -j $(JOBS) --out build/recovery_samples
+
 
 # CI's run settings against the long runs that they replaced, every row's bench at its own corners and
 # samples, with the CPU time of each; gosmet/comparison.py prints the table into build/comparison/table.md

@@ -25,9 +25,10 @@ xp_copycas NGATE IN PCOPY VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=
 * SINK REFERENCE
 * W/L of 2 over 128 um2: at 83 nA it is in weak inversion as the W/L of 1 before it was, so gm over I, which
 * sets the jitter, moves little, and at 1 uA its gm is higher on a third of the gate. Two 8 um fingers, as each sink.
-* A W=64 cascode kept xn_ref saturated but put 0.36 pF more on VCAP while discharging (core bench), so xn_ref
-* runs at about its saturation voltage under a narrow cascode instead. Each sink copies this pair, so both
-* bottom devices see the same drain voltage whether or not they are saturated.
+* The cascode is 8 times its W/L, so xn_ref runs 5 to 37 mV under its saturation voltage (vtoi bench). Each sink
+* copies the pair, so the bottom devices see the same drain voltage, and the sink ratio moves up to 1.0% over the
+* range (fs_hot_1v62). Wider cascodes hang their drains on the steered sink node: W=32 moved the supply row to
+* 1.62% at fast_hot, and W=64 put 0.36 pF more on VCAP while discharging.
 xn_ref NMID NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58    ; W/L of 2 over 128 um2
 xn_refcas NGATE NGATE NMID VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58    ; 8 times the W/L, the sinks' cascode
 * START-UP AND KEEPER

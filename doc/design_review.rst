@@ -187,8 +187,8 @@ Review of the model landing
 A third review ran the whole sign-off, the row benches at eight crossings, and cases that no
 bench held then: a supply ramp with VINIT held, an input held out of range and returned, an input
 step, VINIT mid-ramp and IBIAS 20% off (R10 to R16). The figures below come from the runs of
-2026-12-24 on commit b2048b0 that the README names (runs A, B and S, the records and the
-comparison of run settings), unless another commit is named.
+2026-12-24 on commit 639a506 that the README names (runs A, B and S and the records), unless
+another commit is named.
 
 .. list-table::
    :header-rows: 1
@@ -204,23 +204,29 @@ comparison of run settings), unless another commit is named.
      - A diode clamp on each OTA folding node at about 0.6 V, whose current, sixteen times over,
        drives the output toward the end of a large error. While VINIT is high the sink reference
        is pulled toward a level under its least operating current, and the mirror gate is held
-       there whenever the input carries less, so both rails settle from below.
+       there whenever the input carries less, so both rails settle from below. The mirror and
+       sink gates carry a third of their former area (R11).
      - powerup_hold row, a row of the project's own configuration: least VINIT hold after VDD
-       reaches 1.62 V of 1.0 / 2.0 us at tt, 1.0 / 4.0 us at slow_cold and 1.0 / 1.0 us at
-       fast_hot (0.05 / 0.6 V in, limit 10 us, run B).
+       reaches 1.62 V of 1.0 us at 0.05 and 0.6 V in at each of the three corners, the least
+       hold that the bench tries (limit 10 us, run A).
    * - R11. An input held at 0 V for 20 us and returned to 0.3 V gave its first edge about 14 us
        later.
      - serious
-     - The same clamps and boost, and the mirror gate's keeper. Three attempts are recorded in
-       doc/failures.md (Recovery).
-     - overload_recovery row: the return from 0.7 V settles 1.3 to 2.7 final periods after the
-       input returns. The return from 0 V settles 5.03 at tt, 4.24 at slow_cold and 7.45 at
-       fast_hot against 4 (run B), so the row is unmet and listed in signoff/pending. The
-       return to 0.05 V is ``make overload-low``, outside CI.
+     - The same clamps and boost, and the mirror gate's keeper, which left the return from 0 V
+       at 5.03 to 7.45 final periods (three attempts in doc/failures.md, Recovery). Then the
+       mirror's PMOS stacks from 960 to 346 um2 and the sink reference and sinks from 400 to
+       128 um2, so that the input current charges both gates within the row.
+     - overload_recovery row: the return from 0 V settles 2.18 final periods after the input
+       returns at tt, 2.04 at slow_cold and 3.12 at fast_hot, and the return from 0.7 V 0.90,
+       0.36 and 0.75 (limit 4, run A). The return to 0.05 V is ``make overload-low``, outside
+       CI: 0.47 to 1.39 final periods from either side. At the eight crossings the return from 0 V reads 2.00 to
+       3.58 (crossings record), and on ten mismatch samples at ss_lowpass two read 4.05 and 4.15
+       (``make recovery-samples``, listed in signoff/pending).
    * - R12. CI took about 22,400 CPU seconds, three times what two cores give in 120 minutes.
      - serious
      - Readings cut to the part's own period at the same step, deck lengths and steps set from a
-       comparison run, the resistor fault on function_typical.
+       comparison run, the resistor fault on one function run a corner in place of 30 model
+       samples.
      - ``make compare-runs`` (doc/failures.md, Simulation time): no row's worst figure moved by
        a tenth of its margin on commit b2048b0. The CPU time of ``.ci/run`` is in the README.
    * - R13. The drift figure might count the res_xhigh_po coefficient twice.
@@ -230,7 +236,7 @@ comparison of run settings), unless another commit is named.
        kit's tc1 is -1.47e-3 - 5e-7 rs, so -2.47e-3/K at 2,000 ohm/sq. The uncompensated figure
        of 22.4 to 23.7% stood (drift bench on commit e4bee53).
      - drift bench: the check fails if ngspice moves the body by itself. With the input resistor
-       as res_xhigh_po over res_high_po the drift is -0.05% at tt, 0.28% at slow_cold and -0.05%
+       as res_xhigh_po over res_high_po the drift is -0.04% at tt, 0.37% at slow_cold and -0.08%
        at fast_hot (run A).
    * - R14. A 375 kohm n-well section would hang about 0.6 pF of junction on the loop.
      - serious
@@ -239,7 +245,7 @@ comparison of run settings), unless another commit is named.
        res_xhigh_po, and the trimmed code rose to 155 at fast_hot (150 to 159 over ten samples).
        The positive section is res_high_po instead, which moves with res_xhigh_po and has no
        well junction.
-     - stability row: 68.2 degrees at worst (fast_hot, 0.6 V, run A), against 68.4 before.
+     - stability row: 68.1 degrees at worst (fast_hot, 0.6 V, run A), against 68.4 before.
        Trimmed codes 64, 28 and 121 at the three corners (trim bench, run A).
    * - R15. Series-resistor cancellation reads 0.69% FS of linearity at ff with high passives,
        hot and at 1.98 V.

@@ -27,7 +27,7 @@ VIN ─► OTA ─► lvt follower ─► xhigh_po 100k ─► high_po 500k ─�
   └─────────────────────────────────────────────────────────────────┘
 ```
 
-Two additions keep the V-to-I quick to recover. Each OTA folding node has a diode clamp at about 0.6 V, which it reaches only on a large error, and sixteen times the clamp's current then drives the OTA output toward the end of that error. In range the folding nodes sit near 0.2 V and the clamps draw pA. The mirror gate is pulled toward a level of about 40 nA of mirror current whenever the input carries less, and the sink reference toward a level under its least operating current while VINIT is high, so after a power-up or an input out of range both rails come to their operating values from below.
+Two additions keep the V-to-I quick to recover. Each OTA folding node has a diode clamp at about 0.6 V, which it reaches only on a large error, and sixteen times the clamp's current then drives the OTA output toward the end of that error. In range the folding nodes sit near 0.2 V and the clamps draw pA. The mirror gate is pulled toward a level of about 40 nA of mirror current whenever the input carries less, and the sink reference toward a level under its least operating current while VINIT is high, so after a power-up or an input out of range both rails come to their operating values from below. The input current alone then charges both gates, so each mirror device carries only the gate area that its matching needs: 346 um2 for each PMOS stack and 128 um2 for each NMOS sink device.
 
 The comparator's two pairs share one folded summing stage and one sense path (X against Y1, sense output TN). Each side's trip path is armed only once TN has fallen after that side's pair was enabled, so a path never acts on the sense output of the trip that ended the last phase. The bench prints this hand-over margin as a time.
 
@@ -35,39 +35,39 @@ The comparator's two pairs share one folded summing stage and one sense path (X 
 
 The datasheet, with every figure's least, typical and greatest value and its source, is [doc/datasheet.md](doc/datasheet.md).
 
-The bias, OTA, mirror and core are drawn (layout/core.py and layout/blocks.py) and every row simulates their extracted netlists. vtoi's follower, the two sections of its input resistor and its three junction clamps are not drawn, and vtoi is a parent that the decks take from its schematic. The sign-off therefore labels every row of the macro "met on the schematic", and that label is correct for those devices. The macro keeps its estimated wire loads outside the core. Each figure comes from one of these runs of 2026-12-24 on commit b2048b0:
+The bias, OTA, mirror and core are drawn (layout/core.py and layout/blocks.py) and every row simulates their extracted netlists. vtoi's follower, the two sections of its input resistor and its three junction clamps are not drawn, and vtoi is a parent that the decks take from its schematic. The sign-off therefore labels every row of the macro "met on the schematic", and that label is correct for those devices. The macro keeps its estimated wire loads outside the core. Each figure comes from one of these runs of 2026-12-24 and 2026-12-25:
 
-- Run A: `make compare-runs JOBS=7`, whose CI half is `signoff sim signoff/gosmet.toml BENCH -j 7 --out build/comparison/candidate/gosmet_BENCH` for function, linearity, power, supply, startup, stability, trim, model, model_trim and drift, and `signoff sim signoff/gosmet_core.toml trim` likewise. Each bench runs at its rows' own corners and samples (the mismatch rows at tt, ten samples, and trim_population's thirty).
-- Run B: `signoff sim signoff/gosmet.toml comparator core trimcap noise powerup overload --corner tt,slow_cold,fast_hot -j 1 --out build/rows_blocks`.
-- Run S: `signoff sim signoff/gosmet.toml bias vtoi --schematic --corner tt,slow_cold,fast_hot -j 1 --out build/rows_schematic`.
+- Run A: `make signoff` on commit 2f511b6, the whole `signoff run` of both configurations as CI runs it: every row's bench at its rows' own corners and samples (the mismatch rows at tt, ten samples, and trim_population's thirty), the drawn cells' DRC, LVS and extraction, and the planted faults. Its runs are in build/signoff/gosmet/spec and build/signoff/gosmet_core/spec.
+- Run B: `signoff sim signoff/gosmet.toml comparator core trimcap noise powerup overload --corner tt,slow_cold,fast_hot -j 4 --out build/rows_blocks` on commit bf876ee.
+- Run S: `signoff sim signoff/gosmet.toml bias vtoi --schematic --corner tt,slow_cold,fast_hot -j 1 --out build/rows_schematic` on commit bf876ee.
 
-`.ci/run` runs the whole sign-off of both configurations, and only a last line of SIGNOFF PASS is a sign-off. The rows that are not met or not built stand in `signoff/pending`, which CI prints. On commit 3a37e24 the core's configuration ends SIGNOFF PASS and the macro's SIGNOFF OPEN, because the overload row is unmet, so the macro is not signed off.
+Commits 639a506, bf876ee and 2f511b6 hold the same circuits, benches, layout and trim constants; they differ in signoff/pending, the resistor fault's target and two reverted commits. `.ci/run` runs the whole sign-off of both configurations, and only a last line of SIGNOFF PASS is a sign-off. The rows that are not met or not built stand in `signoff/pending`, which CI prints. In run A both configurations end SIGNOFF PASS, with the stretch rows printed as they stand (jitter missed, drift met).
 
 | Row | Figure | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|---|
-| function_typical | f at 0.6 V, code 64 | 475 to 525 kHz | 500.6 kHz | (400.7 kHz) | (632.5 kHz) | A |
-| function | f(0.6 V) / f(0.05 V), code 64 | 10.8 to 13.2 | 11.98 | 11.97 | 11.90 | A |
-| function_mismatch | the same, ten fixed-seed samples at tt | 10.8 to 13.2 | 11.75 to 12.44 | | | A |
-| trim | error at 0.6 V at 1.62 / 1.8 / 1.98 V, trimmed once at 1.8 V and 27 C | -1 to 1% | 0.07 / 0.12 / 0.04% (code 64) | 0.03 / 0.22 / 0.18% (code 28) | 0.05 / 0.13 / 0.01% (code 121) | A |
-| trim_mismatch | the same at 1.8 V, ten fixed-seed samples at tt | -1 to 1% | -0.19 to 0.22% | | | A |
-| linearity | deviation from the best-fit line, ten inputs | 2% FS | 0.12% | 0.16% | 0.14% | A |
+| function_typical | f at 0.6 V, code 64 | 475 to 525 kHz | 500.2 kHz | (400.3 kHz) | (631.1 kHz) | A |
+| function | f(0.6 V) / f(0.05 V), code 64 | 10.8 to 13.2 | 11.90 | 11.91 | 11.82 | A |
+| function_mismatch | the same, ten fixed-seed samples at tt | 10.8 to 13.2 | 11.55 to 12.31 | | | A |
+| trim | error at 0.6 V at 1.62 / 1.8 / 1.98 V, trimmed once at 1.8 V and 27 C | -1 to 1% | -0.05 / 0.01 / -0.04% (code 64) | -0.15 / 0.04 / -0.02% (code 28) | 0.03 / 0.13 / 0.05% (code 121) | A |
+| trim_mismatch | the same at 1.8 V, ten fixed-seed samples at tt | -1 to 1% | -0.20 to 0.23% | | | A |
+| linearity | deviation from the best-fit line, ten inputs | 2% FS | 0.12% | 0.13% | 0.31% | A |
 | power | at 0.6 V, 1.8 V, 27 C | 30 uW | 24.3 uW | | | A |
-| supply | f change at 0.3 V, 1.62 to 1.98 V | 1.5% | 0.45% | 0.29% | 0.50% | A |
-| stability | phase margin at 0.05 / 0.6 V | 55 deg | 72.1 / 71.8 deg | 73.7 / 74.4 deg | 70.0 / 68.2 deg | A |
-| startup | end of first period after release, at 0.05 / 0.6 V | 2 nominal periods | 1.00 / 1.02 | 1.24 / 1.27 | 0.78 / 0.81 | A |
-| trim_extracted | trim at tt in signoff/gosmet_core.toml, at 1.62 / 1.8 / 1.98 V | -1 to 1% | 0.07 / 0.12 / 0.05% (code 64) | | | A |
-| trim_population | model, 2 ms gate, 30 fixed-seed samples | -1 to 1% | -0.20 to 0.33% (codes 58 to 74) | | | A |
-| model_agreement | model against transistors at 0.3 V, code 64 | -2 to 2% | 0.02% | -0.04% | -0.03% | A |
-| powerup_hold | least VINIT hold after VDD reaches 1.62 V, at 0.05 / 0.6 V | 10 us | 1.0 / 2.0 us | 1.0 / 4.0 us | 1.0 / 1.0 us | B |
-| overload_recovery | final periods from VIN's return to 0.6 V until within 1%, from 0 / 0.7 V | 4 | 5.03 / 1.90, not met | 4.24 / 1.34, not met | 7.45 / 2.72, not met | B |
-| jitter (stretch) | model estimate at 0.05 V, code 64 | 0.1% | 0.103%, not met | 0.075% | 0.217%, not met | A |
-| drift (stretch) | gain change 0 to 85 C after a 27 C trim | -2 to 2% | -0.05% (code 64) | 0.28% (code 28) | -0.05% (code 121) | A |
+| supply | f change at 0.3 V, 1.62 to 1.98 V | 1.5% | 0.33% | 0.07% | 0.54% | A |
+| stability | phase margin at 0.05 / 0.6 V | 55 deg | 72.2 / 71.8 deg | 73.8 / 74.3 deg | 70.1 / 68.1 deg | A |
+| startup | end of first period after release, at 0.05 / 0.6 V | 2 nominal periods | 0.99 / 1.02 | 1.24 / 1.27 | 0.78 / 0.81 | A |
+| trim_extracted | trim at tt in signoff/gosmet_core.toml, at 1.62 / 1.8 / 1.98 V | -1 to 1% | -0.04 / 0.02 / -0.05% (code 64) | | | A |
+| trim_population | model, 2 ms gate, 30 fixed-seed samples | -1 to 1% | -0.23 to 0.32% (codes 57 to 69) | | | A |
+| model_agreement | model against transistors at 0.3 V, code 64 | -2 to 2% | -0.10% | -0.09% | -0.29% | A |
+| powerup_hold | least VINIT hold after VDD reaches 1.62 V, at 0.05 / 0.6 V | 10 us | 1.0 / 1.0 us | 1.0 / 1.0 us | 1.0 / 1.0 us | A |
+| overload_recovery | final periods from VIN's return to 0.6 V until within 1%, from 0 / 0.7 V | 4 | 2.18 / 0.90 | 2.04 / 0.36 | 3.12 / 0.75 | A |
+| jitter (stretch) | model estimate at 0.05 V, code 64 | 0.1% | 0.110%, not met | 0.083% | 0.221%, not met | A |
+| drift (stretch) | gain change 0 to 85 C after a 27 C trim | -2 to 2% | -0.04% (code 64) | 0.37% (code 28) | -0.08% (code 121) | A |
 
-powerup_hold and overload_recovery are rows of the project's own configuration (signoff/gosmet.toml), with the plan's aims as their limits, and every other row is the specification's. The slow_cold and fast_hot frequencies in parentheses are untrimmed and are not judged, because function_typical holds at tt only, as power does. trim_population runs its samples at tt. The duty cycle at 0.6 V is 49.0% at tt (49.4% and 48.6% at the two extremes). The trim rows run the corners' process, resistor and capacitor models at 27 C.
+powerup_hold and overload_recovery are rows of the project's own configuration (signoff/gosmet.toml), with the plan's aims as their limits, and every other row is the specification's. The slow_cold and fast_hot frequencies in parentheses are untrimmed and are not judged, because function_typical holds at tt only, as power does. trim_population runs its samples at tt. The duty cycle at 0.6 V is 49.0% at tt (49.3% and 48.5% at the two extremes). The trim rows run the corners' process, resistor and capacitor models at 27 C.
 
-Every trim figure is within the 0.6% aim, at every corner, supply and sample, with least margin on the model's sample 23 (+0.33%). The delay term net of the series resistor, taken from the span alone as (12 - span) / (span - 1) with the offset in it, is 0.17% of the full-scale period at tt, 0.25% at slow_cold and 0.87% at fast_hot (aim 3%).
+Every trim figure is within the 0.6% aim, at every corner, supply and sample, with least margin on the model's sample 19 (+0.32%). The delay term net of the series resistor, taken from the span alone as (12 - span) / (span - 1) with the offset in it, is 0.88% of the full-scale period at tt, 0.82% at slow_cold and 1.62% at fast_hot (aim 3%).
 
-The overload row is not met from 0 V. The loop brings the forced node back about 4 us after the input returns, and then the mirror gate (about 30 pF) and the sink reference (about 17 pF) move on the input current alone, with the sink behind the charging mirror, so the output stalls for about 8 us before its first edge. The three attempts are in doc/failures.md (Recovery), and the row stands in signoff/pending. The return from 0.7 V settles in 1.3 to 2.7 final periods.
+The overload row is met from 0 V and from 0.7 V. After 20 us at 0 V the output stalls 4.4 to 5.1 us before its first edge, while the loop brings the forced node back and the input current charges the mirror gate and the sink reference, and the first full period is then within 1%. The row read 5.03 to 7.45 final periods from 0 V while each mirror device carried 960 um2 (PMOS) or 400 um2 (NMOS) of gate; the three attempts that did not meet it and the area cut that did are in doc/failures.md (Recovery).
 
 ### Model
 
@@ -76,13 +76,13 @@ The overload row is not met from 0 V. The loop brings the forced node back about
 - an .op sweep of the V-to-I chain with the mirror as load, from 0.05 to 0.6 V, which gives R and the input offset by a line fit;
 - ramps of the extracted core fed from the mirror at 1 uA at every bit's word, and at code 64 at 83, 250 and 500 nA (500 nA only for the model_trim samples). From these come the charging and net discharge ratios at each current (from the clamp currents during reset and the slopes), C(n) bit by bit in both directions, and Rc with the 0.44 pF of C that sits on VCAP's side of it (from the drop across Rc against current and slope). They also give the high and low delays, fitted to td(S) = a + b S0/S + c ln(S/S0) over every run's slope.
 
-The model's period matches each of those core runs within 0.30% at the three corners (fit_residual_max_pct, run A). The model_trim samples run their core at 0.5 and 1 uA only, and there the residual reached 1.48% on sample 10, whose high-side delay law took a trip offset of 44 mV; its trimmed error is 0.08%, and signoff/pending lists the fit. The model bench then reads the whole macro at 0.3 V on transistors. model_trim runs the production trim on each sample's model, each reading a count over a 2 ms gate that starts at a seeded random phase. Each block run draws its own mismatch, so a sample's parameters are one draw of each block, not the devices of one macro run.
+The model's period matches each of those core runs within 0.35% at the three corners (fit_residual_max_pct, run A). The model_trim samples run their core at 0.5 and 1 uA only, and there the residual reached 1.49% on sample 29 and 1.40% on sample 8, whose high-side delay laws took trip offsets of 39 and 41 mV; their trimmed errors are 0.10% and 0.08%, and signoff/pending lists the fit. The model bench then reads the whole macro at 0.3 V on transistors. model_trim runs the production trim on each sample's model, each reading a count over a 2 ms gate that starts at a seeded random phase. Each block run draws its own mismatch, so a sample's parameters are one draw of each block, not the devices of one macro run.
 
-The planted circuit fault for the model (tests/faults/resistor_digits_swapped.patch) writes the input resistor's res_high_po section 105.7 um long in place of 501.7 um. R falls to about 206 kohm, which the model reads from its own V-to-I sweep as it reads every R (model bench at tt under the patch, commit 903c18b). The frequency at 0.05 V nearly triples, which no code takes back, and at 0.6 V the macro runs out of headroom and reads 470.0 kHz (function bench at tt under the patch), 5 kHz under the row's least limit. CI catches it on function_typical, one transient at tt, because trim_population would rerun all 30 samples. The other two faults are the OTA's compensation at a tenth of its area (stability) and a trim unit on the wrong plate (LVS of the drawn core).
+The planted circuit fault for the model (tests/faults/resistor_digits_swapped.patch) writes the input resistor's res_high_po section 105.7 um long in place of 501.7 um. R falls to about 206 kohm, which the model reads from its own V-to-I sweep as it reads every R (model bench at tt under the patch, commit 903c18b). The frequency at 0.05 V nearly triples (122.0 kHz), which no code takes back, and at 0.6 V the input of about 2.9 uA runs the macro out of headroom: it reads 527.8 kHz with a duty of 30.2%, so the span is 4.33 (function bench at tt under the patch, on a copy of commit 639a506). Over ten mismatch samples that full-scale reading spreads from 357 to 1,028 kHz, so function_typical, 3 kHz over its limit at tt, is not relied on. CI catches the fault on the span row (function, two transients at each corner), because trim_population would rerun all 30 samples. The other two faults are the OTA's compensation at a tenth of its area (stability) and a trim unit on the wrong plate (LVS of the drawn core).
 
 ### Drift
 
-The gain follows 1/R, and R is a series pair whose temperature coefficients cancel: about 100 kohm of res_xhigh_po (body tc1 -2.47e-3/K at the typical sheet) over about 500 kohm of res_high_po (+0.514e-3/K). Both sheets move about 15% at the kit's passive corners, so the split holds there as well. The share was set from the drift bench of the whole macro, which leaves the drift within 0.3% at the three corners. An n-well section was tried first, whose sheet moves 27% at those corners; it held the drift within 1.1% but ran the trimmed code up to 155 at fast_hot (doc/failures.md, Temperature compensation). The pair's inner node has drain-junction clamps to both rails, because an operating point once settled there near -1,200 V with the res_xhigh_po body negative.
+The gain follows 1/R, and R is a series pair whose temperature coefficients cancel: about 100 kohm of res_xhigh_po (body tc1 -2.47e-3/K at the typical sheet) over about 500 kohm of res_high_po (+0.514e-3/K). Both sheets move about 15% at the kit's passive corners, so the split holds there as well. The share was set from the drift bench of the whole macro, which leaves the drift within 0.4% at the three corners. An n-well section was tried first, whose sheet moves 27% at those corners; it held the drift within 1.1% but ran the trimmed code up to 155 at fast_hot (doc/failures.md, Temperature compensation). The pair's inner node has drain-junction clamps to both rails, because an operating point once settled there near -1,200 V with the res_xhigh_po body negative.
 
 The drift bench (`gosmet/drift_bench.py`) trims the part at 27 C and the corner's supply with the production trim, then reads f(0.6 V) at the trimmed code at 0 and 85 C. The gain at 27 C is the trim's own verify reading.
 
@@ -92,10 +92,10 @@ The drift bench (`gosmet/drift_bench.py`) trims the part at 27 C and the corner'
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| gain at 0 / 27 / 85 C | 833.5 / 835.0 / 833.1 kHz/V | 830.0 / 834.4 / 832.4 kHz/V | 832.8 / 834.1 / 832.4 kHz/V |
-| R as applied at 0 / 27 / 85 C | 600.0 / 599.6 / 603.0 kohm | 666.4 / 665.2 / 667.3 kohm | 525.6 / 525.7 / 529.9 kohm |
-| trim code and error at 27 C | 64, 0.20% | 28, 0.13% | 121, 0.10% |
-| drift | -0.05% | 0.28% | -0.05% |
+| gain at 0 / 27 / 85 C | 832.7 / 834.2 / 832.4 kHz/V | 828.3 / 832.8 / 831.4 kHz/V | 833.1 / 834.4 / 832.5 kHz/V |
+| R as applied at 0 / 27 / 85 C | 600.0 / 599.6 / 603.0 kohm | 666.4 / 665.2 / 667.3 kohm | 525.5 / 525.7 / 529.9 kohm |
+| trim code and error at 27 C | 64, 0.10% | 28, -0.06% | 121, 0.13% |
+| drift | -0.04% | 0.37% | -0.08% |
 
 At tt the res_xhigh_po section reads 106.3 / 99.5 / 86.1 kohm as applied and the res_high_po section 493.7 / 500.1 / 516.9 kohm. These come from run A. A corner takes about 2.5 minutes of one core (five or six transients).
 
@@ -103,7 +103,7 @@ The kit's corners move every sheet together, so no corner shows a shift of one s
 
 ### Block benches
 
-These run on the schematics of the comparator and trim capacitor alone, with the extracted bias, except the core bench, which measures the whole capacitance on VCAP on the extracted core. Figures from run B; the core is unchanged since the runs of commit aff8747 and gave the same figures.
+These run on the schematics of the comparator and trim capacitor alone, with the extracted bias, except the core bench, which measures the whole capacitance on VCAP on the extracted core. Figures from run B.
 
 | Bench | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -114,10 +114,10 @@ These run on the schematics of the comparator and trim capacitor alone, with the
 | comparator | T sources' headroom over saturation, at the corner's supply / 1.62 V | -56 / -65 mV | -61 / -61 mV | -52 / -73 mV |
 | comparator | supply current at full scale | 3.56 uA | 3.36 uA | 3.86 uA |
 | comparator | VCAP input capacitance, charging / discharging | 298 / 284 fF | 316 / 302 fF | 285 / 271 fF |
-| core (extracted) | C(0), C(64), C(159) while charging | 2.321, 3.881, 6.198 pF | 2.610, 4.451, 7.192 pF | 2.065, 3.373, 5.315 pF |
-| core (extracted) | carries 31/32, 63/64, 95/96, 127/128 | 1.02, 1.02, 0.96, 0.99 steps | 1.04, 1.04, 0.99, 1.02 steps | 1.00, 0.95, 0.91, 0.95 steps |
+| core (extracted) | C(0), C(64), C(159) while charging | 2.320, 3.884, 6.196 pF | 2.608, 4.453, 7.189 pF | 2.064, 3.373, 5.314 pF |
+| core (extracted) | carries 31/32, 63/64, 95/96, 127/128 | 1.02, 1.00, 0.96, 0.99 steps | 1.04, 1.05, 0.99, 1.02 steps | 0.99, 0.95, 0.91, 0.94 steps |
 
-The comparator's VCAP input capacitance includes the mirror output and sink that the bench loads it with. The extracted core carries about 0.42 pF more on VCAP than its schematic (C(64) 3.88 against 3.46 pF, core bench on the schematic, `signoff sim signoff/gosmet.toml core --corner tt --schematic` on the same commit): the array's plate and top wiring, the comparator's input wiring and the drawn junctions. The base array of 59 units was sized on the extracted core.
+The comparator's VCAP input capacitance includes the mirror output and sink that the bench loads it with. The extracted core carries about 0.43 pF more on VCAP than its schematic (C(64) 3.884 against 3.457 pF, core bench on the schematic, `signoff sim signoff/gosmet.toml core --corner tt --schematic` on commit 2f511b6): the array's plate and top wiring, the comparator's input wiring and the drawn junctions. The base array of 59 units was sized on the extracted core.
 
 The T sources' headroom is the least source-drain voltage over one full-scale period less the model's saturation voltage. By that measure they run 50 to 75 mV into the transition region at every corner (signoff/pending).
 
@@ -133,17 +133,17 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 | Figure (C = 3.88 pF, 0.5 V window) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| charging current noise at 1 / 100 kHz (1e-26 A^2/Hz) | 36.5 / 4.44 | 30.2 / 3.61 | 49.2 / 5.68 |
-| net discharge current noise at 1 / 100 kHz (1e-26 A^2/Hz) | 147 / 21.9 | 127 / 18.6 | 180 / 26.3 |
-| rise / fall ramp sigma | 6.1 / 12.3 ns | 6.4 / 13.2 ns | 5.8 / 11.4 ns |
+| charging current noise at 1 / 100 kHz (1e-26 A^2/Hz) | 37.4 / 11.2 | 31.3 / 9.18 | 49.7 / 14.0 |
+| net discharge current noise at 1 / 100 kHz (1e-26 A^2/Hz) | 187 / 53.5 | 166 / 45.4 | 216 / 63.4 |
+| rise / fall ramp sigma | 7.1 / 14.1 ns | 7.3 / 15.2 ns | 7.0 / 13.1 ns |
 | comparator input noise at VH / VL | 294 / 328 uV | 132 / 127 uV | 885 / 768 uV |
 | X - Y1 at the trip | -9.1 mV | -0.2 mV | -29.3 mV |
-| thresholds' share of the period sigma | 17.1 ns | 8.1 ns | 42.7 ns |
-| period sigma over the period | 23.4 ns / 22.8 us | 18.8 ns / 24.9 us | 45.3 ns / 20.6 us |
-| jitter, noise bench | 0.103% | 0.076% | 0.220% |
-| jitter, model bench (its own ramps at code 64) | 0.103% | 0.075% | 0.217% |
+| thresholds' share of the period sigma | 17.0 ns | 8.1 ns | 42.5 ns |
+| period sigma over the period | 25.1 ns / 22.6 us | 21.2 ns / 24.6 us | 46.0 ns / 20.4 us |
+| jitter, noise bench | 0.111% | 0.086% | 0.225% |
+| jitter, model bench (its own ramps at code 64) | 0.110% | 0.083% | 0.221% |
 
-The estimate misses the stretch row's 0.1% at tt and fast_hot. The comparator sets most of it: at fast_hot the sense trips while X is still 29 mV under Y1, where the link loads X and the gain from VCAP to TN is low. Of the ramps, the net discharge current is the larger part, and about a fifth of its noise comes through the mirror gate.
+The estimate misses the stretch row's 0.1% at tt and fast_hot. The comparator sets most of it: at fast_hot the sense trips while X is still 29 mV under Y1, where the link loads X and the gain from VCAP to TN is low. Of the ramps, the net discharge current is the larger part, and about a fifth of its noise comes through the mirror gate. The smaller mirror and sink gates of commit 639a506 raised the ramp currents' noise at 100 kHz about 2.5 times and the noise bench's jitter from 0.103% to 0.111% at tt (run B against the same bench on commit b2048b0).
 
 ### Drawn cells
 
@@ -151,9 +151,9 @@ layout/core.py draws gosmet_core, and layout/blocks.py draws gosmet_bias, gosmet
 
 | Cell | Area (bounding box, um2) | Matching |
 |---|---|---|
-| gosmet_core | 30,209 | trim array in common centroid inside a ring of dummy units, each fine bit's plate wiring balanced to its weight; sink and charging copies in two-row common centroid; the comparator's pairs, T sources and folded mirror as ABBA BAAB or ABBA |
+| gosmet_core | 29,506 | trim array in common centroid inside a ring of dummy units, each fine bit's plate wiring balanced to its weight; sink and charging copies in two-row common centroid; the comparator's pairs, T sources and folded mirror as ABBA BAAB or ABBA |
 | gosmet_ota | 14,452 | input pair ABBA over two mirrored rows, common centroid in both axes; the two tail units either side of the PMOS sink reference; sinks in whole fingers crossed between two rows; loads and cascodes ABBA; fold clamps and their sense devices in the cascode row beside the folding nodes' own devices, the boost mirrors in a row of their own; 45 x 45 um compensation MIM beside the rows |
-| gosmet_mirror | 6,463 | input and copy ABBA over two rows, cascodes at the ends; start-up and keeper devices in rows of their own |
+| gosmet_mirror | 4,050 | input and copy ABBA over two rows, cascodes at the ends; start-up and keeper devices in rows of their own |
 | gosmet_bias | 577 | the NB and PB diodes as single fingers of the schematic's width |
 
 Every device on the comparator's sense nodes X and TN stands at the left end of the core's logic rows, next to the arm capacitors. The mirror's stacks are drawn in the same finger widths as their copies in the core, because the kit's models are binned by width. `make picture` draws doc/layout.png from the built core.
@@ -162,9 +162,9 @@ Every device on the comparator's sense nodes X and TN stands at the left end of 
 
 ### Records outside CI
 
-`make crossings` runs the block benches at slow_cold, fast_hot and eight crossings of the specification's ranges, and linearity at ff_highpass, where the series resistor cancels most, and doc/crossings.md holds every figure (runs of 2026-12-24 on commit b2048b0). Stability, the comparator, the trim capacitor and linearity run with the drawn cells extracted; bias and vtoi read device operating points by name and run on the schematic. The phase margin is 68.2 degrees or more at every crossing, and linearity at ff_highpass is 0.58% FS. `make mismatch` runs function, linearity, the comparator and vtoi at 30 fixed-seed samples at tt, and doc/mismatch.md holds the spreads (same day and commit): the span runs from 11.75 to 12.44, the linearity error up to 0.43% FS, the input offset from -1.16 to 1.39 mV (0.64 mV sigma), the folding sinks' excess over the OTA tail from 32.5 to 41.5%, and every sample of every bench ran to its end. Both files are written by gosmet/records.py from the runs, which lists any run that failed. A first 30-sample run, on an earlier Rc of res_xhigh_po, lost sample 27 to a false solution of that resistor's model (doc/failures.md).
+`make crossings` runs the block benches at slow_cold, fast_hot and eight crossings of the specification's ranges, linearity at ff_highpass, where the series resistor cancels most, and the power-up and overload benches at all ten, and doc/crossings.md holds every figure (runs of 2026-12-24 and 2026-12-25 on the circuits of commit 2f511b6). Stability, the comparator, the trim capacitor, linearity, power-up and overload run with the drawn cells extracted; bias and vtoi read device operating points by name and run on the schematic. The phase margin is 68.1 degrees or more at every crossing, linearity at ff_highpass is 0.45% FS, a VINIT hold of 1 us suffices everywhere, and the return from 0 V settles in 2.00 to 3.58 final periods, most at ss_lowpass, where slow devices meet low passives and code 64 runs at 650 kHz. `make mismatch` runs function, linearity, the comparator and vtoi at 30 fixed-seed samples at tt, and doc/mismatch.md holds the spreads (2026-12-25, commit 2f511b6): the span runs from 11.55 to 12.31, the linearity error up to 0.48% FS, the input offset from -1.16 to 1.39 mV (0.64 mV sigma), the folding sinks' excess over the OTA tail from 32.5 to 41.5%, the charging and sink ratios change from 0.05 to 0.6 V by 0.49% and 0.54% sigma (0.30% and 0.33% with the larger mirror gates of commit b2048b0, against the plan's 1%), and every sample of every bench ran to its end. Both files are written by gosmet/records.py from the runs, which lists any run that failed. A first 30-sample run, on an earlier Rc of res_xhigh_po, lost sample 27 to a false solution of that resistor's model (doc/failures.md). The overload and power-up rows of the sign-off carry no mismatch samples. `make recovery-samples` runs both with ten fixed-seed samples at tt, fast_hot and ss_lowpass (benches/recovery_samples.toml, on commit 2f511b6, outside CI): a VINIT hold of 1 us suffices on every sample, with the first period ending within 1.41 nominal periods of release, and the return from 0 V reads 1.73 to 2.68 final periods at tt, 2.77 to 3.22 at fast_hot and 3.11 to 4.15 at ss_lowpass, where two samples miss the aim of 4 (signoff/pending). Three fast_hot samples gave no count, their settled periods scattering by more than the bench's 0.25% at its 3 ns step.
 
-`make overload-low` returns VIN to 0.05 V from 0 V and from 0.7 V at the three corners on commit b2048b0: the frequency is within 1% 1.97 / 1.95 final periods after the return from 0 V / 0.7 V at tt, 1.00 / 1.10 at slow_cold and 2.71 / 2.09 at fast_hot, within the overload row's 4 periods, while the output stalls 22.6, 30.0 and 8.4 us after a return from 0 V. The mismatch samples of a macro row are drawn in the order of the netlist's devices, so they changed with the devices added here, and no sample is the same part as before.
+`make overload-low` returns VIN to 0.05 V from 0 V and from 0.7 V at the three corners on commit bf876ee: the frequency is within 1% 0.81 / 0.47 final periods after the return from 0 V / 0.7 V at tt, 0.82 / 0.83 at slow_cold and 0.77 / 1.39 at fast_hot, within the overload row's 4 periods, while the output stalls 19.2, 24.3 and 14.5 us after a return from 0 V, less than one period there. The mismatch samples of a macro row are drawn in the order of the netlist's devices and scale with each device's area, so a sample after a change of size is not the same part as before.
 
 ### CPU time
 
@@ -233,4 +233,4 @@ The power-up bench ramps VDD and IBIAS from zero in 10 us with VINIT high, relea
 
 ## Open items
 
-Everything of the specification is built. The rows and aims that stay unmet stand in `signoff/pending` with their reasons and best figures, and CI prints that list: the overload row's return from 0 V, the jitter stretch row, the comparator's T sources below saturation, tdL's supply shift at one crossing, three comparator nodes just beyond 0.1 V under VSS, the mirror's input cascode at one crossing, the mirror's references drawn apart from the core's copies, vtoi's undrawn devices and the model's delay fit on one model_trim sample.
+Everything of the specification is built. The rows and aims that stay unmet stand in `signoff/pending` with their reasons and best figures, and CI prints that list: the jitter stretch row, the comparator's T sources below saturation, tdL's supply shift at one crossing, three comparator nodes just beyond 0.1 V under VSS, the mirror's input cascode at one crossing, the mirror's references drawn apart from the core's copies, vtoi's undrawn devices and the model's delay fit on two model_trim samples.

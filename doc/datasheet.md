@@ -40,38 +40,38 @@ Each figure gives its least and greatest value over the corners tt (27 C, 1.8 V)
 
 - **extracted**: the macro on transistors, with the drawn core, OTA, mirror and bias extracted by the sign-off flow (vtoi's follower, input resistor and clamps from the schematic, which is why the sign-off labels these rows "on the schematic").
 - **model**: the Python model, whose parameters come from block runs on the extracted cells at the same corner and sample.
-- Run A: `make compare-runs JOBS=7`, whose CI half is `signoff sim signoff/gosmet.toml BENCH -j 7 --out build/comparison/candidate/gosmet_BENCH` for every row's bench at its rows' own corners and samples, and `signoff sim signoff/gosmet_core.toml trim` likewise, 2026-12-24, commit b2048b0.
-- Run B: `signoff sim signoff/gosmet.toml comparator core trimcap noise powerup overload --corner tt,slow_cold,fast_hot -j 1 --out build/rows_blocks`, the same day and commit.
-- Mismatch record: `make mismatch`, 30 fixed-seed samples at tt, doc/mismatch.md, the same day and commit.
+- Run A: `make signoff`, the whole `signoff run` of both configurations as CI runs it, every row's bench at its rows' own corners and samples, 2026-12-25, commit 2f511b6.
+- Run B: `signoff sim signoff/gosmet.toml comparator core trimcap noise powerup overload --corner tt,slow_cold,fast_hot -j 4 --out build/rows_blocks`, 2026-12-24, commit bf876ee, whose circuits, benches, layout and trim constants are those of 2f511b6.
+- Mismatch record: `make mismatch`, 30 fixed-seed samples at tt, doc/mismatch.md, 2026-12-25, commit 2f511b6.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Frequency, untrimmed | 0.6 V, code 64 | 400.7 | 500.6 | 632.5 | kHz | extracted, run A |
-| Span f(0.6 V) / f(0.05 V) | code 64 | 11.90 | 11.98 | 11.98 | | extracted, run A |
-| Span over mismatch | code 64, 30 samples at tt | 11.75 | 12.03 | 12.44 | | extracted, mismatch record |
-| Duty cycle | 0.6 V, code 64 | 48.6 | 49.0 | 49.4 | % | extracted, run A |
-| Gain error before trim | 0.6 V, code 64, 27 C at tt, corner temperature elsewhere | -19.9 | 0.11 | 26.5 | % | extracted, run A |
-| Gain error before trim, population | 0.6 V, code 64, 30 samples at tt | -2.41 | | 5.76 | % | model, run A |
-| Gain error after trim | 0.6 V, 27 C, trimmed at 1.8 V, read at 1.62, 1.8 and 1.98 V | 0.01 | 0.12 | 0.22 | % | extracted, run A |
-| Gain error after trim, mismatch | 0.6 V, 27 C, 1.8 V, 10 samples at tt | -0.19 | | 0.22 | % | extracted, run A |
-| Gain error after trim, population | 0.6 V, 27 C, 2 ms gate, 30 samples at tt | -0.20 | | 0.33 | % | model, run A |
-| Gain error after trim, drawn core alone | tt, 1.62 to 1.98 V | 0.05 | 0.12 | 0.12 | % | extracted, run A |
+| Frequency, untrimmed | 0.6 V, code 64 | 400.3 | 500.2 | 631.1 | kHz | extracted, run A |
+| Span f(0.6 V) / f(0.05 V) | code 64 | 11.82 | 11.90 | 11.91 | | extracted, run A |
+| Span over mismatch | code 64, 30 samples at tt | 11.55 | 11.94 | 12.31 | | extracted, mismatch record |
+| Duty cycle | 0.6 V, code 64 | 48.5 | 49.0 | 49.3 | % | extracted, run A |
+| Gain error before trim | 0.6 V, code 64, 27 C at tt, corner temperature elsewhere | -19.9 | 0.03 | 26.2 | % | extracted, run A |
+| Gain error before trim, population | 0.6 V, code 64, 30 samples at tt | -3.69 | | 2.94 | % | model, run A |
+| Gain error after trim | 0.6 V, 27 C, trimmed at 1.8 V, read at 1.62, 1.8 and 1.98 V | -0.15 | 0.01 | 0.13 | % | extracted, run A |
+| Gain error after trim, mismatch | 0.6 V, 27 C, 1.8 V, 10 samples at tt | -0.20 | | 0.23 | % | extracted, run A |
+| Gain error after trim, population | 0.6 V, 27 C, 2 ms gate, 30 samples at tt | -0.23 | | 0.32 | % | model, run A |
+| Gain error after trim, drawn core alone | tt, 1.62 to 1.98 V | -0.05 | 0.02 | 0.02 | % | extracted, run A |
 | Trim code | 27 C | 28 | 64 | 121 | | extracted, run A |
-| Linearity | largest deviation from the best-fit line, ten inputs, code 64 | 0.12 | 0.12 | 0.16 | % FS | extracted, run A |
-| Supply shift | f at 0.3 V from 1.62 to 1.98 V | 0.29 | 0.45 | 0.50 | % | extracted, run A |
+| Linearity | largest deviation from the best-fit line, ten inputs, code 64 | 0.12 | 0.12 | 0.31 | % FS | extracted, run A |
+| Supply shift | f at 0.3 V from 1.62 to 1.98 V | 0.07 | 0.33 | 0.54 | % | extracted, run A |
 | Power | 0.6 V, 1.8 V, 27 C, supply and IBIAS | | 24.3 | | uW | extracted, run A |
-| Energy per cycle | 0.6 V, code 64, 1.8 V, 27 C | | 48.6 | | pJ | extracted, run A |
+| Energy per cycle | 0.6 V, code 64, 1.8 V, 27 C | | 48.7 | | pJ | extracted, run A |
 | Start-up | VINIT release to the end of the first period, 0.05 and 0.6 V | 0.78 | 1.02 | 1.27 | nominal periods | extracted, run A |
-| VINIT hold after power-up | least hold after VDD reaches 1.62 V, VDD and IBIAS ramped from zero in 10 us, 0.05 and 0.6 V | 1.0 | 2.0 | 4.0 | us | extracted, run B |
-| Recovery from 0.7 V | VIN at 0.7 V for 20 us, back to 0.6 V: time to within 1% | 1.34 | 1.90 | 2.72 | final periods | extracted, run B |
-| Recovery from 0 V | VIN at 0 V for 20 us, back to 0.6 V: time to within 1% | 4.24 | 5.03 | 7.45 | final periods | extracted, run B |
-| Stall after 0 V | the same, return to the first edge | 8.0 | 8.0 | 8.5 | us | extracted, run B |
-| Phase margin | OTA and follower loop, 0.05 and 0.6 V | 68.2 | 71.8 | 74.4 | deg | extracted, run A |
+| VINIT hold after power-up | least hold after VDD reaches 1.62 V, VDD and IBIAS ramped from zero in 10 us, 0.05 and 0.6 V | 1.0 | 1.0 | 1.0 | us | extracted, run A |
+| Recovery from 0.7 V | VIN at 0.7 V for 20 us, back to 0.6 V: time to within 1% | 0.36 | 0.90 | 0.90 | final periods | extracted, run A |
+| Recovery from 0 V | VIN at 0 V for 20 us, back to 0.6 V: time to within 1% | 2.04 | 2.18 | 3.12 | final periods | extracted, run A |
+| Stall after 0 V | the same, return to the first edge | 4.4 | 4.4 | 5.1 | us | extracted, run A |
+| Phase margin | OTA and follower loop, 0.05 and 0.6 V | 68.1 | 71.8 | 74.3 | deg | extracted, run A |
 | Input offset | V-to-I chain, referred to VIN | 0.11 | 0.17 | 0.20 | mV | model's V-to-I sweep, run A |
 | Input offset over mismatch | 0.05 V, 30 samples at tt | -1.16 | 0.15 | 1.39 | mV | schematic vtoi, mismatch record (sigma 0.64 mV) |
-| Period jitter, estimate | 0.05 V, code 64, 2 ms gate | 0.075 | 0.103 | 0.217 | % of the period | model and .noise, run A |
-| Gain drift | 0 to 85 C after a 27 C trim | -0.05 | -0.05 | 0.28 | % | extracted, run A |
-| Model against transistors | f at 0.3 V, code 64 | -0.04 | 0.02 | 0.02 | % | model and extracted, run A |
+| Period jitter, estimate | 0.05 V, code 64, 2 ms gate | 0.083 | 0.110 | 0.221 | % of the period | model and .noise, run A |
+| Gain drift | 0 to 85 C after a 27 C trim | -0.08 | -0.04 | 0.37 | % | extracted, run A |
+| Model against transistors | f at 0.3 V, code 64 | -0.29 | -0.10 | -0.09 | % | model and extracted, run A |
 
 The specification holds power at typical only (30 uW). The gain error before trim at slow_cold and fast_hot is mostly the kit's passive corners, which move R by about 15% and C by about 17% together.
 
@@ -95,39 +95,39 @@ Every code is written with VINIT asserted, because a code written while the part
 
 ## Power-up and input overload
 
-VDD and IBIAS may come up together with VINIT held high. Hold VINIT for at least 4 us after VDD reaches 1.62 V; the first full period then ends within 1.6 nominal periods of release at 0.05 and 0.6 V (run B, holds of 1 to 4 us at the three corners). While VINIT is high the sink reference is pulled toward a level under its least operating current, and the mirror gate is held near 40 nA of mirror current whenever the input carries less, so both come to their operating values from below.
+VDD and IBIAS may come up together with VINIT held high. Hold VINIT for at least 1 us after VDD reaches 1.62 V; the first full period then ends within 1.32 nominal periods of release at 0.05 and 0.6 V (run A and run B, a hold of 1 us at the three corners, the least that the bench tries). While VINIT is high the sink reference is pulled toward a level under its least operating current, and the mirror gate is held near 40 nA of mirror current whenever the input carries less, so both come to their operating values from below.
 
-An input taken above the range (0.7 V) and returned to 0.6 V brings the frequency within 1% in 1.3 to 2.7 periods of the final frequency. From 0 V the output stalls for about 8 us and is within 1% only 4.2 to 7.5 final periods after the return (run B), more than the 4 periods that the design aims at. While the input is below the range the output keeps running slowly on the mirror keeper's current. A return to 0.05 V settles within 1% in 1.0 to 2.7 final periods from either side (`make overload-low`, outside CI, the same commit), since each period there is about 24 us.
+An input taken above the range (0.7 V) and returned to 0.6 V brings the frequency within 1% in 0.36 to 0.90 periods of the final frequency. From 0 V the output stalls for 4.4 to 5.1 us and is within 1% 2.04 to 3.12 final periods after the return (run A), within the 4 periods that the design aims at. While the input is below the range the output keeps running slowly on the mirror keeper's current. A return to 0.05 V settles within 1% in 0.47 to 1.39 final periods from either side (`make overload-low`, outside CI, commit bf876ee), since each period there is about 24 us. At the eight crossings of the crossings record the return from 0 V settles in 2.00 to 3.58 final periods, most at ss_lowpass, where slow devices meet low passives and code 64 runs at 650 kHz, and a hold of 1 us suffices at each (on the circuits of commit 2f511b6). Over ten mismatch samples (`make recovery-samples`, outside CI) the return from 0 V takes 1.73 to 2.68 final periods at tt and 2.77 to 3.22 at fast_hot, but 3.11 to 4.15 at ss_lowpass, where two samples exceed 4.
 
 ## Temperature
 
-The gain follows 1/R. The input resistor is a series pair whose first-order coefficients cancel: about 100 kohm of res_xhigh_po, whose body has a tc1 of about -2.47e-3/K, over about 500 kohm of res_high_po at +0.51e-3/K. A part trimmed at 27 C moves by -0.05 to 0.28% from 0 to 85 C (run A). ngspice drops the coefficient of the res_xhigh_po body, so the drift bench applies the kit's tc1 and tc2 to it and checks them in an operating point at each temperature; res_high_po and the MIM capacitors keep their own in ngspice, and the kit gives the MIM none. The kit's corners move both sheets together. By estimate from the sections' coefficients, a res_high_po sheet 10% high against the res_xhigh_po sheet moves the drift by about -0.33%, and a res_xhigh_po sheet 10% high by about +0.35%.
+The gain follows 1/R. The input resistor is a series pair whose first-order coefficients cancel: about 100 kohm of res_xhigh_po, whose body has a tc1 of about -2.47e-3/K, over about 500 kohm of res_high_po at +0.51e-3/K. A part trimmed at 27 C moves by -0.08 to 0.37% from 0 to 85 C (run A). ngspice drops the coefficient of the res_xhigh_po body, so the drift bench applies the kit's tc1 and tc2 to it and checks them in an operating point at each temperature; res_high_po and the MIM capacitors keep their own in ngspice, and the kit gives the MIM none. The kit's corners move both sheets together. By estimate from the sections' coefficients, a res_high_po sheet 10% high against the res_xhigh_po sheet moves the drift by about -0.33%, and a res_xhigh_po sheet 10% high by about +0.35%.
 
 ## Noise
 
-ngspice has no periodic noise analysis, so the jitter is an estimate from small-signal .noise runs at fixed operating points. The ramp currents' noise is integrated over each ramp from 500 Hz (the 2 ms gate) upward, and the comparator's input-referred noise at each threshold is taken over the ramp's slope. The body of res_xhigh_po is silent in ngspice, so the estimate adds its 4kT/Rb, which reaches the follower as 4kT Rb / R^2 because it acts in series with the whole R. The parts are combined as an upper bound. At 0.05 V the ramps give about 17 ns and the thresholds 8 to 43 ns of period sigma (run B), the thresholds most at fast_hot, where the comparator runs at a low gain.
+ngspice has no periodic noise analysis, so the jitter is an estimate from small-signal .noise runs at fixed operating points. The ramp currents' noise is integrated over each ramp from 500 Hz (the 2 ms gate) upward, and the comparator's input-referred noise at each threshold is taken over the ramp's slope. The body of res_xhigh_po is silent in ngspice, so the estimate adds its 4kT/Rb, which reaches the follower as 4kT Rb / R^2 because it acts in series with the whole R. The parts are combined as an upper bound. At 0.05 V the rise and fall ramps carry 7.0 to 7.3 ns and 13.1 to 15.2 ns of sigma, and the thresholds 8 to 43 ns of the period's (run B), the thresholds most at fast_hot, where the comparator runs at a low gain.
 
 ## Model
 
-`gosmet/model.py` computes the period from R and the input offset, the charging and discharging current ratios at the input current, C(n) bit by bit in both ramp directions, Rc and the part of C on the comparator's side of it, and two delay laws td(S) = a + b S0/S + c ln(S/S0) for the high and low turns. The model bench takes every parameter from an .op sweep of the V-to-I chain and from ramps of the extracted core at the same corner and sample, and its period matches each of those core runs within 0.30% at the three corners (run A). On the model_trim samples, whose core runs cover 0.5 and 1 uA only, it missed by up to 1.48% (sample 10). Each block run draws its own mismatch, so a sample's parameters are one draw of each block, not of one macro run.
+`gosmet/model.py` computes the period from R and the input offset, the charging and discharging current ratios at the input current, C(n) bit by bit in both ramp directions, Rc and the part of C on the comparator's side of it, and two delay laws td(S) = a + b S0/S + c ln(S/S0) for the high and low turns. The model bench takes every parameter from an .op sweep of the V-to-I chain and from ramps of the extracted core at the same corner and sample, and its period matches each of those core runs within 0.35% at the three corners (run A). On the model_trim samples, whose core runs cover 0.5 and 1 uA only, it missed by up to 1.49% (sample 29). Each block run draws its own mismatch, so a sample's parameters are one draw of each block, not of one macro run.
 
 ## Layout
 
 | Cell | Area (um2) |
 |---|---|
-| gosmet_core (comparator, trim array, charging and sink copies, Rc, clamp) | 30,209 |
+| gosmet_core (comparator, trim array, charging and sink copies, Rc, clamp) | 29,506 |
 | gosmet_ota | 14,452 |
-| gosmet_mirror | 6,463 |
+| gosmet_mirror | 4,050 |
 | gosmet_bias | 577 |
 
-The four drawn cells take 51,701 um2 by their bounding boxes. vtoi's follower, its two input resistor sections (31.7 um of res_xhigh_po and 501.7 um of res_high_po) and its clamps are not drawn yet.
+The four drawn cells take 48,585 um2 by their bounding boxes. vtoi's follower, its two input resistor sections (31.7 um of res_xhigh_po and 501.7 um of res_high_po) and its clamps are not drawn yet.
 
 ![The drawn core](layout.png)
 
 ## Open items
 
-- Recovery from an input held at 0 V takes 4.2 to 7.5 final periods against the aim of 4.
-- Period jitter estimate of 0.10% at tt and 0.22% at fast_hot against the 0.1% stretch aim.
+- Period jitter estimate of 0.11% at tt and 0.22% at fast_hot against the 0.1% stretch aim.
+- Recovery from 0 V on two of ten mismatch samples at the ss_lowpass crossing: 4.05 and 4.15 final periods against the aim of 4, at the untrimmed 650 kHz of code 64.
 - The items of `signoff/pending`: among them the comparator's T sources below saturation, tdL's supply shift at one crossing, and vtoi's undrawn devices.
 
-The plots are drawn by `make plots` (gosmet/plots.py) from run A. The committed files were drawn again with their generator's name in them, from the run folders of `.ci/run` on commit 3a37e24 (same design and run settings), and match the files drawn from run A pixel for pixel. doc/layout.png is drawn by `make picture` (layout/picture.py) from the GDS of `make layout` on commit 903c18b.
+The plots are drawn by `make plots RUN=build/signoff/gosmet POPULATION=build/signoff/gosmet` (gosmet/plots.py) from run A, and doc/layout.png by `make picture` (layout/picture.py) from the GDS of `make layout` on commit 2f511b6.

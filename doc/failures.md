@@ -27,7 +27,7 @@ Each failure met while building Gosmet, with its cause and the fix. Figures come
 
 ## Mirrors
 
-- **Ratios that moved with the current.** The W=4 L=4 copies ran near strong inversion at 1 uA and in weak inversion at 83 nA, so their ratio errors changed over the range (3.7% sigma for the charging ratio). The stacks are now long (L=20) self-cascoded devices of large area, with 0.22% sigma for the charging ratio change over ten samples (vtoi bench).
+- **Ratios that moved with the current.** The W=4 L=4 copies ran near strong inversion at 1 uA and in weak inversion at 83 nA, so their ratio errors changed over the range (3.7% sigma for the charging ratio). The stacks became long (L=20) self-cascoded devices of large area, with 0.22% sigma for the charging ratio change over ten samples (vtoi bench). Their gate area later slowed the return from an input out of range, and they are now 346 um2 (PMOS) and 128 um2 (NMOS) a device (Recovery).
 - **Wide PMOS mirror at hot corners.** A W/L of 24 kept the input stack in weak inversion but left it only 0.05 V at fs_hot_1v62 and 83 nA, with its cascode in triode, and the charging ratio moved 22% over the range. W/L of 2.4 brings that to -0.44%.
 - **Wide sink cascode.** A W=64 cascode put 0.36 pF more on VCAP while discharging (core bench), pulled the full-scale frequency down 4.2% and the duty cycle to 47.3%. A W=16 cascode leaves 0.04 pF.
 - **PB followed the supply.** The uncascoded NB copy that feeds PB let the rail gain 3.5% from 1.62 to 1.98 V. It is self-cascoded now (+0.75%).
@@ -122,11 +122,14 @@ These were faults of the testbenches, not of the circuit, and each voided a run 
 - **Sink reference start-up against the copy's current.** The first NGATE start-up compared NGATE with a 2.5% copy of the mirror current, a few nA at 0.05 V in. Its detector node took about 2 us to turn, so NGATE overshot its operating value by 70 mV during VINIT (tt). A replica stack fed from the same copy was too slow the other way and left NGATE at 0.25 V of 0.49 V at release. A fixed 10 nA from PB turns the detector fast enough.
 - **Convergence lost at ss.** The PGATE detector's reference was first two W=0.42 L=20 devices in series from NB. At slow_cold every operating point of the macro, even at VDD = 0, ended in NaN, and with a single device of that size a transient later stopped on its time step at node ibias. One W=0.5 L=20 device (about 25 nA) with a detector of W/L 2 converges at every corner.
 - **Overload deck's time step.** With steps of up to 4 ns the settled periods at fast_hot scattered by 0.8%, so the 1% count could not be read, and a larger step with a tighter truncation limit was worse. At 3 ns they scatter by under 0.05%.
-- **Recovery from 0 V counted in time.** Counted from the first edge after the return, the overload row read 2 to 3 periods, but from 0 V the output stalls about 8 us first. Counted in final periods from the return, it reads 5.03 at tt, 4.24 at slow_cold and 7.45 at fast_hot (overload bench, code 64), so the row is unmet. The waveforms at tt show where the time goes: the loop brings FORCE to 0.6 V about 4 us after the return, the mirror gate (about 30 pF) and the sink reference (about 17 pF) then move on the input current alone, and the sink lags the charging mirror, so VCAP runs up to 1.18 V during the discharge phase before the first edge. Three attempts:
+- **Recovery from 0 V counted in time.** Counted from the first edge after the return, the overload row read 2 to 3 periods, but from 0 V the output stalls about 8 us first. Counted in final periods from the return, it read 5.03 at tt, 4.24 at slow_cold and 7.45 at fast_hot (overload bench, code 64), so the row was unmet. The waveforms at tt show where the time goes: the loop brings FORCE to 0.6 V about 4 us after the return, the mirror gate (about 30 pF) and the sink reference (about 17 pF) then move on the input current alone, and the sink lags the charging mirror, so VCAP runs up to 1.18 V during the discharge phase before the first edge. Three attempts that did not meet it, and a fourth that did:
   - Fold clamps with a slew boost of four, eight and then sixteen times the clamp current, and start-ups on both mirror rails while VINIT is high. The return from 0.7 V settles in 1.3 to 2.7 periods, and the return from 0 V in 4.2 to 7.4.
   - The mirror gate's pull left on outside VINIT as a keeper, so that it holds the mirror at about 40 nA whatever the input does (a bit under half the least operating current). It made no difference to a 20 us overload, because in that time the mirror gate drifts only from 1.20 to 1.42 V at tt, but it bounds the state for longer overloads and was kept.
   - A boost of thirty-two times the clamp current: 5.08, 4.11 and 7.18, so the loop's own bandwidth (unity gain at 100 to 170 kHz) and the mirror gates set the time, not the slew. It was not kept.
-  - By estimate the mirror gate alone needs 0.22 V x 30 pF / 1 uA, about 6.6 us or 3.3 final periods, to come back from the keeper's level to the level of full scale, on top of the loop's 4 us (2 periods), about 5.3 periods against the 5.03 read at tt. Even a loop with no delay would leave those 3.3 periods and the mirror's own settling against the row's 4 while the input current alone drives the mirror gates, so the row stays open until they have a buffered drive, which needs the headroom that the mirror's input cascode lacks at fs_hot_1v62.
+  - By estimate the mirror gate alone needs 0.22 V x 30 pF / 1 uA, about 6.6 us or 3.3 final periods, to come back from the keeper's level to the level of full scale, on top of the loop's 4 us (2 periods), about 5.3 periods against the 5.03 read at tt. That estimate took the gate area as fixed and concluded that the mirror gates needed a buffered drive; the fourth attempt below changed the area instead.
+  - Fourth attempt, kept: less gate area on both mirror rails. The overload deck rerun with FORCE, the mirror gate, the sink reference, the OTA output and VCAP saved (tt and fast_hot, on the schematic) showed where the stall came from: FORCE was within 1% about 5 us after the return, the mirror gate a little later, and the sink reference lagged the charging mirror by about 2 us more, so VCAP ran on to 1.16 V (tt) and 1.36 V (fast_hot) during the discharge phase before the first edge. Trials on the schematic, tt / fast_hot, against 6.06 / 8.80 for the design as it was: the sink reference and sinks at a quarter of their area, 5.25 / 7.94; both rails at a quarter, 2.73 at tt (its return from 0.7 V did not settle within the deck's run, its last periods 0.4% apart) and 3.36 at fast_hot; the PMOS at 346 um2 and the NMOS at 196 um2, 3.39 / 4.27; the PMOS at 346 um2 and the NMOS at 128 um2 with a W/L of 2, 2.98 at tt (at fast_hot its settled periods on the schematic stayed 0.3% apart, so that run gave no count; on the extracted cells it reads 3.12, below). The layout limits the cut: each finger must stay 7 um wide or more, in the same width bin as the schematic's whole device, and the charging copies are drawn as four fingers and the sinks as two. The PMOS stacks are now W=28.8 L=12 (346 um2, against 960) and the NMOS W=16 L=8 (128 um2, against 400, with W/L 2 in place of 1, still in weak inversion at 83 nA). On the extracted cells the row reads 2.18 at tt, 2.04 at slow_cold and 3.12 at fast_hot, with a stall of 4.4 to 5.1 us before the first edge, and the return from 0.7 V 0.90, 0.36 and 0.75 (run A). The cost is matching: by the kit's coefficients the sigma of Vth is 0.59 mV a PMOS (0.35 before) and 0.30 mV an NMOS (0.17 before). Over the 30 samples of the mismatch record the charging and sink ratios change from 0.05 to 0.6 V by 0.49% and 0.54% sigma (0.30% and 0.33% before, against the plan's 1%), the full-scale frequency spreads with 8.8 kHz sigma (5.7 before) and the span runs from 11.55 to 12.31 (vtoi and function benches, mismatch record on commit 2f511b6); the trim rows stay within 0.33% (README). The cascodes stayed at W=16, so the sink's self-cascode ratio fell from 16 to 8 (below).
+- **Recovery on mismatch samples at ss_lowpass.** With ten samples at tt, fast_hot and ss_lowpass (make recovery-samples), the return from 0 V read 4.05 and 4.15 final periods on samples 2 and 5 at ss_lowpass, against 4, and 3.11 to 3.92 on the others there. Slow devices with low passives run code 64 at 650 kHz, so the stall of 3.4 to 4.8 us spans more periods than at any locked corner. Not mended; it stands in signoff/pending.
+- **Sink cascode at half the ratio.** With the sinks at W/L 2 under the W=16 L=1 cascodes, xn_ref runs 5 to 7 mV under its saturation voltage at 0.05 V and 26 to 37 mV at 0.6 V, the sink ratio moves up to 1.01% from 0.05 to 0.6 V (fs_hot_1v62; -0.73% before the change), and the sinks carry 1.4 to 2.2% more than twice the charging output at 0.05 V against 0.6 to 0.9% before (vtoi bench, crossings record). Every row is still met. W=16 L=0.5 cascodes made it worse (-1.15% at fs_hot_1v62, vtoi bench on the schematic). W=32 L=1, 16 times the W/L again, gave -0.64% there and 0.84 to 0.90% of excess at 0.05 V, but in the whole sign-off (commit 17b6bf0) the supply row read 1.62% at fast_hot against its 1.5% limit and trim_population 2.94% on sample 22. The cascodes' drains sit on the steered sink node, which is steered toward VDD while the capacitor charges, so twice their width puts twice the supply-dependent charge onto VCAP at each hand-over; that is the likely cause, not separated in a run. The cascodes stay at W=16, and the sink ratio's change stands as read.
 
 ## Simulation time
 
@@ -137,7 +140,7 @@ The whole of `.ci/run` took 9,046 CPU seconds (user and system) and 65 minutes o
 - **A longer step costs more per point.** At full scale the points fell by 30% from 2.72 to 4 ns, but the CPU time by only 11 to 32%, because each point took more Newton iterations and more steps were rejected. Run lengths, not steps, are the saving for the readings.
 - **Latch trip at 0.05 V.** The 4 ns limit in the long runs came from a runt at fast_hot with a 12 ns step on an earlier comparator. On the present one the 0.05 V run showed no runt at 8, 12 or 16 ns at the three corners, nor at 8 ns on ten samples at each corner, and the frequency moved by at most 0.16% at 8 ns and 0.27% at 12 ns against 4 ns. The function and linearity benches step at most 8 ns there, and the start-up bench, whose allowed move is 0.067 of a nominal period, 16 ns.
 - **Core runs of the model at a longer step.** The 4 ns scatter of the core runs' delays was confirmed on sample 1 of model_trim: a 3 ns step moved the trimmed error by 0.055% (allowed 0.046%), and 4 ns moved the code by one (-0.25%), for 11% and 21% less CPU time. The core runs keep 2 ns, and only their length now follows the capacitance of the corner's MIM (the core bench's C(0) and step at high, typical and low).
-- **Resistor fault on 30 samples.** The digit-swap fault of the input resistor reran trim_population, all 30 samples on one core, for 1,244 s of the 65 minutes. It is now caught on function_typical, one transient at tt. Under the fault that bench reads 470.0 kHz at 0.6 V with a duty of 26.6%, because the input of about 2.9 uA runs the macro out of headroom, and 121.6 kHz at 0.05 V, 2.9 times the part's own (function bench at tt on commit 903c18b with the patch applied). So the row misses its least limit of 475 kHz by 5 kHz only, while the span of the same run, 3.87, misses by far. The model bench under the same patch reads R as 206 kohm from the V-to-I sweep (tt). An earlier version of this note gave 885 kHz and an R of 347 kohm on two model_trim samples, which the present netlist does not give. The patch's context also no longer matched the V-to-I file, which had gained the clamps on MID, and `patch` applied it with fuzz 2; it is now written against the present file.
+- **Resistor fault on 30 samples.** The digit-swap fault of the input resistor reran trim_population, all 30 samples on one core, for 1,244 s of the 65 minutes. It was then caught on function_typical, one transient at tt, and is now caught on the span row, two transients at each corner (below). Under the fault that bench read 470.0 kHz at 0.6 V with a duty of 26.6%, because the input of about 2.9 uA runs the macro out of headroom, and 121.6 kHz at 0.05 V, 2.9 times the part's own (function bench at tt on commit 903c18b with the patch applied). So the row missed its least limit of 475 kHz by 5 kHz only, while the span of the same run, 3.87, missed by far. The model bench under the same patch reads R as 206 kohm from the V-to-I sweep (tt). An earlier version of this note gave 885 kHz and an R of 347 kohm on two model_trim samples, which the present netlist does not give. The patch's context also no longer matched the V-to-I file, which had gained the clamps on MID, and `patch` applied it with fuzz 2; it is now written against the present file. With the smaller mirror and sink gates of the fourth recovery attempt, the same patch reads 527.8 kHz at 0.6 V (duty 30.2%) and 122.0 kHz at 0.05 V, a span of 4.33, and over the ten mismatch samples the frequency at 0.6 V spreads from 357 to 1,028 kHz (function bench at tt and its samples, patch applied to a copy of commit 639a506). The headroom failure decides where the full-scale reading lands, so function_typical, 3 kHz over its greatest limit, no longer counts as a catch, and the fault is now aimed at the span row (function, two transients at each of the three corners), which misses by far.
 
 ### Comparison
 
