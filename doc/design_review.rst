@@ -187,8 +187,8 @@ Review of the model landing
 A third review ran the whole sign-off, the row benches at eight crossings, and cases that no
 bench held then: a supply ramp with VINIT held, an input held out of range and returned, an input
 step, VINIT mid-ramp and IBIAS 20% off (R10 to R16). The figures below come from the runs of
-2026-12-24 on commit 639a506 that the README names (runs A, B and S and the records), unless
-another commit is named.
+2026-12-24 and 2026-12-25 on the circuits of commit 2f511b6 that the README names (runs A, B and S
+and the records), unless another commit is named.
 
 .. list-table::
    :header-rows: 1

@@ -63,7 +63,7 @@ Commits 639a506, bf876ee and 2f511b6 hold the same circuits, benches, layout and
 | jitter (stretch) | model estimate at 0.05 V, code 64 | 0.1% | 0.110%, not met | 0.083% | 0.221%, not met | A |
 | drift (stretch) | gain change 0 to 85 C after a 27 C trim | -2 to 2% | -0.04% (code 64) | 0.37% (code 28) | -0.08% (code 121) | A |
 
-powerup_hold and overload_recovery are rows of the project's own configuration (signoff/gosmet.toml), with the plan's aims as their limits, and every other row is the specification's. The slow_cold and fast_hot frequencies in parentheses are untrimmed and are not judged, because function_typical holds at tt only, as power does. trim_population runs its samples at tt. The duty cycle at 0.6 V is 49.0% at tt (49.3% and 48.5% at the two extremes). The trim rows run the corners' process, resistor and capacitor models at 27 C.
+powerup_hold and overload_recovery are rows of the project's own configuration (signoff/gosmet.toml), with the plan's aims as their limits, and every other row is the specification's. The slow_cold and fast_hot frequencies in parentheses are untrimmed and are not judged, because function_typical holds at tt only, as power does. trim_population runs its samples at tt. The duty cycle at 0.6 V is 49.0% at tt (49.3% and 48.5% at the two extremes). Linearity at fast_hot reads 0.31% FS with CI's run settings and 0.11% with the long ones of `make compare-runs`; at CI's step the middle inputs' periods scatter from one period to the next (doc/failures.md, Simulation time). The trim rows run the corners' process, resistor and capacitor models at 27 C.
 
 Every trim figure is within the 0.6% aim, at every corner, supply and sample, with least margin on the model's sample 19 (+0.32%). The delay term net of the series resistor, taken from the span alone as (12 - span) / (span - 1) with the offset in it, is 0.88% of the full-scale period at tt, 0.82% at slow_cold and 1.62% at fast_hot (aim 3%).
 
@@ -168,7 +168,7 @@ Every device on the comparator's sense nodes X and TN stands at the left end of 
 
 ### CPU time
 
-`.ci/run` took 6,423 CPU seconds (6,356 user and 68 system) and 19.5 minutes on six cores of this machine (taskset 2-7), from a clean clone with an empty HOME, on commit 3a37e24, against 9,046 CPU seconds (65 minutes on three cores) on commit 10e9587, before the series resistor and the recovery circuits, on the same machine. The budget is 9,000 CPU seconds, so that CI lands within 120 minutes on two cores, and the aim of 3,600 is not met. Readings are cut to the part's own period, and each deck's length and step were set by `make compare-runs` (doc/failures.md, Simulation time).
+`.ci/run` took 5,192 CPU seconds (5,137 user and 55 system) and 12.5 minutes on the eight cores of this machine, from a clean clone with an empty HOME, on commit b609685, against 4,950 CPU seconds (4,898 user and 52 system) and 11.9 minutes for the previous commit, 1cbfb97, run the same way on the same machine the same day; of the 242 seconds more, about 100 go to the resistor fault, which now runs the function bench at three corners in place of one run at tt (about 47 CPU seconds a corner, `make compare-runs`), and the rest was not broken down. Earlier readings: 6,423 CPU seconds on commit 3a37e24 (six cores) and 9,046 on commit 10e9587 (three cores), before the series resistor and the recovery circuits. The budget is 9,000 CPU seconds, so that CI lands within 120 minutes on two cores, and the aim of 3,600 is not met. Readings are cut to the part's own period, and each deck's length and step were set by `make compare-runs` (doc/failures.md, Simulation time).
 
 ## Tools
 

@@ -229,3 +229,25 @@ The comparison ran again by `make compare-runs JOBS=7` on commit b2048b0, after 
 | jitter (stretch) | 0.21694 (fast_hot) | 0.21694 (fast_hot) | -0.1169 | 0.0117 | 0 | 0 | 3 |
 | drift (stretch) | 0.2816 (slow_cold) | 0.2816 (slow_cold) | 1.718 | 0.172 | 0 | 0 | 3 |
 | trim_extracted | 0.1183 (tt temp=27 vdd=1.8) | 0.1183 (tt temp=27 vdd=1.8) | 0.8817 | 0.0882 | 0 | 0 | 3 |
+
+### Comparison on the smaller mirror gates
+
+The comparison ran again by `make compare-runs JOBS=8` on commit b609685 (the circuits of 2f511b6), after the mirror and sink gates were cut to a third of their area and the trim constants regenerated. Every row's worst figure moved by less than a tenth of its margin, every trimmed code stayed the same, and the readings at the same code moved by at most 0.021% in the trim bench, 0.128% in the drift bench (fast_hot, code 32 at 0.5 V), 0.006% on the extracted core and not at all in the model bench. Linearity came nearest: CI's settings read 0.312% FS at fast_hot against 0.107% with the long ones, a move of 0.205% FS at that run, and its worst figure moved 0.173% FS against a tenth of 0.186. At fast_hot the middle inputs' periods scatter by up to 0.7% from one period to the next at CI's step (about 4.5 ns there), and a run at 0.356 V with a 1 ns step holds them within 0.015% (hand run on the extracted cells of run A), so most of that 0.312% is the step, not the circuit. The step was not changed, since the row holds with a wide margin either way. The ngspice runs of the row benches took 6,157 CPU seconds with the long settings and 4,133 with CI's, eight at a time, and the whole of each half 6,309 and 4,281 with signoff's own share.
+
+| Row | Worst before | Worst after | Margin | Tenth | Worst moved | Largest move at one run | Runs |
+|---|---|---|---|---|---|---|---|
+| function_typical | 499.95 (tt) | 500.17 (tt) | 24.95 | 2.49 | 0.224 | 0.224 | 1 |
+| function | 11.837 (fast_hot) | 11.825 (fast_hot) | 1.037 | 0.104 | 0.0123 | 0.0123 | 3 |
+| function_mismatch | 11.552 (tt sample 10) | 11.549 (tt sample 10) | 0.7522 | 0.0752 | 0.0035 | 0.0084 | 10 |
+| trim | -0.1529 (slow_cold temp=27 vdd=1.62) | -0.1529 (slow_cold temp=27 vdd=1.62) | 0.8471 | 0.0847 | 0 | 0 | 9 |
+| trim_mismatch | 0.2302 (tt temp=27 sample 3) | 0.2302 (tt temp=27 sample 3) | 0.7698 | 0.077 | 0 | 0 | 10 |
+| trim_population | 0.32174 (tt temp=27 sample 19) | 0.32174 (tt temp=27 sample 19) | 0.6783 | 0.0678 | 0 | 0 | 30 |
+| linearity | 0.13905 (slow_cold) | 0.31229 (fast_hot) | 1.861 | 0.186 | 0.173 | 0.205 | 3 |
+| power | 24.353 (tt) | 24.345 (tt) | 5.647 | 0.565 | 0.0078 | 0.0078 | 1 |
+| supply | 0.54274 (fast_hot) | 0.53873 (fast_hot) | 0.9573 | 0.0957 | 0.00401 | 0.0115 | 3 |
+| stability | 68.141 (fast_hot vin=0.6) | 68.141 (fast_hot vin=0.6) | 13.14 | 1.31 | 0 | 0 | 6 |
+| startup | 1.2705 (slow_cold vin=0.6) | 1.2703 (slow_cold vin=0.6) | 0.7295 | 0.073 | 0.00019 | 0.00281 | 6 |
+| model_agreement | -0.28507 (fast_hot) | -0.2851 (fast_hot) | 1.715 | 0.171 | 3.6e-05 | 3.6e-05 | 3 |
+| jitter (stretch) | 0.22128 (fast_hot) | 0.22128 (fast_hot) | -0.1213 | 0.0121 | 0 | 0 | 3 |
+| drift (stretch) | 0.3727 (slow_cold) | 0.3727 (slow_cold) | 1.627 | 0.163 | 0 | 0 | 3 |
+| trim_extracted | -0.04624 (tt temp=27 vdd=1.98) | -0.04624 (tt temp=27 vdd=1.98) | 0.9538 | 0.0954 | 0 | 0 | 3 |
