@@ -228,7 +228,9 @@ and the records), unless another commit is named.
        comparison run, the resistor fault on one function run a corner in place of 30 model
        samples.
      - ``make compare-runs`` (doc/failures.md, Simulation time): no row's worst figure moved by
-       a tenth of its margin on commit b2048b0. The CPU time of ``.ci/run`` is in the README.
+       a tenth of its margin on commit b2048b0, nor on commit b609685 after the mirror gates were
+       cut, where linearity came nearest (0.173% FS against 0.186). The CPU time of ``.ci/run``
+       is in the README.
    * - R13. The drift figure might count the res_xhigh_po coefficient twice.
      - serious
      - None needed. The drift bench runs each plain kit resistor alone at 0, 27 and 85 C and
