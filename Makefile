@@ -12,8 +12,8 @@ BLOCK_BENCHES := stability comparator trimcap
 SCHEMATIC_BENCHES := bias vtoi
 # series-resistor cancellation is strongest where the passives are high and the devices fast
 LINEARITY_CROSSINGS := ff_highpass
-# a real power-up and a return from out of range, at every crossing as at the three corners
-RECOVERY_BENCHES := powerup overload
+# a real power-up, a return from out of range and a reset pulse, at every crossing as at the three corners
+RECOVERY_BENCHES := powerup overload reset_pulse
 
 .PHONY: main test unit layout picture plots signoff bench trim-constants split crossings mismatch overload-low recovery-samples records compare-runs clean
 
@@ -92,10 +92,13 @@ mismatch: layout
 overload-low: layout
 	signoff sim $(CONFIG) overload --at vin=0.05 --corner tt,slow_cold,fast_hot -j $(JOBS) --out build/overload_low
 
-# the power-up and overload rows on ten mismatch samples, at the corners where the return from 0 V is slowest
+# the power-up and overload rows on ten mismatch samples, at the corners where the return from 0 V is slowest,
+# and the reset pulse on twenty, at the cold corners where its arm source is weakest
 RECOVERY_SAMPLE_CORNERS := tt,fast_hot,ss_lowpass
+PULSE_SAMPLE_CORNERS := tt,slow_cold,ss_cold_1v98,sf_cold_1v62
 recovery-samples: layout
 	signoff sim benches/recovery_samples.toml overload powerup --corner $(RECOVERY_SAMPLE_CORNERS) --samples 10 -j $(JOBS) --out build/recovery_samples
+	signoff sim benches/recovery_samples.toml reset_pulse --corner $(PULSE_SAMPLE_CORNERS) --samples 20 -j $(JOBS) --out build/pulse_samples
 
 
 # CI's run settings against the long runs that they replaced, every row's bench at its own corners and

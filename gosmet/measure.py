@@ -202,6 +202,50 @@ def least_hold(runs, limit=2.0):
     return holds[-1], runs[holds[-1]]
 
 
+def least_width(runs, search, shortest, limit=2.0, tolerance=5e-9):
+    """The least pulse width of a search that runs from the longest width down and stops at its first failure.
+
+    runs maps each measured width to its first-period ratio, or to None where that run had no clean first
+    period. search holds the searched widths from the longest down, and shortest is the pulse run apart
+    from the search, which ends it where every searched width passes. The answer is the least width from
+    which every longer width tried passes.
+    """
+    def named(width):
+        for nominal in (*search, shortest):
+            if abs(width - nominal) <= tolerance:
+                return nominal
+        raise MeasurementError(f"a pulse of {width * 1e6:.4g} us is not one of the search's widths")
+
+    ratios = {}
+    for width, ratio in runs.items():
+        nominal = named(width)
+        if nominal in ratios:
+            raise MeasurementError(f"two runs of {nominal * 1e6:.3g} us")
+        ratios[nominal] = ratio
+    if shortest not in ratios:
+        raise MeasurementError(f"no run of the {shortest * 1e6:.3g} us pulse")
+
+    def passes(width):
+        return ratios[width] is not None and ratios[width] <= limit
+
+    tried = [width for width in search if width in ratios]
+    if tried != list(search[:len(tried)]) or not tried:
+        raise MeasurementError("the runs are not a search from the longest width down")
+    if not passes(tried[0]):
+        raise MeasurementError(f"the longest width, {tried[0] * 1e6:.3g} us, fails")
+    failures = [width for width in tried if not passes(width)]
+    if failures and failures != [tried[-1]]:
+        raise MeasurementError("the runs are not a search that stopped at its first failure")
+    if not failures and len(tried) != len(search):
+        raise MeasurementError("the search stopped before its last width without a failure")
+
+    if failures:
+        least = tried[-2]
+    else:
+        least = shortest if passes(shortest) else tried[-1]
+    return least, ratios[least]
+
+
 def settling_periods(rising, final_count=4, tolerance=0.01, final_spread=0.0025):
     """Index of the first period from which every later one is within tolerance of the final period.
 

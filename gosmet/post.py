@@ -8,7 +8,8 @@ import numpy as np
 
 from . import capacitance
 from .measure import (MeasurementError, crossings, find_edges, first_crossing, first_period_ratio, last_step,
-                      least_hold, linearity_pct, measure_wave, settling_periods, shift_pct, worst_count)
+                      least_hold, least_width, linearity_pct, measure_wave, settling_periods, shift_pct,
+                      worst_count)
 from .rawfile import RawFileError, read_plot
 
 RELEASE = 200e-9            # VINIT release in every macro bench
@@ -16,6 +17,9 @@ CORE_RELEASE = 300e-9       # VINIT release in the core bench
 FULL_SCALE_HZ = 500e3       # nominal frequency at 0.6 V
 FULL_SCALE_VIN = 0.6
 LINEARITY_INPUTS = np.linspace(0.05, 0.6, 10)
+STARTUP_PERIODS = 2.0      # the start-up row's limit, in nominal periods
+SHORT_PULSE = 0.2e-6        # VINIT pulse run apart from the search in the reset pulse bench
+PULSE_SEARCH = (10e-6, 5e-6, 3e-6, 2e-6, 1e-6, 0.5e-6)
 
 
 def nominal_period(vin):
@@ -159,6 +163,54 @@ def powerup():
     emit("first_period_ratio", ratio)
 
 
+def reset_pulse():
+    runs, phases = {}, []
+    for path in sorted(folder().glob("width*.raw")):
+        plot = read_plot(path)
+        time, out = plot["time"], plot["v(out)"]
+        supply = settled(plot["v(vdd)"])
+        vin = settled(plot["v(vin_source)"])
+        asserted = crossings(time, plot["v(vinit)"], 0.5 * supply, rising=True)
+        released = crossings(time, plot["v(vinit)"], 0.5 * supply, rising=False)
+        if asserted.size != 1 or released.size != 2:
+            raise MeasurementError(f"{path.name}: VINIT rose {asserted.size} and fell {released.size} times, "
+                                   "once and twice expected")
+        asserted, release = asserted[0], released[1]
+
+        # the part must run two full periods before the pulse, and OUT must be high at it
+        edges = find_edges(time, out, supply)
+        before = edges.rising[edges.rising < asserted]
+        if before.size < 3:
+            raise MeasurementError(f"{path.name}: {before.size} rising edges before the pulse, 3 needed")
+        if np.any((edges.falling > before[-1]) & (edges.falling < asserted)):
+            raise MeasurementError(f"{path.name}: OUT was low when VINIT rose, not in a charging ramp")
+        phases.append((asserted - before[-1]) / (before[-1] - before[-2]))
+
+        width = release - asserted
+        try:
+            runs[width] = first_period_ratio(time, out, supply, release, nominal_period(vin))
+        except MeasurementError as error:
+            print(f"width {width * 1e6:.3g} us: {error}")
+            runs[width] = None
+    if not runs:
+        raise MeasurementError("no raw files of the pulse runs")
+    width, ratio = least_width(runs, PULSE_SEARCH, SHORT_PULSE, STARTUP_PERIODS)
+    for tried in sorted(runs):
+        ratio_tried = runs[tried]
+        if ratio_tried is None:
+            result = "no clean first period, fails"
+        else:
+            verdict = "passes" if ratio_tried <= STARTUP_PERIODS else "fails"
+            result = f"first period ends {ratio_tried:.4g} nominal periods after release, {verdict}"
+        print(f"width {tried * 1e6:.3g} us: {result}")
+    emit("width_us", width * 1e6)
+    emit("first_period_ratio", ratio)
+    emit("assert_phase", max(phases))
+    short = runs[min(runs)]
+    if short is not None:
+        emit("short_ratio", short)
+
+
 def overload():
     # Counted in final periods from the return, so a stall before the first edge counts as well.
     counts = []
@@ -183,7 +235,7 @@ def overload():
 
 BENCHES = {"function": function, "linearity": linearity, "supply": supply_shift, "power": power,
            "startup": startup, "core": core,
-           "powerup": powerup, "overload": overload}
+           "powerup": powerup, "overload": overload, "reset_pulse": reset_pulse}
 
 
 def main(argv=None):

@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from gosmet import post
-from gosmet.measure import (MeasurementError, first_crossing, last_step, least_hold, settling_periods,
-                            worst_count)
+from gosmet.measure import (MeasurementError, first_crossing, last_step, least_hold, least_width,
+                            settling_periods, worst_count)
 
 
 def figures(capsys):
@@ -53,6 +53,63 @@ def test_first_crossing():
     assert first_crossing(time, 0.18e6 * time, 1.62) == pytest.approx(9e-6)
     with pytest.raises(MeasurementError):
         first_crossing(time, 0.1e6 * time, 1.62)
+
+
+# RESET PULSE
+
+@pytest.mark.parametrize("folder, least, ratio, short", [
+    ("pulse_search", 2.0, 1.7, 2.6),
+    ("pulse_nonmonotonic", 1.0, 1.9, 1.8),
+    ("pulse_all_pass", 0.2, 1.05, 1.05),
+])
+def test_pulse_search(cases, monkeypatch, capsys, folder, least, ratio, short):
+    assert run_post(monkeypatch, cases / folder, "reset_pulse") == 0
+    result = figures(capsys)
+    assert result["width_us"] == pytest.approx(least, abs=0.01)
+    assert result["first_period_ratio"] == pytest.approx(ratio, rel=1e-3)
+    assert result["short_ratio"] == pytest.approx(short, rel=1e-3)
+    assert result["assert_phase"] == pytest.approx(0.3, abs=0.01)
+
+
+@pytest.mark.parametrize("folder", ["pulse_overrun", "pulse_stopped", "pulse_failing", "pulse_discharging",
+                                    "pulse_truncated"])
+def test_pulse_bad_runs_fail(cases, monkeypatch, folder):
+    assert run_post(monkeypatch, cases / folder, "reset_pulse") == 1
+
+
+def test_pulse_empty_folder_fails(tmp_path, monkeypatch):
+    assert run_post(monkeypatch, tmp_path, "reset_pulse") == 1
+
+
+SEARCH = (10e-6, 5e-6, 3e-6, 2e-6, 1e-6, 0.5e-6)
+
+
+def test_least_width_in_both_orders():
+    forward = {0.2e-6: 2.6, 10e-6: 1.0, 5e-6: 1.0, 3e-6: 1.1, 2e-6: 1.7, 1e-6: 2.2}
+    backward = dict(reversed(list(forward.items())))
+    assert least_width(forward, SEARCH, 0.2e-6) == least_width(backward, SEARCH, 0.2e-6) == (2e-6, 1.7)
+
+
+def test_least_width_skips_a_passing_short_pulse_below_a_failure():
+    runs = {0.2e-6: 1.5, 10e-6: 1.0, 5e-6: 1.0, 3e-6: 1.0, 2e-6: 1.0, 1e-6: 1.0, 0.5e-6: 2.3}
+    assert least_width(runs, SEARCH, 0.2e-6) == (1e-6, 1.0)
+    runs[0.5e-6] = 1.2
+    assert least_width(runs, SEARCH, 0.2e-6) == (0.2e-6, 1.5)
+    runs[0.2e-6] = None
+    assert least_width(runs, SEARCH, 0.2e-6) == (0.5e-6, 1.2)
+
+
+def test_least_width_needs_the_whole_search():
+    with pytest.raises(MeasurementError, match="stopped at its first failure"):
+        least_width({0.2e-6: 2.6, 10e-6: 1.0, 5e-6: 2.2, 3e-6: 1.7}, SEARCH, 0.2e-6)
+    with pytest.raises(MeasurementError, match="from the longest width down"):
+        least_width({0.2e-6: 2.6, 5e-6: 1.0, 3e-6: 2.2}, SEARCH, 0.2e-6)
+    with pytest.raises(MeasurementError, match="no run of the 0.2 us pulse"):
+        least_width({10e-6: 1.0, 5e-6: 2.2}, SEARCH, 0.2e-6)
+    with pytest.raises(MeasurementError, match="not one of the search's widths"):
+        least_width({0.2e-6: 2.6, 10e-6: 1.0, 2.5e-6: 2.2}, SEARCH, 0.2e-6)
+    with pytest.raises(MeasurementError, match="longest width"):
+        least_width({0.2e-6: 1.0, 10e-6: 2.05}, SEARCH, 0.2e-6)
 
 
 # OVERLOAD

@@ -136,6 +136,68 @@ def overload_run(path, away, periods):
     write_raw(path, {"time": time, "v(out)": wave, "v(vdd)": np.full(time.size, VDD), "v(vin_source)": vin})
 
 
+# RESET PULSE
+# OUT runs 2 us periods from 0.3 us, and VINIT rises 0.3 of a period after the rise at 4.3 us.
+
+def pulse_run(path, width, ratio, assert_at=4.9e-6):
+    """A pulse of width whose first full period after release ends ratio nominal periods later.
+
+    With ratio None the run ends before the first full period does.
+    """
+    step = 2e-9
+    release = assert_at + width
+    periods = 5.0 if width < 0.3e-6 else 2.1
+    stop = release + periods * 2e-6
+    time = np.arange(0.0, stop, step)
+    rises = list(np.arange(0.3e-6, assert_at, 2e-6))
+    falls = [rise + 1e-6 for rise in rises if rise + 1e-6 < assert_at] + [assert_at + 10e-9]
+    if ratio is not None:
+        first, second = release + 0.1e-6, release + ratio * 2e-6
+        later = list(np.arange(second, stop, 2e-6))
+        rises += [first] + later
+        falls += [0.5 * (first + second)] + [rise + 1e-6 for rise in later]
+    wave = np.zeros_like(time)
+    for rise in rises:
+        fall = min((fall for fall in falls if fall > rise), default=stop)
+        wave[(time >= rise) & (time < fall)] = VDD
+    vinit = np.where((time < 0.2e-6) | ((time >= assert_at) & (time < release)), VDD, 0.0)
+    write_raw(path, {"time": time, "v(out)": wave, "v(vdd)": np.full(time.size, VDD), "v(vinit)": vinit,
+                     "v(vin_source)": np.full(time.size, 0.6)})
+
+
+def pulse_cases(folder):
+    cases = {
+        # the 0.2 us pulse fails, the search passes down to 2 us and fails at 1 us
+        "pulse_search": {0.2: 2.6, 10: 1.0, 5: 1.02, 3: 1.05, 2: 1.7, 1: None},
+        # a short pulse passes where 0.5 us fails
+        "pulse_nonmonotonic": {0.2: 1.8, 10: 1.0, 5: 1.0, 3: 1.0, 2: 1.1, 1: 1.9, 0.5: 2.3},
+        "pulse_all_pass": {0.2: 1.05, 10: 1.0, 5: 1.0, 3: 1.0, 2: 1.0, 1: 1.0, 0.5: 1.01},
+        # the search went on after a failure
+        "pulse_overrun": {0.2: 2.6, 10: 1.0, 5: 2.2, 3: 1.7},
+        # the search stopped without a failure
+        "pulse_stopped": {0.2: 1.05, 10: 1.0, 5: 1.0},
+        # even the longest pulse fails
+        "pulse_failing": {0.2: 3.0, 10: 2.4},
+    }
+    for name, ratios in cases.items():
+        runs = folder / name
+        runs.mkdir(exist_ok=True)
+        for width, ratio in ratios.items():
+            pulse_run(runs / f"width{width:g}u.raw", width * 1e-6, ratio)
+
+    # VINIT asserted while OUT is low, in a discharge ramp
+    discharging = folder / "pulse_discharging"
+    discharging.mkdir(exist_ok=True)
+    for width, ratio in {0.2: 2.6, 10: 1.0, 5: 1.02, 3: 1.05, 2: 1.7, 1: None}.items():
+        pulse_run(discharging / f"width{width:g}u.raw", width * 1e-6, ratio, assert_at=5.5e-6)
+
+    truncated = folder / "pulse_truncated"
+    truncated.mkdir(exist_ok=True)
+    for width in (0.2, 10, 5, 3, 2, 1):
+        good = (folder / "pulse_search" / f"width{width:g}u.raw").read_bytes()
+        (truncated / f"width{width:g}u.raw").write_bytes(good if width != 2 else good[:len(good) // 2])
+
+
 def recovery(folder):
     # a clean search, one that went on after its first passing hold, and one where no hold passes
     for name, ratios in (("powerup_search", (2.6, 1.1)), ("powerup_overrun", (1.2, 1.1)), ("powerup_failing", (3.0, 2.4))):
@@ -210,6 +272,7 @@ def generate(folder=HERE):
     ramp_noise(folder / "ramp_noise_body.raw", body_noise=True)
 
     recovery(folder)
+    pulse_cases(folder)
 
     # damaged files
     good = (folder / "square_2us.raw").read_bytes()
