@@ -186,9 +186,9 @@ Review of the model landing
 
 A third review ran the whole sign-off, the row benches at eight crossings, and cases that no
 bench held then: a supply ramp with VINIT held, an input held out of range and returned, an input
-step, VINIT mid-ramp and IBIAS 20% off (R10 to R16). The figures below come from the runs of
-2026-12-24 and 2026-12-25 on the circuits of commit 2f511b6 that the README names (runs A, B and S
-and the records), unless another commit is named.
+step, VINIT mid-ramp and IBIAS 20% off (R10 to R16). R17 was found later. The figures below come
+from the runs of 2026-12-24 and 2026-12-25 on the circuits of commit 2f511b6 that the README
+names (runs A, B, S and P and the records), unless another commit is named.
 
 .. list-table::
    :header-rows: 1
@@ -260,3 +260,8 @@ and the records), unless another commit is named.
      - The README says which cells are extracted and why the label reads so: vtoi's follower,
        input resistor and clamps are not drawn.
      - README, Results.
+   * - R17. A 0.2 us VINIT pulse while running ends the first period 3.89 nominal periods after
+       release (slow_cold, 0.6 V).
+     - serious
+     - None in the circuit. The datasheet asks for 10 us.
+     - reset_pulse_width row (run P).

@@ -7,6 +7,7 @@
 import re
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +15,14 @@ import numpy as np
 FIGURE = re.compile(r"^([A-Za-z_][\w]*) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 SAMPLE = re.compile(r"^(.*)_sample_(\d+)$")
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|measurement failed|exited with")
+SEARCH_MEASURE = re.compile(r"^\s*Error: measure\s+(\w+)\s")
+CONFIG = Path(__file__).resolve().parents[1] / "signoff" / "gosmet.toml"
+
+
+def expected_failures():
+    """{bench: measures that its search may leave empty}, the may_fail lists of the configuration."""
+    benches = tomllib.loads(CONFIG.read_text()).get("bench", [])
+    return {bench["name"]: set(bench.get("may_fail", [])) for bench in benches}
 
 
 def figures(run):
@@ -29,12 +38,19 @@ def figures(run):
     return found
 
 
-def broken(run):
-    """True where a log of the run holds an error, even if the run printed some figures first."""
+def broken(run, allowed=()):
+    """True where a log of the run holds an error, even if the run printed some figures first.
+
+    A failed measure named in allowed is a search's expected miss, not an error.
+    """
     for log in ("run.log", "post.log", "command.log"):
         path = run / log
-        if path.exists() and any(ERROR.search(line) for line in path.read_text(errors="replace").splitlines()):
-            return True
+        if not path.exists():
+            continue
+        for line in path.read_text(errors="replace").splitlines():
+            expected = SEARCH_MEASURE.match(line)
+            if ERROR.search(line) and not (expected and expected.group(1) in allowed):
+                return True
     return False
 
 
@@ -43,10 +59,12 @@ def runs(folder):
     spec = Path(folder) / "spec"
     if not spec.is_dir():
         raise SystemExit(f"{spec} is not a signoff sim output folder")
+    allowed = expected_failures()
     table = {}
     for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
         table[bench.name] = {run.name: figures(run) for run in sorted(bench.iterdir()) if run.is_dir()}
-        table[bench.name]["failed"] = [run.name for run in sorted(bench.iterdir()) if run.is_dir() and broken(run)]
+        table[bench.name]["failed"] = [run.name for run in sorted(bench.iterdir())
+                                       if run.is_dir() and broken(run, allowed.get(bench.name, ()))]
     return table
 
 

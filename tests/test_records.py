@@ -49,3 +49,18 @@ def test_crossings_from_two_runs(tmp_path):
     text = out.getvalue()
     assert "## comparator" in text and "## vtoi" in text
     assert "| offset_mv_50 | 0.3 |" in text
+
+
+def test_a_search_measure_listed_in_may_fail_is_not_a_failure(tmp_path):
+    miss = "Error: measure  tend  when(WHEN) : out of interval\n"
+    write_run(tmp_path / "spec" / "reset_pulse" / "tt", f"{miss}width_us = 2\n")
+    write_run(tmp_path / "spec" / "comparator" / "tt", f"{miss}tdh_fs_ns = 20\n")
+    write_run(tmp_path / "spec" / "reset_pulse" / "hot", "Error: measure  second  when(WHEN) : out of interval\n")
+    out = io.StringIO()
+    crossings(tmp_path, out)
+    text = out.getvalue()
+    assert "## reset_pulse" in text
+    # the comparator bench expects no failed measure, and reset_pulse expects none of 'second'
+    assert text.count("are kept above)") == 2
+    assert "are kept above): tt." in text
+    assert "are kept above): hot." in text

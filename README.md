@@ -40,6 +40,7 @@ The bias, OTA, mirror and core are drawn (layout/core.py and layout/blocks.py) a
 - Run A: `make signoff` on commit 2f511b6, the whole `signoff run` of both configurations as CI runs it: every row's bench at its rows' own corners and samples (the mismatch rows at tt, ten samples, and trim_population's thirty), the drawn cells' DRC, LVS and extraction, and the planted faults. Its runs are in build/signoff/gosmet/spec and build/signoff/gosmet_core/spec.
 - Run B: `signoff sim signoff/gosmet.toml comparator core trimcap noise powerup overload --corner tt,slow_cold,fast_hot -j 4 --out build/rows_blocks` on commit bf876ee.
 - Run S: `signoff sim signoff/gosmet.toml bias vtoi --schematic --corner tt,slow_cold,fast_hot -j 1 --out build/rows_schematic` on commit bf876ee.
+- Run P: `signoff sim signoff/gosmet.toml reset_pulse --corner tt,slow_cold,fast_hot -j 6 --out build/rows_pulse` on commit 8a98acc, whose circuits are those of 2f511b6.
 
 Commits 639a506, bf876ee and 2f511b6 hold the same circuits, benches, layout and trim constants; they differ in signoff/pending, the resistor fault's target and two reverted commits. `.ci/run` runs the whole sign-off of both configurations, and only a last line of SIGNOFF PASS is a sign-off. The rows that are not met or not built stand in `signoff/pending`, which CI prints. In run A both configurations end SIGNOFF PASS, with the stretch rows printed as they stand (jitter missed, drift met).
 
@@ -60,10 +61,11 @@ Commits 639a506, bf876ee and 2f511b6 hold the same circuits, benches, layout and
 | model_agreement | model against transistors at 0.3 V, code 64 | -2 to 2% | -0.10% | -0.09% | -0.29% | A |
 | powerup_hold | least VINIT hold after VDD reaches 1.62 V, at 0.05 / 0.6 V | 10 us | 1.0 / 1.0 us | 1.0 / 1.0 us | 1.0 / 1.0 us | A |
 | overload_recovery | final periods from VIN's return to 0.6 V until within 1%, from 0 / 0.7 V | 4 | 2.18 / 0.90 | 2.04 / 0.36 | 3.12 / 0.75 | A |
+| reset_pulse_width | least VINIT pulse in a charging ramp while the part runs, at 0.05 / 0.6 V | 10 us | 0.2 / 2 us | 0.2 / 2 us | 0.2 / 0.2 us | P |
 | jitter (stretch) | model estimate at 0.05 V, code 64 | 0.1% | 0.110%, not met | 0.083% | 0.221%, not met | A |
 | drift (stretch) | gain change 0 to 85 C after a 27 C trim | -2 to 2% | -0.04% (code 64) | 0.37% (code 28) | -0.08% (code 121) | A |
 
-powerup_hold and overload_recovery are rows of the project's own configuration (signoff/gosmet.toml), with the plan's aims as their limits, and every other row is the specification's. The slow_cold and fast_hot frequencies in parentheses are untrimmed and are not judged, because function_typical holds at tt only, as power does. trim_population runs its samples at tt. The duty cycle at 0.6 V is 49.0% at tt (49.3% and 48.5% at the two extremes). Linearity at fast_hot reads 0.31% FS with CI's run settings and 0.11% with the long ones of `make compare-runs`; at CI's step the middle inputs' periods scatter from one period to the next (doc/failures.md, Simulation time). The trim rows run the corners' process, resistor and capacitor models at 27 C.
+powerup_hold, overload_recovery and reset_pulse_width are rows of the project's own configuration (signoff/gosmet.toml), the first two with the plan's aims as their limits and the third with the datasheet's least VINIT pulse, and every other row is the specification's. The slow_cold and fast_hot frequencies in parentheses are untrimmed and are not judged, because function_typical holds at tt only, as power does. trim_population runs its samples at tt. The duty cycle at 0.6 V is 49.0% at tt (49.3% and 48.5% at the two extremes). Linearity at fast_hot reads 0.31% FS with CI's run settings and 0.11% with the long ones of `make compare-runs`; at CI's step the middle inputs' periods scatter from one period to the next (doc/failures.md, Simulation time). The trim rows run the corners' process, resistor and capacitor models at 27 C.
 
 Every trim figure is within the 0.6% aim, at every corner, supply and sample, with least margin on the model's sample 19 (+0.32%). The delay term net of the series resistor, taken from the span alone as (12 - span) / (span - 1) with the offset in it, is 0.88% of the full-scale period at tt, 0.82% at slow_cold and 1.62% at fast_hot (aim 3%).
 
@@ -162,7 +164,7 @@ Every device on the comparator's sense nodes X and TN stands at the left end of 
 
 ### Records outside CI
 
-`make crossings` runs the block benches at slow_cold, fast_hot and eight crossings of the specification's ranges, linearity at ff_highpass, where the series resistor cancels most, and the power-up and overload benches at all ten, and doc/crossings.md holds every figure (runs of 2026-12-24 and 2026-12-25 on the circuits of commit 2f511b6). Stability, the comparator, the trim capacitor, linearity, power-up and overload run with the drawn cells extracted; bias and vtoi read device operating points by name and run on the schematic. The phase margin is 68.1 degrees or more at every crossing, linearity at ff_highpass is 0.45% FS, a VINIT hold of 1 us suffices everywhere, and the return from 0 V settles in 2.00 to 3.58 final periods, most at ss_lowpass, where slow devices meet low passives and code 64 runs at 650 kHz. `make mismatch` runs function, linearity, the comparator and vtoi at 30 fixed-seed samples at tt, and doc/mismatch.md holds the spreads (2026-12-25, commit 2f511b6): the span runs from 11.55 to 12.31, the linearity error up to 0.48% FS, the input offset from -1.16 to 1.39 mV (0.64 mV sigma), the folding sinks' excess over the OTA tail from 32.5 to 41.5%, the charging and sink ratios change from 0.05 to 0.6 V by 0.49% and 0.54% sigma (0.30% and 0.33% with the larger mirror gates of commit b2048b0, against the plan's 1%), and every sample of every bench ran to its end. Both files are written by gosmet/records.py from the runs, which lists any run that failed. A first 30-sample run, on an earlier Rc of res_xhigh_po, lost sample 27 to a false solution of that resistor's model (doc/failures.md). The overload and power-up rows of the sign-off carry no mismatch samples. `make recovery-samples` runs both with ten fixed-seed samples at tt, fast_hot and ss_lowpass (benches/recovery_samples.toml, on commit 2f511b6, outside CI): a VINIT hold of 1 us suffices on every sample, with the first period ending within 1.41 nominal periods of release, and the return from 0 V reads 1.73 to 2.68 final periods at tt, 2.77 to 3.22 at fast_hot and 3.11 to 4.15 at ss_lowpass, where two samples miss the aim of 4 (signoff/pending). Three fast_hot samples gave no count, their settled periods scattering by more than the bench's 0.25% at its 3 ns step.
+`make crossings` runs the block benches at slow_cold, fast_hot and eight crossings of the specification's ranges, linearity at ff_highpass, where the series resistor cancels most, and the power-up, overload and reset pulse benches at all ten, and doc/crossings.md holds every figure (runs of 2026-12-25 on commit 8a98acc, whose circuits are those of commit 2f511b6). Stability, the comparator, the trim capacitor, linearity, power-up and overload run with the drawn cells extracted; bias and vtoi read device operating points by name and run on the schematic. The phase margin is 68.1 degrees or more at every crossing, linearity at ff_highpass is 0.45% FS, a VINIT hold of 1 us suffices everywhere, the least VINIT pulse while the part runs is at most 3 us (ss_cold_1v98; 1 us at ff_highpass, where 0.2 us passes and 0.5 us fails), and the return from 0 V settles in 2.00 to 3.58 final periods, most at ss_lowpass, where slow devices meet low passives and code 64 runs at 650 kHz. `make mismatch` runs function, linearity, the comparator and vtoi at 30 fixed-seed samples at tt, and doc/mismatch.md holds the spreads (2026-12-25, commit 2f511b6): the span runs from 11.55 to 12.31, the linearity error up to 0.48% FS, the input offset from -1.16 to 1.39 mV (0.64 mV sigma), the folding sinks' excess over the OTA tail from 32.5 to 41.5%, the charging and sink ratios change from 0.05 to 0.6 V by 0.49% and 0.54% sigma (0.30% and 0.33% with the larger mirror gates of commit b2048b0, against the plan's 1%), and every sample of every bench ran to its end. Both files are written by gosmet/records.py from the runs, which lists any run that failed. A first 30-sample run, on an earlier Rc of res_xhigh_po, lost sample 27 to a false solution of that resistor's model (doc/failures.md). The overload, power-up and reset pulse rows of the sign-off carry no mismatch samples. `make recovery-samples` runs the first two with ten fixed-seed samples at tt, fast_hot and ss_lowpass (benches/recovery_samples.toml, on commit 2f511b6, outside CI): a VINIT hold of 1 us suffices on every sample, with the first period ending within 1.41 nominal periods of release, and the return from 0 V reads 1.73 to 2.68 final periods at tt, 2.77 to 3.22 at fast_hot and 3.11 to 4.15 at ss_lowpass, where two samples miss the aim of 4 (signoff/pending). Three fast_hot samples gave no count, their settled periods scattering by more than the bench's 0.25% at its 3 ns step. The same target runs the reset pulse bench at 0.6 V with twenty fixed-seed samples at each of tt, slow_cold, ss_cold_1v98 and sf_cold_1v62 (commit 8a98acc, about 7,300 CPU seconds): the least pulse is 0.5 to 2 us at tt and 0.2 to 2 us at sf_cold_1v62, and it reaches 5 us on five samples at slow_cold and one at ss_cold_1v98, within the datasheet's 10 us, while the 0.2 us pulse fails the start-up row on 77 of the 80 samples (1.81 to 4.13 nominal periods).
 
 `make overload-low` returns VIN to 0.05 V from 0 V and from 0.7 V at the three corners on commit bf876ee: the frequency is within 1% 0.81 / 0.47 final periods after the return from 0 V / 0.7 V at tt, 0.82 / 0.83 at slow_cold and 0.77 / 1.39 at fast_hot, within the overload row's 4 periods, while the output stalls 19.2, 24.3 and 14.5 us after a return from 0 V, less than one period there. The mismatch samples of a macro row are drawn in the order of the netlist's devices and scale with each device's area, so a sample after a change of size is not the same part as before.
 
@@ -229,8 +231,12 @@ The constants n0 and the delay ratio come from the typical part alone (`make tri
 
 `gosmet/measure.py` finds the edges of OUT with hysteresis at 0.3 and 0.7 VDD, timed at VDD/2. It fails on a high or low time outside 0.5 to 1.5 times its median, on too few periods, and on a first period after release that lacks one high and one low time of an eighth of the nominal period. `gosmet/rawfile.py` reads ngspice raw files and fails on a truncated or garbled one.
 
-The power-up bench ramps VDD and IBIAS from zero in 10 us with VINIT high, releases VINIT a hold after VDD reaches 1.62 V, and tries holds of 1, 2, 4, 7 and 10 us in that order until the first full period ends within two nominal periods of release. Its post measures the hold from the waveforms of VDD and VINIT and fails unless the runs form exactly that search. The overload bench holds VIN at 0 V or 0.7 V for 20 us and returns it to the row's input. Its post takes the final period as the mean of the last four (each within 0.25% of it), finds the first period from which every later one is within 1% of it, and prints the time from the input's return to the start of that period in final periods, so a stall before the first edge counts. The output stalls after a return from 0 V, and the stall is printed on its own. The tests in `tests/` generate their input waves into `tests/cases/`.
+The power-up bench ramps VDD and IBIAS from zero in 10 us with VINIT high, releases VINIT a hold after VDD reaches 1.62 V, and tries holds of 1, 2, 4, 7 and 10 us in that order until the first full period ends within two nominal periods of release. Its post measures the hold from the waveforms of VDD and VINIT and fails unless the runs form exactly that search. The overload bench holds VIN at 0 V or 0.7 V for 20 us and returns it to the row's input. Its post takes the final period as the mean of the last four (each within 0.25% of it), finds the first period from which every later one is within 1% of it, and prints the time from the input's return to the start of that period in final periods, so a stall before the first edge counts. The output stalls after a return from 0 V, and the stall is printed on its own.
+
+The reset pulse bench lets the part run two full periods from its first release, then asserts VINIT 0.3 of a period into the next charging ramp for one width a run, and judges the first full period after the pulse against two nominal periods. A pulse too short to pull VCAP down to VL can pass where a longer one fails, so the search runs from 10 us down (10, 5, 3, 2, 1 and 0.5 us) and stops at its first failure, and the least width is the last that passed. The 0.2 us pulse always runs, for five nominal periods, and its figure is printed as short_ratio. At 0.6 V it fails the start-up row at tt and slow_cold (2.63 and 3.89 nominal periods, run P), which signoff/pending lists. The post checks that OUT was high at the assertion and that the runs form exactly that search.
+
+The tests in `tests/` generate their input waves into `tests/cases/`.
 
 ## Open items
 
-Everything of the specification is built. The rows and aims that stay unmet stand in `signoff/pending` with their reasons and best figures, and CI prints that list: the jitter stretch row, the comparator's T sources below saturation, tdL's supply shift at one crossing, three comparator nodes just beyond 0.1 V under VSS, the mirror's input cascode at one crossing, the mirror's references drawn apart from the core's copies, vtoi's undrawn devices and the model's delay fit on two model_trim samples.
+Everything of the specification is built. The rows and aims that stay unmet stand in `signoff/pending` with their reasons and best figures, and CI prints that list: the jitter stretch row, the comparator's T sources below saturation, tdL's supply shift at one crossing, three comparator nodes just beyond 0.1 V under VSS, the mirror's input cascode at one crossing, the mirror's references drawn apart from the core's copies, vtoi's undrawn devices, the model's delay fit on two model_trim samples, the return from 0 V on two mismatch samples at ss_lowpass, and the start-up row after a 0.2 us VINIT pulse while the part runs.

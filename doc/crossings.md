@@ -27,6 +27,7 @@ build/crossings_recovery:
 |---|---|---|---|---|---|---|---|
 | Least VINIT hold after VDD reaches 1.62 V for which the first full period ends within two nominal periods of release, from zero supply | at most 10 | 1.0068 | us | sf_cold_1v62 vin=0.05 | 1.0052 | 1.0068 | met on the schematic |
 | Time from VIN's return to 0.6 V, from 0 V or 0.7 V, until every later period is within 1% of the final one, in final periods | at most 4 | 3.5795 |  | ss_lowpass vin=0.6 | 2.0003 | 3.5795 | met on the schematic |
+| Least VINIT pulse, asserted in a charging ramp while the part runs, from which every longer pulse tried ends the first full period within two nominal periods of its release | at most 10 | 3 | us | ss_cold_1v98 vin=0.6 | 0.2 | 3 | met on the schematic |
 
 ## comparator
 
@@ -324,3 +325,12 @@ build/crossings_recovery:
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | hold_us | 1.006 | 1.005 | 1.006 | 1.005 | 1.007 | 1.007 | 1.005 | 1.005 | 1.007 | 1.007 | 1.007 | 1.007 | 1.006 | 1.006 | 1.007 | 1.007 | 1.005 | 1.005 | 1.007 | 1.007 |
 | first_period_ratio | 0.8883 | 0.9263 | 1.467 | 1.498 | 0.8361 | 0.8195 | 1.194 | 1.145 | 1.045 | 1.032 | 1.26 | 1.014 | 1.313 | 1.188 | 1.319 | 1.284 | 1.363 | 1.399 | 0.7949 | 0.7747 |
+
+## reset_pulse
+
+| Figure | fast_hot_vin_0.05 | fast_hot_vin_0.6 | ff_highpass_vin_0.05 | ff_highpass_vin_0.6 | ff_hot_1v62_vin_0.05 | ff_hot_1v62_vin_0.6 | fs_cold_1v98_vin_0.05 | fs_cold_1v98_vin_0.6 | fs_hot_1v62_vin_0.05 | fs_hot_1v62_vin_0.6 | sf_cold_1v62_vin_0.05 | sf_cold_1v62_vin_0.6 | sf_hot_1v98_vin_0.05 | sf_hot_1v98_vin_0.6 | slow_cold_vin_0.05 | slow_cold_vin_0.6 | ss_cold_1v98_vin_0.05 | ss_cold_1v98_vin_0.6 | ss_lowpass_vin_0.05 | ss_lowpass_vin_0.6 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| width_us | 0.2 | 0.2 | 0.2 | 1 | 0.2 | 0.2 | 0.2 | 2 | 0.2 | 1 | 0.2 | 2 | 0.2 | 0.2 | 0.2 | 2 | 0.2 | 3 | 0.2 | 0.2 |
+| first_period_ratio | 0.8055 | 1.296 | 1.439 | 1.942 | 0.797 | 1.694 | 1.032 | 1.374 | 1.051 | 1.923 | 1.028 | 1.691 | 1.074 | 1.843 | 1.321 | 1.775 | 1.325 | 1.42 | 0.7421 | 1.691 |
+| assert_phase | 0.3009 | 0.3004 | 0.2987 | 0.2968 | 0.2961 | 0.3007 | 0.3028 | 0.3003 | 0.2999 | 0.3003 | 0.3042 | 0.3003 | 0.3016 | 0.3003 | 0.2984 | 0.3002 | 0.2968 | 0.3002 | 0.2978 | 0.3004 |
+| short_ratio | 0.8055 | 1.296 | 1.439 | 1.859 | 0.797 | 1.694 | 1.032 | 2.452 | 1.051 | 2.34 | 1.028 | 2.635 | 1.074 | 1.843 | 1.321 | 3.885 | 1.325 | 3.137 | 0.7421 | 1.691 |

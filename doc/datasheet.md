@@ -16,7 +16,7 @@ An OTA and an nfet_01v8_lvt follower force VIN across R = 600 kohm, about 100 ko
 | VH | input | 0.9 V | upper threshold, gate input |
 | VL | input | 0.4 V | lower threshold and the reset level of the timing capacitor |
 | IBIAS | input | 1 uA into the pin | bias current, sunk by an NMOS diode |
-| VINIT | input | 0 or VDD | reset, active high: the capacitor is held at VL and OUT is low |
+| VINIT | input | 0 or VDD | reset, active high: the capacitor is held at VL and OUT is low; a pulse while the part runs lasts 10 us or more (run P, pulse samples run) |
 | TRIM0 to TRIM7 | input | 0 or VDD | trim code n = fine + 32 TRIM6 + 64 TRIM7, fine on TRIM0 to TRIM5 |
 | OUT | output | 0 to VDD | square wave, high while the capacitor charges |
 
@@ -43,6 +43,8 @@ Each figure gives its least and greatest value over the corners tt (27 C, 1.8 V)
 - Run A: `make signoff`, the whole `signoff run` of both configurations as CI runs it, every row's bench at its rows' own corners and samples, 2026-12-25, commit 2f511b6.
 - Run B: `signoff sim signoff/gosmet.toml comparator core trimcap noise powerup overload --corner tt,slow_cold,fast_hot -j 4 --out build/rows_blocks`, 2026-12-24, commit bf876ee, whose circuits, benches, layout and trim constants are those of 2f511b6.
 - Mismatch record: `make mismatch`, 30 fixed-seed samples at tt, doc/mismatch.md, 2026-12-25, commit 2f511b6.
+- Run P: `signoff sim signoff/gosmet.toml reset_pulse --corner tt,slow_cold,fast_hot -j 6 --out build/rows_pulse`, 2026-12-25, commit 8a98acc, whose circuits are those of 2f511b6.
+- Pulse samples run: the reset pulse bench of `make recovery-samples`, 20 fixed-seed samples at 0.6 V at each of tt, slow_cold, ss_cold_1v98 and sf_cold_1v62, 2026-12-25, commit 8a98acc.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -63,6 +65,9 @@ Each figure gives its least and greatest value over the corners tt (27 C, 1.8 V)
 | Energy per cycle | 0.6 V, code 64, 1.8 V, 27 C | | 48.7 | | pJ | extracted, run A |
 | Start-up | VINIT release to the end of the first period, 0.05 and 0.6 V | 0.78 | 1.02 | 1.27 | nominal periods | extracted, run A |
 | VINIT hold after power-up | least hold after VDD reaches 1.62 V, VDD and IBIAS ramped from zero in 10 us, 0.05 and 0.6 V | 1.0 | 1.0 | 1.0 | us | extracted, run A |
+| VINIT pulse while running, least width | asserted in a charging ramp, first period within 2 nominal periods after release, 0.6 V | 0.2 | 2 | 2 | us | extracted, run P |
+| VINIT pulse while running, least width, mismatch | the same, 20 samples at each of tt, slow_cold, ss_cold_1v98 and sf_cold_1v62 | 0.2 | | 5 | us | extracted, pulse samples run |
+| First period after a 0.2 us VINIT pulse | asserted in a charging ramp, 0.6 V | 1.30 | 2.63 | 3.89 | nominal periods | extracted, run P |
 | Recovery from 0.7 V | VIN at 0.7 V for 20 us, back to 0.6 V: time to within 1% | 0.36 | 0.90 | 0.90 | final periods | extracted, run A |
 | Recovery from 0 V | VIN at 0 V for 20 us, back to 0.6 V: time to within 1% | 2.04 | 2.18 | 3.12 | final periods | extracted, run A |
 | Stall after 0 V | the same, return to the first edge | 4.4 | 4.4 | 5.1 | us | extracted, run A |
@@ -97,6 +102,8 @@ Every code is written with VINIT asserted, because a code written while the part
 
 VDD and IBIAS may come up together with VINIT held high. Hold VINIT for at least 1 us after VDD reaches 1.62 V; the first full period then ends within 1.32 nominal periods of release at 0.05 and 0.6 V (run A and run B, a hold of 1 us at the three corners, the least that the bench tries). While VINIT is high the sink reference is pulled toward a level under its least operating current, and the mirror gate is held near 40 nA of mirror current whenever the input carries less, so both come to their operating values from below.
 
+VINIT may also be asserted while the part runs, and it must then stay high for at least 10 us. A pulse of 0.2 us fails the start-up row: asserted in a charging ramp at 0.6 V, it ends the first full period 2.63 nominal periods after its release at tt and 3.89 at slow_cold (run P), and up to 4.13 over the samples of the pulse samples run, where it fails on 77 of 80. The set path is disarmed during a charge, and while VINIT holds the capacitor at VL it re-arms on a 12 nA source alone. After a short pulse the capacitor therefore discharges toward VSS until the path arms, and the first charge starts from there. The reset pulse bench asserts VINIT 0.3 of a period into a charging ramp and searches from 10 us down for the least pulse after which the first full period ends within two nominal periods of release. That is 2 us at 0.6 V at tt and slow_cold, 0.2 us at fast_hot, and 0.2 us at 0.05 V at all three corners (run P). It is 3 us at the ss_cold_1v98 crossing, the most of the crossings record, and reaches 5 us on six of the 80 samples of the pulse samples run, so 10 us keeps a margin of two.
+
 An input taken above the range (0.7 V) and returned to 0.6 V brings the frequency within 1% in 0.36 to 0.90 periods of the final frequency. From 0 V the output stalls for 4.4 to 5.1 us and is within 1% 2.04 to 3.12 final periods after the return (run A), within the 4 periods that the design aims at. While the input is below the range the output keeps running slowly on the mirror keeper's current. A return to 0.05 V settles within 1% in 0.47 to 1.39 final periods from either side (`make overload-low`, outside CI, commit bf876ee), since each period there is about 24 us. At the eight crossings of the crossings record the return from 0 V settles in 2.00 to 3.58 final periods, most at ss_lowpass, where slow devices meet low passives and code 64 runs at 650 kHz, and a hold of 1 us suffices at each (on the circuits of commit 2f511b6). Over ten mismatch samples (`make recovery-samples`, outside CI) the return from 0 V takes 1.73 to 2.68 final periods at tt and 2.77 to 3.22 at fast_hot, but 3.11 to 4.15 at ss_lowpass, where two samples exceed 4.
 
 ## Temperature
@@ -127,6 +134,7 @@ The four drawn cells take 48,585 um2 by their bounding boxes. vtoi's follower, i
 ## Open items
 
 - Period jitter estimate of 0.11% at tt and 0.22% at fast_hot against the 0.1% stretch aim.
+- A VINIT pulse of 0.2 us while the part runs fails the start-up row at 0.6 V, so a pulse must last 10 us.
 - Recovery from 0 V on two of ten mismatch samples at the ss_lowpass crossing: 4.05 and 4.15 final periods against the aim of 4, at the untrimmed 650 kHz of code 64.
 - The items of `signoff/pending`: among them the comparator's T sources below saturation, tdL's supply shift at one crossing, and vtoi's undrawn devices.
 
