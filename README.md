@@ -170,7 +170,7 @@ Every device on the comparator's sense nodes X and TN stands at the left end of 
 
 ### CPU time
 
-`.ci/run` took 5,192 CPU seconds (5,137 user and 55 system) and 12.5 minutes on the eight cores of this machine, from a clean clone with an empty HOME, on commit b609685, against 4,950 CPU seconds (4,898 user and 52 system) and 11.9 minutes for the previous commit, 1cbfb97, run the same way on the same machine the same day; of the 242 seconds more, about 100 go to the resistor fault, which now runs the function bench at three corners in place of one run at tt (about 47 CPU seconds a corner, `make compare-runs`), and the rest was not broken down. A second reading on commit 28695ad, which changes only documents against b609685, gave 4,822 CPU seconds (4,772 user and 50 system) and 11.3 minutes, so readings of the same CI differ by several percent. Earlier readings: 6,423 CPU seconds on commit 3a37e24 (six cores) and 9,046 on commit 10e9587 (three cores), before the series resistor and the recovery circuits. The budget is 9,000 CPU seconds, so that CI lands within 120 minutes on two cores, and the aim of 3,600 is not met. Readings are cut to the part's own period, and each deck's length and step were set by `make compare-runs` (doc/failures.md, Simulation time).
+`.ci/run` took 7,860 CPU seconds (7,787 user and 73 system) and 19.2 minutes on eight cores, from a clean clone with an empty HOME, on commit e938ad1, against 8,309 CPU seconds (8,231 user and 78 system) and 19.7 minutes for commit 3fe9773, which lacks the reset pulse bench, run the same way on the same machine the same day (2026-12-25). By estimate from the times of its run folders, the reset pulse bench took about 950 of those seconds (about 205 at 0.05 V and 110 at 0.6 V at each corner), and alone, six runs side by side, it took 680 (run P). The newer commit read less than the older one although it runs more, so readings of the same CI on this machine spread by several hundred seconds. This machine is slower than the one of the earlier readings, where commit b609685, whose CI is that of 3fe9773, took 5,192 and 4,822 CPU seconds in two runs. The budget is 9,000 CPU seconds, so that CI lands within 120 minutes on two cores, and the aim of 3,600 is not met. Readings are cut to the part's own period, and each deck's length and step were set by `make compare-runs` (doc/failures.md, Simulation time).
 
 ## Tools
 

@@ -145,6 +145,7 @@ The whole of `.ci/run` took 9,046 CPU seconds (user and system) and 65 minutes o
 - **Latch trip at 0.05 V.** The 4 ns limit in the long runs came from a runt at fast_hot with a 12 ns step on an earlier comparator. On the present one the 0.05 V run showed no runt at 8, 12 or 16 ns at the three corners, nor at 8 ns on ten samples at each corner, and the frequency moved by at most 0.16% at 8 ns and 0.27% at 12 ns against 4 ns. The function and linearity benches step at most 8 ns there, and the start-up bench, whose allowed move is 0.067 of a nominal period, 16 ns.
 - **Core runs of the model at a longer step.** The 4 ns scatter of the core runs' delays was confirmed on sample 1 of model_trim: a 3 ns step moved the trimmed error by 0.055% (allowed 0.046%), and 4 ns moved the code by one (-0.25%), for 11% and 21% less CPU time. The core runs keep 2 ns, and only their length now follows the capacitance of the corner's MIM (the core bench's C(0) and step at high, typical and low).
 - **Resistor fault on 30 samples.** The digit-swap fault of the input resistor reran trim_population, all 30 samples on one core, for 1,244 s of the 65 minutes. It was then caught on function_typical, one transient at tt, and is now caught on the span row, two transients at each corner (below). Under the fault that bench read 470.0 kHz at 0.6 V with a duty of 26.6%, because the input of about 2.9 uA runs the macro out of headroom, and 121.6 kHz at 0.05 V, 2.9 times the part's own (function bench at tt on commit 903c18b with the patch applied). So the row missed its least limit of 475 kHz by 5 kHz only, while the span of the same run, 3.87, missed by far. The model bench under the same patch reads R as 206 kohm from the V-to-I sweep (tt). An earlier version of this note gave 885 kHz and an R of 347 kohm on two model_trim samples, which the present netlist does not give. The patch's context also no longer matched the V-to-I file, which had gained the clamps on MID, and `patch` applied it with fuzz 2; it is now written against the present file. With the smaller mirror and sink gates of the fourth recovery attempt, the same patch reads 527.8 kHz at 0.6 V (duty 30.2%) and 122.0 kHz at 0.05 V, a span of 4.33, and over the ten mismatch samples the frequency at 0.6 V spreads from 357 to 1,028 kHz (function bench at tt and its samples, patch applied to a copy of commit 639a506). The headroom failure decides where the full-scale reading lands, so function_typical, 3 kHz over its greatest limit, no longer counts as a catch, and the fault is now aimed at the span row (function, two transients at each of the three corners), which misses by far.
+- **Reset pulse bench at 0.05 V.** The bench spends about two thirds of its time at 0.05 V, where every width passes, so the search runs all six widths and the 0.2 us pulse. A step ceiling of 32 ns in place of 16 ns moved no ratio by more than 0.003 at the three corners but saved no time (139 to 166 s a corner against 142 to 153 s), because the comparator's edges, not the ceiling, set the step there. The bench keeps 16 ns.
 
 ### Comparison
 
