@@ -17,7 +17,7 @@ CORE_RELEASE = 300e-9       # VINIT release in the core bench
 FULL_SCALE_HZ = 500e3       # nominal frequency at 0.6 V
 FULL_SCALE_VIN = 0.6
 LINEARITY_INPUTS = np.linspace(0.05, 0.6, 10)
-STARTUP_PERIODS = 2.0      # the start-up row's limit, in nominal periods
+STARTUP_PERIODS = 2.0       # the start-up row's limit, in nominal periods
 SHORT_PULSE = 0.2e-6        # VINIT pulse run apart from the search in the reset pulse bench
 PULSE_SEARCH = (10e-6, 5e-6, 3e-6, 2e-6, 1e-6, 0.5e-6)
 
