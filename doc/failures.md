@@ -130,7 +130,7 @@ These were faults of the testbenches, not of the circuit, and each voided a run 
   - Fourth attempt, kept: less gate area on both mirror rails. The overload deck rerun with FORCE, the mirror gate, the sink reference, the OTA output and VCAP saved (tt and fast_hot, on the schematic) showed where the stall came from: FORCE was within 1% about 5 us after the return, the mirror gate a little later, and the sink reference lagged the charging mirror by about 2 us more, so VCAP ran on to 1.16 V (tt) and 1.36 V (fast_hot) during the discharge phase before the first edge. Trials on the schematic, tt / fast_hot, against 6.06 / 8.80 for the design as it was: the sink reference and sinks at a quarter of their area, 5.25 / 7.94; both rails at a quarter, 2.73 at tt (its return from 0.7 V did not settle within the deck's run, its last periods 0.4% apart) and 3.36 at fast_hot; the PMOS at 346 um2 and the NMOS at 196 um2, 3.39 / 4.27; the PMOS at 346 um2 and the NMOS at 128 um2 with a W/L of 2, 2.98 at tt (at fast_hot its settled periods on the schematic stayed 0.3% apart, so that run gave no count; on the extracted cells it reads 3.12, below). The layout limits the cut: each finger must stay 7 um wide or more, in the same width bin as the schematic's whole device, and the charging copies are drawn as four fingers and the sinks as two. The PMOS stacks are now W=28.8 L=12 (346 um2, against 960) and the NMOS W=16 L=8 (128 um2, against 400, with W/L 2 in place of 1, still in weak inversion at 83 nA). On the extracted cells the row reads 2.18 at tt, 2.04 at slow_cold and 3.12 at fast_hot, with a stall of 4.4 to 5.1 us before the first edge, and the return from 0.7 V 0.90, 0.36 and 0.75 (run A). The cost is matching: by the kit's coefficients the sigma of Vth is 0.59 mV a PMOS (0.35 before) and 0.30 mV an NMOS (0.17 before). Over the 30 samples of the mismatch record the charging and sink ratios change from 0.05 to 0.6 V by 0.49% and 0.54% sigma (0.30% and 0.33% before, against the plan's 1%), the full-scale frequency spreads with 8.8 kHz sigma (5.7 before) and the span runs from 11.55 to 12.31 (vtoi and function benches, mismatch record on commit 2f511b6); the trim rows stay within 0.33% (README). The cascodes stayed at W=16, so the sink's self-cascode ratio fell from 16 to 8 (below).
 - **Recovery on mismatch samples at ss_lowpass.** With ten samples at tt, fast_hot and ss_lowpass (make recovery-samples), the return from 0 V read 4.05 and 4.15 final periods on samples 2 and 5 at ss_lowpass, against 4, and 3.11 to 3.92 on the others there. Slow devices with low passives run code 64 at 650 kHz, so the stall of 3.4 to 4.8 us spans more periods than at any locked corner. Not mended; it stands in signoff/pending.
 - **A short VINIT pulse while the part runs.** VINIT asserted 0.3 of a period into a charging ramp at 0.6 V for 0.2 us ended the first full period 2.63 nominal periods after its release at tt and 3.89 at slow_cold, against the start-up row's 2 (reset pulse bench, run P). VINIT forces the discharge state, but ALD, the set path's arm node, was cleared during the charge. While VINIT holds VCAP at VL the sense output TN stays high, so ALD charges on its 12 nA source alone, about 0.21 V/us at tt, and arms near 0.6 V. After a short pulse the 4 Iin sink pulls VCAP toward VSS until ALD arms, and the first charge starts from there (34 mV at tt after a 1 us pulse, in a run of a copy of the bench that saved ALD, TN and VCAP). No bench had pulsed VINIT while the part ran: the start-up and trim benches release it from an operating point solved with VINIT high, and the power-up bench after its hold. No circuit change was made. The datasheet asks for a pulse of at least 10 us, and the reset pulse bench searches the least width as a row of the project's configuration.
-  - The pass is not monotonic in the width. At ff_highpass a 0.2 us pulse passes (1.86 nominal periods) while 0.5 us fails and 1 us passes again (1.94, crossings record), because a pulse too short to pull VCAP down to VL lets the low pair trip after the release and arm ALD on its 125 nA source. The bench's search therefore runs from 10 us down and stops at its first failure.
+  - The pass is not monotonic in the width. At ff_highpass a 0.2 us pulse passes (1.86 nominal periods) while 0.5 us fails and 1 us passes again (1.94, crossings record), because a pulse too short to pull VCAP down to VL lets the low pair trip after the release and arm ALD on its 125 nA source. A copy of the bench that saved ALD, TN and VCAP there showed it: after 0.2 us VCAP was released at 0.44 V, TN fell and ALD reached 0.40 V within 0.3 us, and the first charge began from about 0.25 V; after 0.5 us VCAP sat at 0.375 V, TN stayed high, ALD crept up on 12 nA and the first charge began from 77 mV. The bench's search therefore runs from 10 us down and stops at its first failure.
   - The arm current spreads widely with mismatch. On sample 5 at slow_cold ALD climbed 0.13 V/us, and a 4 us pulse still ended its first period 2.03 nominal periods after the release (a hand run of that sample's deck, saving ALD, TN and VCAP). Over twenty samples at each of tt, slow_cold, ss_cold_1v98 and sf_cold_1v62 the least width on the search's steps reached 5 us, at slow_cold on five samples and at ss_cold_1v98 on one (pulse samples run), which leaves the datasheet's 10 us a margin of two.
   - A pulse asserted in a discharge ramp passed at every width from 0.2 us, at 1.02 to 1.34 nominal periods, at tt, ss_cold_1v98, ff_highpass and on samples 1 to 7 at slow_cold, because ALD had armed before the pulse. That came from a copy of the bench that asserts VINIT at 0.75 of the period, which is not kept.
 - **Sink cascode at half the ratio.** With the sinks at W/L 2 under the W=16 L=1 cascodes, xn_ref runs 5 to 7 mV under its saturation voltage at 0.05 V and 26 to 37 mV at 0.6 V, the sink ratio moves up to 1.01% from 0.05 to 0.6 V (fs_hot_1v62; -0.73% before the change), and the sinks carry 1.4 to 2.2% more than twice the charging output at 0.05 V against 0.6 to 0.9% before (vtoi bench, crossings record). Every row is still met. W=16 L=0.5 cascodes made it worse (-1.15% at fs_hot_1v62, vtoi bench on the schematic). W=32 L=1, 16 times the W/L again, gave -0.64% there and 0.84 to 0.90% of excess at 0.05 V, but in the whole sign-off (commit 17b6bf0) the supply row read 1.62% at fast_hot against its 1.5% limit and trim_population 2.94% on sample 22. The cascodes' drains sit on the steered sink node, which is steered toward VDD while the capacitor charges, so twice their width puts twice the supply-dependent charge onto VCAP at each hand-over; that is the likely cause, not separated in a run. The cascodes stay at W=16, and the sink ratio's change stands as read.
