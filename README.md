@@ -170,7 +170,7 @@ Every device on the comparator's sense nodes X and TN stands at the left end of 
 
 ### CPU time
 
-`.ci/run` took 7,860 CPU seconds (7,787 user and 73 system) and 19.2 minutes on eight cores, from a clean clone with an empty HOME, on commit e938ad1, against 8,309 CPU seconds (8,231 user and 78 system) and 19.7 minutes for commit 3fe9773, which lacks the reset pulse bench, run the same way on the same machine the same day (2026-12-25). By estimate from the times of its run folders, the reset pulse bench took about 950 of those seconds (about 205 at 0.05 V and 110 at 0.6 V at each corner), and alone, six runs side by side, it took 680 (run P). Two more readings on commit 7b5ac25, whose CI is that of e938ad1, gave 9,868 CPU seconds (9,783 user and 85 system, 24.3 minutes), over the budget, and 8,571 (8,495 user and 77 system, 20.6 minutes), so readings of the same CI on this machine spread by about 2,000 seconds, more than the bench adds, and the newer commit once read less than the older one. This machine is slower than the one of the earlier readings, where commit b609685, whose CI is that of 3fe9773, took 5,192 and 4,822 CPU seconds in two runs. The budget is 9,000 CPU seconds, so that CI lands within 120 minutes on two cores. Two of the three readings with the reset pulse bench are within it and one is not, and the aim of 3,600 is not met. Readings are cut to the part's own period, and each deck's length and step were set by `make compare-runs` (doc/failures.md, Simulation time).
+`.ci/run` took 7,860 CPU seconds (7,787 user and 73 system) and 19.2 minutes on eight cores, from a clean clone with an empty HOME, on commit e938ad1, against 8,309 CPU seconds (8,231 user and 78 system) and 19.7 minutes for commit 3fe9773, which lacks the reset pulse bench, run the same way on the same machine the same day (2026-12-25). By estimate from the times of its run folders, the reset pulse bench took about 950 of those seconds (about 205 at 0.05 V and 110 at 0.6 V at each corner), and alone, six runs side by side, it took 680 (run P). Two more readings on commit 7b5ac25, whose CI is that of e938ad1, gave 9,868 CPU seconds (9,783 user and 85 system, 24.3 minutes), over the budget, and 8,571 (8,495 user and 77 system, 20.6 minutes), so readings of the same CI on this machine spread by about 2,000 seconds, more than the bench adds, and the newer commit once read less than the older one. This machine is slower than the one of the earlier readings, where commit b609685, whose CI is that of 3fe9773, took 5,192 and 4,822 CPU seconds in two runs. The budget is 9,000 CPU seconds, so that CI lands within 120 minutes on two cores. A fourth reading, on commit 4bc4757 from a clone beside the shared lock (so that signoff's lock check ran), gave 9,742 CPU seconds (9,656 user and 86 system, 23.8 minutes). Two of the four readings with the reset pulse bench are within the budget and two are not, and the aim of 3,600 is not met. Readings are cut to the part's own period, and each deck's length and step were set by `make compare-runs` (doc/failures.md, Simulation time).
 
 ## Tools
 
