@@ -84,8 +84,8 @@ failing case, its severity, the fix taken, and the run or test that covers it. R
      - serious
      - The trim bench finds the code at 1.8 V, holds it, and prints the error at the row's supply.
      - trim row at 1.62, 1.8 and 1.98 V (worst 0.30% at the slow corner and 1.8 V, with the code
-       found at 1.8 V, build/rows). A step is 0.63% at tt and about 0.88% at the slow corner's
-       low code, so half a step takes 0.44% of the 1% there.
+       found at 1.8 V, build/rows). A step is 0.55% of the period at tt and 0.72% at slow_cold's
+       code 28 (trim fit, run T), so half a step takes 0.36% of the 1% there.
 
 Review of the as-built circuit
 ------------------------------
@@ -186,9 +186,9 @@ Review of the model landing
 
 A third review ran the whole sign-off, the row benches at eight crossings, and cases that no
 bench held then: a supply ramp with VINIT held, an input held out of range and returned, an input
-step, VINIT mid-ramp and IBIAS 20% off (R10 to R16). R17 was found later. The figures below come
-from the runs of 2026-12-24 and 2026-12-25 on the circuits of commit 2f511b6 that the README
-names (runs A, B, S and P and the records), unless another commit is named.
+step, VINIT mid-ramp and IBIAS 20% off (R10 to R16). R17 and R18 were found later. The figures
+below come from the runs of 2026-12-24 and 2026-12-25 on the circuits of commit 2f511b6 that
+the README names (runs A, B, S, P, R and T and the records), unless another commit is named.
 
 .. list-table::
    :header-rows: 1
@@ -238,8 +238,9 @@ names (runs A, B, S and P and the records), unless another commit is named.
        kit's tc1 is -1.47e-3 - 5e-7 rs, so -2.47e-3/K at 2,000 ohm/sq. The uncompensated figure
        of 22.4 to 23.7% stood (drift bench on commit e4bee53).
      - drift bench: the check fails if ngspice moves the body by itself. With the input resistor
-       as res_xhigh_po over res_high_po the drift is -0.04% at tt, 0.37% at slow_cold and -0.08%
-       at fast_hot (run A).
+       as res_xhigh_po over res_high_po the drift from 0 to 85 C is -0.04% at tt, 0.37% at
+       slow_cold and -0.08% at fast_hot, and the change from the 27 C gain reaches -0.54%
+       (slow_cold, 0 C; run A).
    * - R14. A 375 kohm n-well section would hang about 0.6 pF of junction on the loop.
      - serious
      - The n-well section, drawn with its junction as kit diodes in eight segments, cost at most
@@ -265,3 +266,8 @@ names (runs A, B, S and P and the records), unless another commit is named.
      - serious
      - None in the circuit. The datasheet asks for 10 us.
      - reset_pulse_width row (run P).
+   * - R18. Documents gave the 1 us hold without its 10 us ramp, the capacitance step as the
+       period's, and drift end to end only.
+     - minor
+     - Each now names its ramp or quantity.
+     - Runs R, T and A.

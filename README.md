@@ -41,6 +41,8 @@ The bias, OTA, mirror and core are drawn (layout/core.py and layout/blocks.py) a
 - Run B: `signoff sim signoff/gosmet.toml comparator core trimcap noise powerup overload --corner tt,slow_cold,fast_hot -j 4 --out build/rows_blocks` on commit bf876ee.
 - Run S: `signoff sim signoff/gosmet.toml bias vtoi --schematic --corner tt,slow_cold,fast_hot -j 1 --out build/rows_schematic` on commit bf876ee.
 - Run P: `signoff sim signoff/gosmet.toml reset_pulse --corner tt,slow_cold,fast_hot -j 6 --out build/rows_pulse` on commit 8a98acc, whose circuits are those of 2f511b6.
+- Run R: `signoff sim signoff/gosmet.toml powerup --corner tt,slow_cold,fast_hot --at ramp=1u -j 2 --out build/rows_ramp1u` on commit 97a1024, whose circuits are those of 2f511b6: the power-up bench with VDD and IBIAS ramped from zero in 1 us.
+- Run T: `signoff sim signoff/gosmet.toml trim --corner tt,slow_cold,fast_hot --at vdd=1.8 --samples 0 -j 3 --out build/rows_trimstep` on commit 97a1024, whose circuits and trim constants are those of 2f511b6; its codes and errors are run A's at 1.8 V.
 
 Commits 639a506, bf876ee and 2f511b6 hold the same circuits, benches, layout and trim constants; they differ in signoff/pending, the resistor fault's target and two reverted commits. `.ci/run` runs the whole sign-off of both configurations, and only a last line of SIGNOFF PASS is a sign-off. The rows that are not met or not built stand in `signoff/pending`, which CI prints. In run A both configurations end SIGNOFF PASS, with the stretch rows printed as they stand (jitter missed, drift met).
 
@@ -59,11 +61,11 @@ Commits 639a506, bf876ee and 2f511b6 hold the same circuits, benches, layout and
 | trim_extracted | trim at tt in signoff/gosmet_core.toml, at 1.62 / 1.8 / 1.98 V | -1 to 1% | -0.04 / 0.02 / -0.05% (code 64) | | | A |
 | trim_population | model, 2 ms gate, 30 fixed-seed samples | -1 to 1% | -0.23 to 0.32% (codes 57 to 69) | | | A |
 | model_agreement | model against transistors at 0.3 V, code 64 | -2 to 2% | -0.10% | -0.09% | -0.29% | A |
-| powerup_hold | least VINIT hold after VDD reaches 1.62 V, at 0.05 / 0.6 V | 10 us | 1.0 / 1.0 us | 1.0 / 1.0 us | 1.0 / 1.0 us | A |
+| powerup_hold | least VINIT hold after VDD reaches 1.62 V, VDD ramped from zero in 10 us, at 0.05 / 0.6 V | 10 us | 1.0 / 1.0 us | 1.0 / 1.0 us | 1.0 / 1.0 us | A |
 | overload_recovery | final periods from VIN's return to 0.6 V until within 1%, from 0 / 0.7 V | 4 | 2.18 / 0.90 | 2.04 / 0.36 | 3.12 / 0.75 | A |
 | reset_pulse_width | least VINIT pulse in a charging ramp while the part runs, at 0.05 / 0.6 V | 10 us | 0.2 / 2 us | 0.2 / 2 us | 0.2 / 0.2 us | P |
 | jitter (stretch) | model estimate at 0.05 V, code 64 | 0.1% | 0.110%, not met | 0.083% | 0.221%, not met | A |
-| drift (stretch) | gain change 0 to 85 C after a 27 C trim | -2 to 2% | -0.04% (code 64) | 0.37% (code 28) | -0.08% (code 121) | A |
+| drift (stretch) | gain change from 0 to 85 C after a 27 C trim, 100 (g(85 C) - g(0 C)) / g(27 C) | -2 to 2% | -0.04% (code 64) | 0.37% (code 28) | -0.08% (code 121) | A |
 
 powerup_hold, overload_recovery and reset_pulse_width are rows of the project's own configuration (signoff/gosmet.toml), the first two with the plan's aims as their limits and the third with the datasheet's least VINIT pulse, and every other row is the specification's. The slow_cold and fast_hot frequencies in parentheses are untrimmed and are not judged, because function_typical holds at tt only, as power does. trim_population runs its samples at tt. The duty cycle at 0.6 V is 49.0% at tt (49.3% and 48.5% at the two extremes). Linearity at fast_hot reads 0.31% FS with CI's run settings and 0.11% with the long ones of `make compare-runs`; at CI's step the middle inputs' periods scatter from one period to the next (doc/failures.md, Simulation time). The trim rows run the corners' process, resistor and capacitor models at 27 C.
 
@@ -84,7 +86,7 @@ The planted circuit fault for the model (tests/faults/resistor_digits_swapped.pa
 
 ### Drift
 
-The gain follows 1/R, and R is a series pair whose temperature coefficients cancel: about 100 kohm of res_xhigh_po (body tc1 -2.47e-3/K at the typical sheet) over about 500 kohm of res_high_po (+0.514e-3/K). Both sheets move about 15% at the kit's passive corners, so the split holds there as well. The share was set from the drift bench of the whole macro, which leaves the drift within 0.4% at the three corners. An n-well section was tried first, whose sheet moves 27% at those corners; it held the drift within 1.1% but ran the trimmed code up to 155 at fast_hot (doc/failures.md, Temperature compensation). The pair's inner node has drain-junction clamps to both rails, because an operating point once settled there near -1,200 V with the res_xhigh_po body negative.
+The gain follows 1/R, and R is a series pair whose temperature coefficients cancel: about 100 kohm of res_xhigh_po (body tc1 -2.47e-3/K at the typical sheet) over about 500 kohm of res_high_po (+0.514e-3/K). Both sheets move about 15% at the kit's passive corners, so the split holds there as well. The share was set from the drift bench of the whole macro, which leaves the change from 0 to 85 C within 0.4% at the three corners, and the change from the 27 C gain within 0.6%. An n-well section was tried first, whose sheet moves 27% at those corners; it held the drift within 1.1% but ran the trimmed code up to 155 at fast_hot (doc/failures.md, Temperature compensation). The pair's inner node has drain-junction clamps to both rails, because an operating point once settled there near -1,200 V with the res_xhigh_po body negative.
 
 The drift bench (`gosmet/drift_bench.py`) trims the part at 27 C and the corner's supply with the production trim, then reads f(0.6 V) at the trimmed code at 0 and 85 C. The gain at 27 C is the trim's own verify reading.
 
@@ -97,7 +99,8 @@ The drift bench (`gosmet/drift_bench.py`) trims the part at 27 C and the corner'
 | gain at 0 / 27 / 85 C | 832.7 / 834.2 / 832.4 kHz/V | 828.3 / 832.8 / 831.4 kHz/V | 833.1 / 834.4 / 832.5 kHz/V |
 | R as applied at 0 / 27 / 85 C | 600.0 / 599.6 / 603.0 kohm | 666.4 / 665.2 / 667.3 kohm | 525.5 / 525.7 / 529.9 kohm |
 | trim code and error at 27 C | 64, 0.10% | 28, -0.06% | 121, 0.13% |
-| drift | -0.04% | 0.37% | -0.08% |
+| drift, 100 (g(85 C) - g(0 C)) / g(27 C) | -0.04% | 0.37% | -0.08% |
+| change from the 27 C gain at 0 / 85 C | -0.18 / -0.22% | -0.54 / -0.17% | -0.15 / -0.23% |
 
 At tt the res_xhigh_po section reads 106.3 / 99.5 / 86.1 kohm as applied and the res_high_po section 493.7 / 500.1 / 516.9 kohm. These come from run A. A corner takes about 2.5 minutes of one core (five or six transients).
 
@@ -164,7 +167,7 @@ Every device on the comparator's sense nodes X and TN stands at the left end of 
 
 ### Records outside CI
 
-`make crossings` runs the block benches at slow_cold, fast_hot and eight crossings of the specification's ranges, linearity at ff_highpass, where the series resistor cancels most, and the power-up, overload and reset pulse benches at all ten, and doc/crossings.md holds every figure (runs of 2026-12-25 on commit 8a98acc, whose circuits are those of commit 2f511b6). Stability, the comparator, the trim capacitor, linearity, power-up and overload run with the drawn cells extracted; bias and vtoi read device operating points by name and run on the schematic. The phase margin is 68.1 degrees or more at every crossing, linearity at ff_highpass is 0.45% FS, a VINIT hold of 1 us suffices everywhere, the least VINIT pulse while the part runs is at most 3 us (ss_cold_1v98; 1 us at ff_highpass, where 0.2 us passes and 0.5 us fails), and the return from 0 V settles in 2.00 to 3.58 final periods, most at ss_lowpass, where slow devices meet low passives and code 64 runs at 650 kHz. `make mismatch` runs function, linearity, the comparator and vtoi at 30 fixed-seed samples at tt, and doc/mismatch.md holds the spreads (2026-12-25, commit 2f511b6): the span runs from 11.55 to 12.31, the linearity error up to 0.48% FS, the input offset from -1.16 to 1.39 mV (0.64 mV sigma), the folding sinks' excess over the OTA tail from 32.5 to 41.5%, the charging and sink ratios change from 0.05 to 0.6 V by 0.49% and 0.54% sigma (0.30% and 0.33% with the larger mirror gates of commit b2048b0, against the plan's 1%), and every sample of every bench ran to its end. Both files are written by gosmet/records.py from the runs, which lists any run that failed. A first 30-sample run, on an earlier Rc of res_xhigh_po, lost sample 27 to a false solution of that resistor's model (doc/failures.md). The overload, power-up and reset pulse rows of the sign-off carry no mismatch samples. `make recovery-samples` runs the first two with ten fixed-seed samples at tt, fast_hot and ss_lowpass (benches/recovery_samples.toml, on commit 2f511b6, outside CI): a VINIT hold of 1 us suffices on every sample, with the first period ending within 1.41 nominal periods of release, and the return from 0 V reads 1.73 to 2.68 final periods at tt, 2.77 to 3.22 at fast_hot and 3.11 to 4.15 at ss_lowpass, where two samples miss the aim of 4 (signoff/pending). Three fast_hot samples gave no count, their settled periods scattering by more than the bench's 0.25% at its 3 ns step. The same target runs the reset pulse bench at 0.6 V with twenty fixed-seed samples at each of tt, slow_cold, ss_cold_1v98 and sf_cold_1v62 (commit 8a98acc, about 7,300 CPU seconds): the least pulse is 0.5 to 2 us at tt and 0.2 to 2 us at sf_cold_1v62, and it reaches 5 us on five samples at slow_cold and one at ss_cold_1v98, within the datasheet's 10 us, while the 0.2 us pulse fails the start-up row on 77 of the 80 samples (1.81 to 4.13 nominal periods).
+`make crossings` runs the block benches at slow_cold, fast_hot and eight crossings of the specification's ranges, linearity at ff_highpass, where the series resistor cancels most, and the power-up, overload and reset pulse benches at all ten, and doc/crossings.md holds every figure (runs of 2026-12-25 on commit 8a98acc, whose circuits are those of commit 2f511b6). Stability, the comparator, the trim capacitor, linearity, power-up and overload run with the drawn cells extracted; bias and vtoi read device operating points by name and run on the schematic. The phase margin is 68.1 degrees or more at every crossing, linearity at ff_highpass is 0.45% FS, with the 10 us ramp a VINIT hold of 1 us suffices everywhere, the least VINIT pulse while the part runs is at most 3 us (ss_cold_1v98; 1 us at ff_highpass, where 0.2 us passes and 0.5 us fails), and the return from 0 V settles in 2.00 to 3.58 final periods, most at ss_lowpass, where slow devices meet low passives and code 64 runs at 650 kHz. `make mismatch` runs function, linearity, the comparator and vtoi at 30 fixed-seed samples at tt, and doc/mismatch.md holds the spreads (2026-12-25, commit 2f511b6): the span runs from 11.55 to 12.31, the linearity error up to 0.48% FS, the input offset from -1.16 to 1.39 mV (0.64 mV sigma), the folding sinks' excess over the OTA tail from 32.5 to 41.5%, the charging and sink ratios change from 0.05 to 0.6 V by 0.49% and 0.54% sigma (0.30% and 0.33% with the larger mirror gates of commit b2048b0, against the plan's 1%), and every sample of every bench ran to its end. Both files are written by gosmet/records.py from the runs, which lists any run that failed. A first 30-sample run, on an earlier Rc of res_xhigh_po, lost sample 27 to a false solution of that resistor's model (doc/failures.md). The overload, power-up and reset pulse rows of the sign-off carry no mismatch samples. `make recovery-samples` runs the first two with ten fixed-seed samples at tt, fast_hot and ss_lowpass (benches/recovery_samples.toml, on commit 2f511b6, outside CI): with the 10 us ramp a VINIT hold of 1 us suffices on every sample, with the first period ending within 1.41 nominal periods of release, and the return from 0 V reads 1.73 to 2.68 final periods at tt, 2.77 to 3.22 at fast_hot and 3.11 to 4.15 at ss_lowpass, where two samples miss the aim of 4 (signoff/pending). Three fast_hot samples gave no count, their settled periods scattering by more than the bench's 0.25% at its 3 ns step. The same target runs the reset pulse bench at 0.6 V with twenty fixed-seed samples at each of tt, slow_cold, ss_cold_1v98 and sf_cold_1v62 (commit 8a98acc, about 7,300 CPU seconds): the least pulse is 0.5 to 2 us at tt and 0.2 to 2 us at sf_cold_1v62, and it reaches 5 us on five samples at slow_cold and one at ss_cold_1v98, within the datasheet's 10 us, while the 0.2 us pulse fails the start-up row on 77 of the 80 samples (1.81 to 4.13 nominal periods).
 
 `make overload-low` returns VIN to 0.05 V from 0 V and from 0.7 V at the three corners on commit bf876ee: the frequency is within 1% 0.81 / 0.47 final periods after the return from 0 V / 0.7 V at tt, 0.82 / 0.83 at slow_cold and 0.77 / 1.39 at fast_hot, within the overload row's 4 periods, while the output stalls 19.2, 24.3 and 14.5 us after a return from 0 V, less than one period there. The mismatch samples of a macro row are drawn in the order of the netlist's devices and scale with each device's area, so a sample after a change of size is not the same part as before.
 
@@ -216,7 +219,7 @@ Two commands do all the work:
 
 ## Trim
 
-The trim code n runs from 0 to 159. The array switches 59 + n units onto VCAP. The open plates, the comparator and the wiring add to it (C(0) is 2.32 pF on the extracted core, about 95 units), so one step is 0.63% of the period at code 64. The production trim, in `gosmet/trim.py`, does only what a tester can do:
+The trim code n runs from 0 to 159. The array switches 59 + n units onto VCAP. The open plates, the comparator and the wiring add to it (C(0) is 2.32 pF on the extracted core, about 95 units), so one step adds 0.63% to the capacitance at code 64 (1/159) and about 0.8% at a slow part's code 28 (1/123). The period moves less: by the trim's fit through the readings at codes 64 and 32, one step is 0.55% of the period at 0.6 V at tt (code 64) and 0.72% at slow_cold (code 28), where the verify readings at codes 29 and 28 differ by 0.71% (run T). The production trim, in `gosmet/trim.py`, does only what a tester can do:
 
 1. Read the frequency at 0.5 V with the nominal code 64 and with code 32, each the mean of ten periods.
 2. Fit T(n) = a (n + n0) + b, which separates the part's own delay term b from its RC slope a.
@@ -240,3 +243,5 @@ The tests in `tests/` generate their input waves into `tests/cases/`.
 ## Open items
 
 Everything of the specification is built. The rows and aims that stay unmet stand in `signoff/pending` with their reasons and best figures, and CI prints that list: the jitter stretch row, the comparator's T sources below saturation, tdL's supply shift at one crossing, three comparator nodes just beyond 0.1 V under VSS, the mirror's input cascode at one crossing, the mirror's references drawn apart from the core's copies, vtoi's undrawn devices, the model's delay fit on two model_trim samples, the return from 0 V on two mismatch samples at ss_lowpass, and the start-up row after a 0.2 us VINIT pulse while the part runs.
+
+The power-up bench's own check inside its deck reads only when the first period ends, while its post also asks the first period for a high and a low time of an eighth of the nominal period or more. With VDD ramped from zero in 1 us, the deck passed a 1 us hold at 0.05 V that the post rejects (first high times of 2.4 us at tt and 1.3 us at fast_hot, run R), so its search stopped there and gave no least hold. At the row's 10 us ramp no run has shown this. The bench is unchanged.

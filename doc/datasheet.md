@@ -44,6 +44,8 @@ Each figure gives its least and greatest value over the corners tt (27 C, 1.8 V)
 - Run B: `signoff sim signoff/gosmet.toml comparator core trimcap noise powerup overload --corner tt,slow_cold,fast_hot -j 4 --out build/rows_blocks`, 2026-12-24, commit bf876ee, whose circuits, benches, layout and trim constants are those of 2f511b6.
 - Mismatch record: `make mismatch`, 30 fixed-seed samples at tt, doc/mismatch.md, 2026-12-25, commit 2f511b6.
 - Run P: `signoff sim signoff/gosmet.toml reset_pulse --corner tt,slow_cold,fast_hot -j 6 --out build/rows_pulse`, 2026-12-25, commit 8a98acc, whose circuits are those of 2f511b6.
+- Run R: `signoff sim signoff/gosmet.toml powerup --corner tt,slow_cold,fast_hot --at ramp=1u -j 2 --out build/rows_ramp1u`, 2026-12-25, commit 97a1024, whose circuits are those of 2f511b6: the power-up bench with VDD and IBIAS ramped from zero in 1 us.
+- Run T: `signoff sim signoff/gosmet.toml trim --corner tt,slow_cold,fast_hot --at vdd=1.8 --samples 0 -j 3 --out build/rows_trimstep`, 2026-12-25, commit 97a1024, whose circuits and trim constants are those of 2f511b6; its codes and errors are run A's at 1.8 V.
 - Pulse samples run: the reset pulse bench of `make recovery-samples`, 20 fixed-seed samples at 0.6 V at each of tt, slow_cold, ss_cold_1v98 and sf_cold_1v62, 2026-12-25, commit 8a98acc.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
@@ -75,7 +77,8 @@ Each figure gives its least and greatest value over the corners tt (27 C, 1.8 V)
 | Input offset | V-to-I chain, referred to VIN | 0.11 | 0.17 | 0.20 | mV | model's V-to-I sweep, run A |
 | Input offset over mismatch | 0.05 V, 30 samples at tt | -1.16 | 0.15 | 1.39 | mV | schematic vtoi, mismatch record (sigma 0.64 mV) |
 | Period jitter, estimate | 0.05 V, code 64, 2 ms gate | 0.083 | 0.110 | 0.221 | % of the period | model and .noise, run A |
-| Gain drift | 0 to 85 C after a 27 C trim | -0.08 | -0.04 | 0.37 | % | extracted, run A |
+| Gain drift, 0 to 85 C | 100 (g(85 C) - g(0 C)) / g(27 C), after a 27 C trim | -0.08 | -0.04 | 0.37 | % | extracted, run A |
+| Gain change from the trimmed gain | 100 (g(T) / g(27 C) - 1) at 0 and at 85 C, after a 27 C trim; typ is the larger at tt | -0.54 | -0.22 | -0.15 | % | extracted, run A |
 | Model against transistors | f at 0.3 V, code 64 | -0.29 | -0.10 | -0.09 | % | model and extracted, run A |
 
 The specification holds power at typical only (30 uW). The gain error before trim at slow_cold and fast_hot is mostly the kit's passive corners, which move R by about 15% and C by about 17% together.
@@ -94,21 +97,21 @@ The tester trims each part once, at 27 C and 1.8 V, with VH, VL and IBIAS applie
 4. Fit T(n) = a C(n) + b through the two periods, which separates the part's own delay term b from its RC slope a, and compute the code for 500 kHz at 0.6 V.
 5. Assert VINIT, apply 0.6 V, write the code, wait, release and read. A reading more than half a step off moves the code by the error over the step, at least one code, until a reading lands within half a step or the error changes sign, with at most four more readings. The best code is kept.
 
-Every code is written with VINIT asserted, because a code written while the part runs dumps an open plate's charge onto the capacitor (up to about 0.2 V for TRIM7). After each change of VIN the tester waits for the input to settle before it releases VINIT (a step from 0.5 to 0.6 V takes about 2.5 us by estimate). A step of the code is 0.63% of the period at code 64 and about 0.9% at the low codes of a slow part. A 2 ms gate resolves 0.1% at 500 kHz.
+Every code is written with VINIT asserted, because a code written while the part runs dumps an open plate's charge onto the capacitor (up to about 0.2 V for TRIM7). After each change of VIN the tester waits for the input to settle before it releases VINIT (a step from 0.5 to 0.6 V takes about 2.5 us by estimate). A step of the code adds 0.63% to the capacitance at code 64 (1/159) and about 0.8% at the low codes of a slow part (1/123 at code 28, counting the typical part's 95 units at code 0). The period moves less: by the trim's fit through the readings at codes 64 and 32, one step is 0.55% of the period at 0.6 V at tt (code 64) and 0.72% at slow_cold (code 28), where the verify readings at codes 29 and 28 differ by 0.71% (run T). A 2 ms gate resolves 0.1% at 500 kHz.
 
 ![Gain error at 0.6 V before trim (code 64) and after trim, 30 mismatch samples at tt, model with a 2 ms counting gate](trim_population.png)
 
 ## Power-up and input overload
 
-VDD and IBIAS may come up together with VINIT held high. Hold VINIT for at least 1 us after VDD reaches 1.62 V; the first full period then ends within 1.32 nominal periods of release at 0.05 and 0.6 V (run A and run B, a hold of 1 us at the three corners, the least that the bench tries). While VINIT is high the sink reference is pulled toward a level under its least operating current, and the mirror gate is held near 40 nA of mirror current whenever the input carries less, so both come to their operating values from below.
+VDD and IBIAS may come up together with VINIT held high. With VDD ramped from zero in 10 us, hold VINIT for at least 1 us after VDD reaches 1.62 V; the first full period then ends within 1.32 nominal periods of release at 0.05 and 0.6 V (run A and run B, a hold of 1 us at the three corners, the least that the bench tries). A faster ramp needs a longer hold. With VDD ramped from zero in 1 us, a 1 us hold fails the start-up row: at 0.6 V no full period ends within 2.1 nominal periods of release at tt and slow_cold, and at 0.05 V the first high time lasts 2.4 us at tt and 1.3 us at fast_hot, under the eighth of a nominal period that a clean first period needs. With that ramp the bench's least hold at 0.6 V is 2 us at tt, 4 us at slow_cold and 1 us at fast_hot (run R). While VINIT is high the sink reference is pulled toward a level under its least operating current, and the mirror gate is held near 40 nA of mirror current whenever the input carries less, so both come to their operating values from below.
 
 VINIT may also be asserted while the part runs, and it must then stay high for at least 10 us. A pulse of 0.2 us fails the start-up row: asserted in a charging ramp at 0.6 V, it ends the first full period 2.63 nominal periods after its release at tt and 3.89 at slow_cold (run P), and up to 4.13 over the samples of the pulse samples run, where it fails on 77 of 80. The set path is disarmed during a charge, and while VINIT holds the capacitor at VL it re-arms on a 12 nA source alone. After a short pulse the capacitor therefore discharges toward VSS until the path arms, and the first charge starts from there. The reset pulse bench asserts VINIT 0.3 of a period into a charging ramp and searches from 10 us down for the least pulse after which the first full period ends within two nominal periods of release. That is 2 us at 0.6 V at tt and slow_cold, 0.2 us at fast_hot, and 0.2 us at 0.05 V at all three corners (run P). It is 3 us at the ss_cold_1v98 crossing, the most of the crossings record, and reaches 5 us on six of the 80 samples of the pulse samples run, so 10 us keeps a margin of two.
 
-An input taken above the range (0.7 V) and returned to 0.6 V brings the frequency within 1% in 0.36 to 0.90 periods of the final frequency. From 0 V the output stalls for 4.4 to 5.1 us and is within 1% 2.04 to 3.12 final periods after the return (run A), within the 4 periods that the design aims at. While the input is below the range the output keeps running slowly on the mirror keeper's current. A return to 0.05 V settles within 1% in 0.47 to 1.39 final periods from either side (`make overload-low`, outside CI, commit bf876ee), since each period there is about 24 us. At the eight crossings of the crossings record the return from 0 V settles in 2.00 to 3.58 final periods, most at ss_lowpass, where slow devices meet low passives and code 64 runs at 650 kHz, and a hold of 1 us suffices at each (on the circuits of commit 2f511b6). Over ten mismatch samples (`make recovery-samples`, outside CI) the return from 0 V takes 1.73 to 2.68 final periods at tt and 2.77 to 3.22 at fast_hot, but 3.11 to 4.15 at ss_lowpass, where two samples exceed 4.
+An input taken above the range (0.7 V) and returned to 0.6 V brings the frequency within 1% in 0.36 to 0.90 periods of the final frequency. From 0 V the output stalls for 4.4 to 5.1 us and is within 1% 2.04 to 3.12 final periods after the return (run A), within the 4 periods that the design aims at. While the input is below the range the output keeps running slowly on the mirror keeper's current. A return to 0.05 V settles within 1% in 0.47 to 1.39 final periods from either side (`make overload-low`, outside CI, commit bf876ee), since each period there is about 24 us. At the eight crossings of the crossings record the return from 0 V settles in 2.00 to 3.58 final periods, most at ss_lowpass, where slow devices meet low passives and code 64 runs at 650 kHz, and with the 10 us ramp a hold of 1 us suffices at each (on the circuits of commit 2f511b6). Over ten mismatch samples (`make recovery-samples`, outside CI) the return from 0 V takes 1.73 to 2.68 final periods at tt and 2.77 to 3.22 at fast_hot, but 3.11 to 4.15 at ss_lowpass, where two samples exceed 4.
 
 ## Temperature
 
-The gain follows 1/R. The input resistor is a series pair whose first-order coefficients cancel: about 100 kohm of res_xhigh_po, whose body has a tc1 of about -2.47e-3/K, over about 500 kohm of res_high_po at +0.51e-3/K. A part trimmed at 27 C moves by -0.08 to 0.37% from 0 to 85 C (run A). ngspice drops the coefficient of the res_xhigh_po body, so the drift bench applies the kit's tc1 and tc2 to it and checks them in an operating point at each temperature; res_high_po and the MIM capacitors keep their own in ngspice, and the kit gives the MIM none. The kit's corners move both sheets together. By estimate from the sections' coefficients, a res_high_po sheet 10% high against the res_xhigh_po sheet moves the drift by about -0.33%, and a res_xhigh_po sheet 10% high by about +0.35%.
+The gain follows 1/R. The input resistor is a series pair whose first-order coefficients cancel: about 100 kohm of res_xhigh_po, whose body has a tc1 of about -2.47e-3/K, over about 500 kohm of res_high_po at +0.51e-3/K. A part trimmed at 27 C changes its gain by -0.08 to 0.37% from 0 C to 85 C, counted as 100 (g(85 C) - g(0 C)) / g(27 C). From its trimmed gain it moves further: by up to -0.54% at slow_cold (0 C), -0.22% at tt (85 C; -0.18% at 0 C) and -0.23% at fast_hot (85 C; -0.15% at 0 C) (run A). ngspice drops the coefficient of the res_xhigh_po body, so the drift bench applies the kit's tc1 and tc2 to it and checks them in an operating point at each temperature; res_high_po and the MIM capacitors keep their own in ngspice, and the kit gives the MIM none. The kit's corners move both sheets together. By estimate from the sections' coefficients, a res_high_po sheet 10% high against the res_xhigh_po sheet moves the drift by about -0.33%, and a res_xhigh_po sheet 10% high by about +0.35%.
 
 ## Noise
 
