@@ -133,6 +133,7 @@ These were faults of the testbenches, not of the circuit, and each voided a run 
   - The pass is not monotonic in the width. At ff_highpass a 0.2 us pulse passes (1.86 nominal periods) while 0.5 us fails and 1 us passes again (1.94, crossings record), because a pulse too short to pull VCAP down to VL lets the low pair trip after the release and arm ALD on its 125 nA source. A copy of the bench that saved ALD, TN and VCAP there showed it: after 0.2 us VCAP was released at 0.44 V, TN fell and ALD reached 0.40 V within 0.3 us, and the first charge began from about 0.25 V; after 0.5 us VCAP sat at 0.375 V, TN stayed high, ALD crept up on 12 nA and the first charge began from 77 mV. The bench's search therefore runs from 10 us down and stops at its first failure.
   - The arm current spreads widely with mismatch. On sample 5 at slow_cold ALD climbed 0.13 V/us, and a 4 us pulse still ended its first period 2.03 nominal periods after the release (a hand run of that sample's deck, saving ALD, TN and VCAP). Over twenty samples at each of tt, slow_cold, ss_cold_1v98 and sf_cold_1v62 the least width on the search's steps reached 5 us, at slow_cold on five samples and at ss_cold_1v98 on one (pulse samples run), which leaves the datasheet's 10 us a margin of two.
   - A pulse asserted in a discharge ramp passed at every width from 0.2 us, at 1.02 to 1.34 nominal periods, at tt, ss_cold_1v98, ff_highpass and on samples 1 to 7 at slow_cold, because ALD had armed before the pulse. That came from a copy of the bench that asserts VINIT at 0.75 of the period, which is not kept.
+- **A fast supply ramp with the 1 us hold.** The datasheet's 1 us hold was found on the power-up bench's 10 us ramp. With VDD and IBIAS ramped from zero in 1 us, a 1 us hold fails the start-up row at 0.6 V at tt and slow_cold, and at 0.05 V the first high time is 2.4 us at tt and 1.3 us at fast_hot, under an eighth of the nominal period (run R). The V-to-I loop has not settled at release: at tt and 0.6 V FORCE reads 0.18 V and NGATE 0.03 V against 0.60 and 0.58 V, NGATE reaches its level about 2.3 us later, TN stays high for 1.9 us, and VCAP climbs to 1.46 V before the first trip (a copy of run R's deck that saved those nodes, not kept). With a 4 us hold FORCE and NGATE sit at their operating values at release and TN falls within 0.5 us of it. No circuit change was made. The datasheet names the 10 us ramp and gives the least hold with the 1 us ramp at 0.6 V: 2 us at tt, 4 us at slow_cold and 1 us at fast_hot (run R). At 0.05 V the deck's own check reads only the end of the first period and passed the 1 us hold that the post rejects, so the search gave no least hold at tt and fast_hot; the bench is unchanged and the README lists this under its open items. Holds of 2 and 4 us at 0.05 V with the 1 us ramp passed at all three corners in copies of the deck that are not kept.
 - **Sink cascode at half the ratio.** With the sinks at W/L 2 under the W=16 L=1 cascodes, xn_ref runs 5 to 7 mV under its saturation voltage at 0.05 V and 26 to 37 mV at 0.6 V, the sink ratio moves up to 1.01% from 0.05 to 0.6 V (fs_hot_1v62; -0.73% before the change), and the sinks carry 1.4 to 2.2% more than twice the charging output at 0.05 V against 0.6 to 0.9% before (vtoi bench, crossings record). Every row is still met. W=16 L=0.5 cascodes made it worse (-1.15% at fs_hot_1v62, vtoi bench on the schematic). W=32 L=1, 16 times the W/L again, gave -0.64% there and 0.84 to 0.90% of excess at 0.05 V, but in the whole sign-off (commit 17b6bf0) the supply row read 1.62% at fast_hot against its 1.5% limit and trim_population 2.94% on sample 22. The cascodes' drains sit on the steered sink node, which is steered toward VDD while the capacitor charges, so twice their width puts twice the supply-dependent charge onto VCAP at each hand-over; that is the likely cause, not separated in a run. The cascodes stay at W=16, and the sink ratio's change stands as read.
 
 ## Simulation time
