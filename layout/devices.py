@@ -352,7 +352,9 @@ def poly_resistor(cell, x, y, length, width, model):
     side = max(0.29, snap((1.27 - width) / 2 + 0.005))  # rpm is at least 1.27 wide
     for name in (MARKERS[model], "psdm"):
         rect(cell, name, x - half - side, bottom - 0.2, x + half + side, top + 0.2)
-    rect(cell, "npc", x - half - 0.095, bottom - 0.095, x + half + 0.095, top + 0.095)
+    # nitride cut 0.095 beside the body (rpm.5) and 0.1 past each end, where the contact slot ends
+    # flush with the poly (licon.15)
+    rect(cell, "npc", x - half - 0.095, bottom - 0.1, x + half + 0.095, top + 0.1)
     heads = []
     for low, high in ((bottom, y), (y + length, top)):
         inner = (high - 0.08 - 2.0, high - 0.08) if low == bottom else (low + 0.08, low + 2.08)
