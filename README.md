@@ -35,7 +35,7 @@ The comparator's two pairs share one folded summing stage and one sense path (X 
 
 The datasheet, with every figure's least, typical and greatest value and its source, is [doc/datasheet.md](doc/datasheet.md).
 
-The bias, OTA, mirror and core are drawn (layout/core.py and layout/blocks.py) and every row simulates their extracted netlists. vtoi's follower, the two sections of its input resistor and its three junction clamps are not drawn, and vtoi is a parent that the decks take from its schematic. The sign-off therefore labels every row of the macro "met on the schematic", and that label is correct for those devices. The macro keeps its estimated wire loads outside the core. Each figure comes from one of these runs of 2026-12-24 and 2026-12-25:
+The bias, OTA, mirror and core are drawn (layout/core.py and layout/blocks.py) and every row simulates their extracted netlists. vtoi's follower, the two sections of its input resistor and its three junction clamps are not drawn, and vtoi is a parent that the decks take from its schematic. The sign-off therefore labels every row of the macro "met on the schematic", and that label is correct for those devices. The macro keeps its estimated wire loads outside the core. Each figure comes from one of these runs of 2026-12-24 to 2026-12-26:
 
 - Run A: `make signoff` on commit 2f511b6, the whole `signoff run` of both configurations as CI runs it: every row's bench at its rows' own corners and samples (the mismatch rows at tt, ten samples, and trim_population's thirty), the drawn cells' DRC, LVS and extraction, and the planted faults. Its runs are in build/signoff/gosmet/spec and build/signoff/gosmet_core/spec.
 - Run B: `signoff sim signoff/gosmet.toml comparator core trimcap noise powerup overload --corner tt,slow_cold,fast_hot -j 4 --out build/rows_blocks` on commit bf876ee.
@@ -43,8 +43,9 @@ The bias, OTA, mirror and core are drawn (layout/core.py and layout/blocks.py) a
 - Run P: `signoff sim signoff/gosmet.toml reset_pulse --corner tt,slow_cold,fast_hot -j 6 --out build/rows_pulse` on commit 8a98acc, whose circuits are those of 2f511b6.
 - Run R: `signoff sim signoff/gosmet.toml powerup --corner tt,slow_cold,fast_hot --at ramp=1u -j 2 --out build/rows_ramp1u` on commit 97a1024, whose circuits are those of 2f511b6: the power-up bench with VDD and IBIAS ramped from zero in 1 us.
 - Run T: `signoff sim signoff/gosmet.toml trim --corner tt,slow_cold,fast_hot --at vdd=1.8 --samples 0 -j 3 --out build/rows_trimstep` on commit 97a1024, whose circuits and trim constants are those of 2f511b6; its codes and errors are run A's at 1.8 V.
+- Run U: the kit's other KLayout deck, sky130A.lydrc, copied into build/lydrc/feol.lydrc with its front-end group switched on (`FEOL = true`) and otherwise unchanged, run as `klayout -b -r build/lydrc/feol.lydrc -rd input=build/layout/gosmet_CELL.gds -rd report=build/lydrc/CELL.lyrdb` on each of the four GDS files of `make layout` on commit 9058d8b.
 
-Commits 639a506, bf876ee and 2f511b6 hold the same circuits, benches, layout and trim constants; they differ in signoff/pending, the resistor fault's target and two reverted commits. `.ci/run` runs the whole sign-off of both configurations, and only a last line of SIGNOFF PASS is a sign-off. The rows that are not met or not built stand in `signoff/pending`, which CI prints. In run A both configurations end SIGNOFF PASS, with the stretch rows printed as they stand (jitter missed, drift met).
+Commits 639a506, bf876ee and 2f511b6 hold the same circuits, benches, layout and trim constants; they differ in signoff/pending, the resistor fault's target and two reverted commits. Commit 9058d8b widens the series resistor's nitride cut; Magic's extraction of the core is the same to the byte, so run A's figures stand for the layout of that commit. `.ci/run` runs the whole sign-off of both configurations, and only a last line of SIGNOFF PASS is a sign-off. The rows that are not met or not built stand in `signoff/pending`, which CI prints. In run A both configurations end SIGNOFF PASS, with the stretch rows printed as they stand (jitter missed, drift met).
 
 | Row | Figure | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|---|
@@ -152,7 +153,7 @@ The estimate misses the stretch row's 0.1% at tt and fast_hot. The comparator se
 
 ### Drawn cells
 
-layout/core.py draws gosmet_core, and layout/blocks.py draws gosmet_bias, gosmet_ota and gosmet_mirror, with klayout.db into build/layout/ (`make layout`, never committed). Each cell passes KLayout and Magic DRC with no errors and matches its schematic in Netgen LVS (`signoff run signoff/gosmet_core.toml`).
+layout/core.py draws gosmet_core, and layout/blocks.py draws gosmet_bias, gosmet_ota and gosmet_mirror, with klayout.db into build/layout/ (`make layout`, never committed). Each cell passes, with no errors, the kit's KLayout deck as the sign-off runs it (sky130A_mr.drc with its front-end, back-end and off-grid groups) and Magic's full rules, and matches its schematic in Netgen LVS (`signoff run signoff/gosmet_core.toml`). The series resistor's nitride cut (npc) reaches 0.1 um past each contact slot, as licon.15 asks; that rule is in the kit's sky130A.lydrc and not in sky130A_mr.drc, and run U finds no licon.15 in any cell.
 
 | Cell | Area (bounding box, um2) | Matching |
 |---|---|---|
@@ -245,3 +246,5 @@ The tests in `tests/` generate their input waves into `tests/cases/`.
 Everything of the specification is built. The rows and aims that stay unmet stand in `signoff/pending` with their reasons and best figures, and CI prints that list: the jitter stretch row, the comparator's T sources below saturation, tdL's supply shift at one crossing, three comparator nodes just beyond 0.1 V under VSS, the mirror's input cascode at one crossing, the mirror's references drawn apart from the core's copies, vtoi's undrawn devices, the model's delay fit on two model_trim samples, the return from 0 V on two mismatch samples at ss_lowpass, and the start-up row after a 0.2 us VINIT pulse while the part runs.
 
 The power-up bench's own check inside its deck reads only when the first period ends, while its post also asks the first period for a high and a low time of an eighth of the nominal period or more. With VDD ramped from zero in 1 us, the deck passed a 1 us hold at 0.05 V that the post rejects (first high times of 2.4 us at tt and 1.3 us at fast_hot, run R), so its search stopped there and gave no least hold. At the row's 10 us ramp no run has shown this. The bench is unchanged.
+
+Run U reports items that the sign-off's deck does not. In gosmet_core: licon.8 at both heads of the series resistor (2), where each contact slot ends flush with the poly against the 0.05 um of poly that the rule asks past a contact; licon.7 (2), at the same two slots; licon.12 (17); capm.2b (210), capm.3 (51), capm.10 (99) and capm.11 (30); m3.3ab (326) and m4.5ab (206). In gosmet_ota: licon.12 (17) and one each of capm.6, capm.11, m3.3ab and m4.5ab. In gosmet_mirror: licon.12 (11). In gosmet_bias: none. Beyond the places of licon.7 and licon.8, these items were not examined, and none is mended.

@@ -139,6 +139,7 @@ The four drawn cells take 48,585 um2 by their bounding boxes. vtoi's follower, i
 - Period jitter estimate of 0.11% at tt and 0.22% at fast_hot against the 0.1% stretch aim.
 - A VINIT pulse of 0.2 us while the part runs fails the start-up row at 0.6 V, so a pulse must last 10 us.
 - Recovery from 0 V on two of ten mismatch samples at the ss_lowpass crossing: 4.05 and 4.15 final periods against the aim of 4, at the untrimmed 650 kHz of code 64.
+- The kit's sky130A.lydrc with its front-end group switched on (run U of the README) reports items that the sign-off's deck does not, among them licon.8 at both heads of the series resistor, whose contact slots end flush with the poly. The README's open items list them.
 - The items of `signoff/pending`: among them the comparator's T sources below saturation, tdL's supply shift at one crossing, and vtoi's undrawn devices.
 
 The plots are drawn by `make plots RUN=build/signoff/gosmet POPULATION=build/signoff/gosmet` (gosmet/plots.py) from run A, and doc/layout.png by `make picture` (layout/picture.py) from the GDS of `make layout` on commit 2f511b6.

@@ -76,6 +76,7 @@ Each failure met while building Gosmet, with its cause and the fix. Figures come
 
 - **Sense nodes spread over the rows.** The first placement put X and TN on devices at both ends of the logic rows, and the extracted tdH and tdL rose by tens of nanoseconds. Every device on X and TN now sits at the left end of the two logic rows, next to the arm capacitors.
 - **Bias diodes drawn in halves.** The first drawing of the bias split the NB and PB diodes (W=2) into two W=1 fingers around the devices that they feed. The kit's models are binned by width, so the extracted diodes set NB and PB away from the schematic's levels, every copy in the comparator carried another current, and the net delay term at slow_cold read 4.0% against 1.7% with the schematic bias (function bench, hand runs on the extracted blocks, Rc of 21.3 kohm). Each diode is now one finger as wide as the schematic's device, which gave 1.9%. The mirror's stacks are drawn in the same finger widths as their copies in the core.
+- **Nitride cut short of the resistor's contact slots.** The series resistor's npc stood 0.095 um past its poly on every side, the enclosure that rpm.5 asks of the body, but each head's contact slot ends flush with the poly's end, so the npc enclosed both slots by 0.095 um against the 0.1 um of licon.15. The sign-off's deck, sky130A_mr.drc, has no licon.15 outside the core area marker and passed it; the kit's sky130A.lydrc reports it with its front-end group switched on. The npc now reaches 0.1 um past each end (layout/devices.py), and Magic's extraction of the core is unchanged.
 - **Unit on the wrong plate.** The planted layout fault wires one fine cell to another bit's plate, and LVS catches it (signoff/gosmet_core.toml, fault lvs).
 
 ## Trim capacitor
