@@ -43,7 +43,7 @@ The bias, OTA, mirror and core are drawn (layout/core.py and layout/blocks.py) a
 - Run P: `signoff sim signoff/gosmet.toml reset_pulse --corner tt,slow_cold,fast_hot -j 6 --out build/rows_pulse` on commit 8a98acc, whose circuits are those of 2f511b6.
 - Run R: `signoff sim signoff/gosmet.toml powerup --corner tt,slow_cold,fast_hot --at ramp=1u -j 2 --out build/rows_ramp1u` on commit 97a1024, whose circuits are those of 2f511b6: the power-up bench with VDD and IBIAS ramped from zero in 1 us.
 - Run T: `signoff sim signoff/gosmet.toml trim --corner tt,slow_cold,fast_hot --at vdd=1.8 --samples 0 -j 3 --out build/rows_trimstep` on commit 97a1024, whose circuits and trim constants are those of 2f511b6; its codes and errors are run A's at 1.8 V.
-- Run U: the kit's other KLayout deck, sky130A.lydrc, copied into build/lydrc/feol.lydrc with its front-end group switched on (`FEOL = true`) and otherwise unchanged, run as `klayout -b -r build/lydrc/feol.lydrc -rd input=build/layout/gosmet_CELL.gds -rd report=build/lydrc/CELL.lyrdb` on each of the four GDS files of `make layout` on commit 9058d8b.
+- Run U: the kit's other KLayout deck, sky130A.lydrc, copied with its front-end group switched on and otherwise unchanged (`sed 's/^FEOL    = false/FEOL    = true/' $PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A.lydrc > build/lydrc/feol.lydrc`), run as `klayout -b -r build/lydrc/feol.lydrc -rd input=build/layout/gosmet_CELL.gds -rd report=build/lydrc/CELL.lyrdb` on each of the four GDS files of `make layout` on commit 9058d8b.
 
 Commits 639a506, bf876ee and 2f511b6 hold the same circuits, benches, layout and trim constants; they differ in signoff/pending, the resistor fault's target and two reverted commits. Commit 9058d8b widens the series resistor's nitride cut; Magic's extraction of the core is the same to the byte, so run A's figures stand for the layout of that commit. `.ci/run` runs the whole sign-off of both configurations, and only a last line of SIGNOFF PASS is a sign-off. The rows that are not met or not built stand in `signoff/pending`, which CI prints. In run A both configurations end SIGNOFF PASS, with the stretch rows printed as they stand (jitter missed, drift met).
 
